@@ -1,0 +1,176 @@
+# ------------------------------------------------------------------------------
+# post.py : post scripts of the settle, acquire and thd benches
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from lazslew.settling import (SettlingError, Window, edge_windows, find_edges, minimum_windows, ns,
+                              settle_windows)
+from lazslew.spectrum import SpectrumError, last_cycles, thd_dbc, us
+from lazslew.waveform import WaveformError, read_waveform
+
+SETTLE_BAND  = 0.18e-3      # V
+ACQUIRE_BAND = 0.59e-3      # V
+
+
+class PostError(ValueError):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise PostError(message)
+
+
+def waveform_path(name):
+    return Path(os.environ.get("SIGNOFF_DIR") or ".") / name
+
+
+def seconds(nanoseconds):
+    return None if nanoseconds is None else nanoseconds * 1e-9
+
+
+def worst(results):
+    return max(results, key=lambda result: result.time)
+
+
+# ------------------------------------------------------------------------------
+# settle
+# ------------------------------------------------------------------------------
+
+def settle(options):
+    waveform = read_waveform(waveform_path("settle.txt"), ["v(src)", "v(hold)"])
+    time = waveform["time"]
+
+    windows = edge_windows(find_edges(time, waveform["v(src)"]), time[-1])
+    minimum = minimum_windows(windows, seconds(options.min_window_ns))
+    result = worst(settle_windows(time, waveform["v(hold)"], windows, SETTLE_BAND, minimum))
+
+    edge = result.window.edge
+    print(f"settle: worst of {len(windows)} edges is the {edge.direction} edge at {ns(edge.time)}")
+    print(f"time_ns = {result.time * 1e9:.4f}")
+
+
+# ------------------------------------------------------------------------------
+# acquire
+# ------------------------------------------------------------------------------
+
+def sar_cycles(switch_edges, source_edges, record_start):
+    cycles = []
+    used = set()
+    for index, closing in enumerate(switch_edges):
+        if not closing.rising:
+            continue
+        opened = switch_edges[index - 1].time if index > 0 else record_start
+        steps = [step for step in source_edges if opened < step.time < closing.time]
+        if len(steps) != 1:
+            raise PostError(f"the open phase from {ns(opened)} to the closing edge at {ns(closing.time)} "
+                            f"holds {len(steps)} v(src) edges, exactly one expected")
+        following = switch_edges[index + 1].departure if index + 1 < len(switch_edges) else None
+        cycles.append((steps[0], closing, following))
+        used.add(steps[0])
+
+    if not cycles:
+        raise PostError("v(ctl) has no closing edge")
+    for step in source_edges:
+        if step not in used:
+            where = "after the last closing edge" if step.time > cycles[-1][1].time else "while the switch is closed"
+            raise PostError(f"the {step.direction} v(src) edge at {ns(step.time)} falls {where}, "
+                            f"outside every complete open phase")
+    return cycles
+
+
+def phase(label, time, signal, windows, given):
+    try:
+        return settle_windows(time, signal, windows, ACQUIRE_BAND, minimum_windows(windows, given))
+    except SettlingError as error:
+        raise PostError(f"{label}: {error}") from None
+
+
+def acquire(options):
+    columns = ["v(src)", "v(ctl)", "v(out)", "v(hold)"]
+    waveform = read_waveform(waveform_path("acquire.txt"), columns)
+    time = waveform["time"]
+
+    switch_edges = find_edges(time, waveform["v(ctl)"])
+    source_edges = find_edges(time, waveform["v(src)"])
+    cycles = sar_cycles(switch_edges, source_edges, time[0])
+
+    # open switch, from the step to the closing edge
+    open_windows = [Window(step, closing.departure) for step, closing, _ in cycles]
+    open_results = phase("open switch, v(out) after the v(src) edges", time, waveform["v(out)"],
+                         open_windows, seconds(options.min_open_ns))
+    open_worst = worst(open_results)
+
+    # closed switch, from the closing edge to the next opening
+    closed_windows = [Window(closing, time[-1] if following is None else following)
+                      for _, closing, following in cycles]
+    closed_results = phase("closed switch, v(hold) after the v(ctl) closing edges", time, waveform["v(hold)"],
+                           closed_windows, seconds(options.min_closed_ns))
+    closed_worst = worst(closed_results)
+    closed_step = cycles[closed_results.index(closed_worst)][0]
+
+    step = open_worst.window.edge
+    print(f"acquire: {len(cycles)} cycles, worst open settling after the {step.direction} step at {ns(step.time)}")
+    print(f"acquire: worst closed settling after the {closed_step.direction} step, "
+          f"closing edge at {ns(closed_worst.window.edge.time)}")
+    print(f"open_time_ns = {open_worst.time * 1e9:.4f}")
+    print(f"time_ns = {closed_worst.time * 1e9:.4f}")
+
+
+# ------------------------------------------------------------------------------
+# thd
+# ------------------------------------------------------------------------------
+
+def thd(options):
+    if options.cycles < 1:
+        raise PostError(f"--cycles must be 1 or more, got {options.cycles}")
+    waveform = read_waveform(waveform_path("thd.txt"), ["v(src)", "v(hold)"])
+    time = waveform["time"]
+
+    start, period = last_cycles(time, waveform["v(src)"], options.cycles)
+    value = thd_dbc(time, waveform["v(hold)"], 1 / period, start, options.cycles)
+
+    print(f"thd: {options.cycles} cycles of {1e-3 / period:.4f} kHz from {us(start)}")
+    print(f"thd_dbc = {value:.4f}")
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+BENCHES = {"settle": settle, "acquire": acquire, "thd": thd}
+
+
+def parse(argv):
+    parser = Parser(prog="python -m lazslew.post")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--cycles", type=int, default=2, help="thd: whole cycles in the window")
+    parser.add_argument("--min-window-ns", type=float, help="settle: shortest window accepted")
+    parser.add_argument("--min-open-ns", type=float, help="acquire: shortest open window accepted")
+    parser.add_argument("--min-closed-ns", type=float, help="acquire: shortest closed window accepted")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    bench = argv[0] if argv else "post"
+    try:
+        options = parse(argv)
+        BENCHES[options.bench](options)
+    except (PostError, WaveformError, SettlingError, SpectrumError) as error:
+        message = str(error)
+    except Exception as error:
+        message = f"{type(error).__name__}: {error}"
+    else:
+        return 0
+
+    print(f"lazslew.post {bench}: {' '.join(message.split())}", file=sys.stderr)
+    return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,224 @@
+# ------------------------------------------------------------------------------
+# make_cases.py : synthetic waveforms for the measurement tests
+# ------------------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+SEED = 20240611
+
+LOW, HIGH      = 0.4, 1.6       # V, input range
+RAMP           = 1e-9           # s, source rise and fall
+VDD            = 3.3            # V
+SETTLE_BAND    = 0.18e-3        # V
+ACQUIRE_BAND   = 0.59e-3        # V
+
+# step with a known time constant, one rising edge
+STEP_EDGE      = 20e-9
+STEP_TAU       = 20e-9
+STEP_STOP      = 1020e-9
+
+# unequal rise and fall, edges every microsecond
+PAIR_EDGES     = [20e-9, 1020e-9, 2020e-9, 3020e-9]
+RISE_SLOW_TAUS = [25e-9, 12e-9]
+FALL_SLOW_TAUS = [12e-9, 25e-9, 12.5e-9, 26e-9]
+CUT_STOP       = 1200e-9
+
+# sine with planted harmonics
+SINE_FREQUENCY = 50e3           # Hz
+SINE_OFFSET    = 1.0            # V
+SINE_AMPLITUDE = 0.5            # V
+HOLD_GAIN      = 0.998
+HOLD_PHASE     = 0.05           # rad, lag of hold behind src
+SINE_CYCLES    = 3.25
+SINE_STEP      = 40e-9          # s, mean step
+SECOND_DBC     = -70.0
+THIRD_DBC      = -74.0
+
+# SAR sequence, one cycle per row of taus
+SAR_FIRST_OPEN = 100e-9
+SAR_PERIOD     = 1600e-9
+SAR_STEP_DELAY = 20e-9          # opening edge to source step
+SAR_OPEN_SPAN  = 500e-9         # source step to closing edge
+SAR_OPEN_TAUS  = [15e-9, 18e-9, 15.5e-9, 17.5e-9]
+SAR_CLOSE_TAUS = [30e-9, 24e-9, 29e-9, 24.5e-9]
+SAR_CUT_CLOSED = 300e-9         # closed time left in the cut record
+KICK_DELAY     = 0.3e-9         # switch edge start to charge kick
+HOLD_KICK      = -3e-3          # V, on hold as the switch opens
+OUT_KICK       = 5e-3           # V, on out as the switch closes
+KICK_TAU       = 5e-9
+
+
+# ------------------------------------------------------------------------------
+# Time grids and sources
+# ------------------------------------------------------------------------------
+
+def simulator_grid(stop, breakpoints, rng, first=10e-12, growth=1.3, longest=5e-9):
+    # Steps restart small at every breakpoint and grow, as a simulator's do after a source corner.
+    marks = sorted({mark for mark in breakpoints if 0 < mark < stop} | {stop})
+    times = [0.0]
+    for mark in marks:
+        step = first
+        for _ in range(100000):
+            if times[-1] + 1.5 * step >= mark:
+                break
+            times.append(times[-1] + step)
+            step = min(longest, step * growth * rng.uniform(0.9, 1.1))
+        times.append(mark)
+    return np.array(times)
+
+
+def jittered_grid(stop, mean_step, rng):
+    steps = rng.uniform(0.5, 1.5, int(2 * stop / mean_step)) * mean_step
+    times = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(times[times < stop - 0.5 * mean_step], stop)
+
+
+def ramp(time, start, duration, before, after):
+    fraction = np.clip((time - start) / duration, 0.0, 1.0)
+    return before + (after - before) * fraction
+
+
+def decay(time, start, tau):
+    return np.exp(-np.clip(time - start, 0.0, None) / tau) * (time >= start)
+
+
+def step_source(time, edges, levels):
+    source = np.full_like(time, levels[0])
+    for edge, before, after in zip(edges, levels, levels[1:]):
+        source = np.where(time >= edge, ramp(time, edge, RAMP, before, after), source)
+    return source
+
+
+def settling_response(time, edges, levels, taus):
+    # exponential from the midpoint of each source ramp
+    response = np.full_like(time, levels[0])
+    for edge, before, after, tau in zip(edges, levels, levels[1:], taus):
+        start = edge + RAMP / 2
+        response = np.where(time >= start, after + (before - after) * decay(time, start, tau), response)
+    return response
+
+
+def alternating(count):
+    return [LOW if index % 2 == 0 else HIGH for index in range(count + 1)]
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+
+def step_case(edges, taus, stop, rng):
+    time = simulator_grid(stop, [mark for edge in edges for mark in (edge, edge + RAMP, edge + RAMP / 2)], rng)
+    levels = alternating(len(edges))
+    source = step_source(time, edges, levels)
+    hold = settling_response(time, edges, levels, taus)
+    return {"time": time, "v(src)": source, "v(hold)": hold}
+
+
+def sine_case(harmonic, level_dbc, rng):
+    time = jittered_grid(SINE_CYCLES / SINE_FREQUENCY, SINE_STEP, rng)
+    phase = 2 * math.pi * SINE_FREQUENCY * time
+    source = SINE_OFFSET + SINE_AMPLITUDE * np.sin(phase)
+
+    amplitude = HOLD_GAIN * SINE_AMPLITUDE
+    hold = (SINE_OFFSET + amplitude * np.sin(phase - HOLD_PHASE)
+            + amplitude * 10 ** (level_dbc / 20) * np.sin(harmonic * (phase - HOLD_PHASE) + 0.7))
+    return {"time": time, "v(src)": source, "v(hold)": hold}
+
+
+def sar_timing(count):
+    openings = [SAR_FIRST_OPEN + index * SAR_PERIOD for index in range(count)]
+    steps = [opening + SAR_STEP_DELAY for opening in openings]
+    closings = [step + SAR_OPEN_SPAN for step in steps]
+    return openings, steps, closings
+
+
+def sar_case(stop, rng):
+    count = len(SAR_OPEN_TAUS)
+    openings, steps, closings = sar_timing(count)
+    marks = [edge + offset for edge in openings + steps + closings for offset in (0, RAMP / 2, RAMP, KICK_DELAY)]
+    time = simulator_grid(stop, marks, rng)
+
+    # control and source
+    levels = alternating(count)
+    switch_edges = sorted(openings + closings)
+    control = step_source(time, switch_edges, [VDD if index % 2 == 0 else 0.0 for index in range(2 * count + 1)])
+    source = step_source(time, steps, levels)
+
+    # out follows the source while open, and hold tracks it once closed
+    out = settling_response(time, steps, levels, SAR_OPEN_TAUS)
+    hold = np.full_like(time, levels[0])
+    for index in range(count):
+        held = levels[index] + HOLD_KICK
+        closed = closings[index] + RAMP / 2
+        hold = np.where(time >= openings[index] + KICK_DELAY, held, hold)
+        hold = np.where(time >= closed, levels[index + 1] + (held - levels[index + 1])
+                        * decay(time, closed, SAR_CLOSE_TAUS[index]), hold)
+        kick = OUT_KICK * decay(time, closings[index] + KICK_DELAY, KICK_TAU)
+        next_step = steps[index + 1] if index + 1 < count else math.inf
+        out = np.where((time >= closings[index] + KICK_DELAY) & (time < next_step), hold + kick, out)
+
+    return {"time": time, "v(src)": source, "v(ctl)": control, "v(out)": out, "v(hold)": hold}
+
+
+def sar_stop(closed_time):
+    _, _, closings = sar_timing(len(SAR_OPEN_TAUS))
+    return closings[-1] + RAMP / 2 + closed_time
+
+
+# ------------------------------------------------------------------------------
+# Writers
+# ------------------------------------------------------------------------------
+
+def banner(name):
+    return f"# generated by tests/cases/make_cases.py, do not edit ({name})\n"
+
+
+def wrdata_text(columns):
+    # same layout as ngspice wrdata with wr_singlescale and wr_vecnames
+    header = "".join(f" {name:<15s}" for name in columns) + "\n"
+    rows = zip(*columns.values())
+    return header + "".join("".join(f" {value:.8e} " for value in row) + "\n" for row in rows)
+
+
+def write_cases(folder=HERE):
+    rng = np.random.default_rng(SEED)
+    folder = Path(folder)
+    waveforms = {
+        "step_tau20.txt":    step_case([STEP_EDGE], [STEP_TAU], STEP_STOP, rng),
+        "rise_slow.txt":     step_case(PAIR_EDGES[:2], RISE_SLOW_TAUS, PAIR_EDGES[2], rng),
+        "fall_slow.txt":     step_case(PAIR_EDGES, FALL_SLOW_TAUS, PAIR_EDGES[-1] + 1000e-9, rng),
+        "settle_cut.txt":    step_case(PAIR_EDGES[:2], RISE_SLOW_TAUS, CUT_STOP, rng),
+        "sine_second.txt":   sine_case(2, SECOND_DBC, rng),
+        "sine_third.txt":    sine_case(3, THIRD_DBC, rng),
+        "sar.txt":           sar_case(sar_stop(SAR_PERIOD - SAR_STEP_DELAY - SAR_OPEN_SPAN - RAMP / 2), rng),
+        "sar_cut.txt":       sar_case(sar_stop(SAR_CUT_CLOSED), rng),
+    }
+    texts = {name: banner(name) + wrdata_text(columns) for name, columns in waveforms.items()}
+
+    # broken files
+    whole = texts["rise_slow.txt"]
+    rows = whole.splitlines(keepends=True)
+    last = rows[-1].split()
+    texts["cut_mid_row.txt"] = banner("cut_mid_row.txt") + "".join(rows[1:-1]) + f" {last[0]}  {last[1]}"
+    texts["cut_mid_number.txt"] = (banner("cut_mid_number.txt") + "".join(rows[1:-1])
+                                   + f" {last[0]}  {last[1]}  {last[2][:5]}")
+    texts["time_backwards.txt"] = banner("time_backwards.txt") + "".join(rows[1:200]) + "".join(rows[150:160])
+    texts["no_time.txt"] = banner("no_time.txt") + " v(src)          v(hold)\n" + "".join(
+        " ".join(line.split()[1:]) + "\n" for line in rows[2:40])
+    texts["not_number.txt"] = (banner("not_number.txt") + "".join(rows[1:30])
+                               + rows[30].replace(rows[30].split()[2], "1.2345678-04", 1) + "".join(rows[31:60]))
+    texts["no_rows.txt"] = banner("no_rows.txt") + rows[1]
+
+    for name, text in texts.items():
+        (folder / name).write_text(text)
+    return sorted(texts)
+
+
+if __name__ == "__main__":
+    for name in write_cases(Path(sys.argv[1]) if len(sys.argv) > 1 else HERE):
+        print(name)

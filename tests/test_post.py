@@ -1,0 +1,171 @@
+# ------------------------------------------------------------------------------
+# test_post.py : post scripts of the settle, acquire and thd benches
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import figures, settled_after
+from lazslew import post
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def only_figures(run, names):
+    assert run.code == 0, run.stderr
+    assert run.stderr == ""
+    found = figures(run.stdout)
+    assert sorted(found) == sorted(names)
+    return found
+
+
+def one_line_error(run):
+    assert run.code != 0
+    assert " = " not in run.stdout
+    assert run.stderr.count("\n") == 1
+    return run.stderr
+
+
+# ------------------------------------------------------------------------------
+# settle
+# ------------------------------------------------------------------------------
+
+def test_settle_rise_slower(generator, run_post):
+    found = only_figures(run_post("settle", "rise_slow.txt"), ["time_ns"])
+    expected = settled_after(generator.RISE_SLOW_TAUS[0], 1.2, generator.SETTLE_BAND) * 1e9
+    assert found["time_ns"] == pytest.approx(expected, rel=0.02)
+
+
+def test_settle_fall_slower(generator, run_post):
+    run = run_post("settle", "fall_slow.txt")
+    found = only_figures(run, ["time_ns"])
+    expected = settled_after(max(generator.FALL_SLOW_TAUS), 1.2, generator.SETTLE_BAND) * 1e9
+
+    assert found["time_ns"] == pytest.approx(expected, rel=0.02)
+    assert "falling edge at 3020.5 ns" in run.stdout
+
+
+def test_settle_single_step_with_given_window(generator, run_post):
+    found = only_figures(run_post("settle", "step_tau20.txt", "--min-window-ns", "900"), ["time_ns"])
+    expected = settled_after(generator.STEP_TAU, 1.2, generator.SETTLE_BAND) * 1e9
+    assert found["time_ns"] == pytest.approx(expected, rel=0.02)
+
+
+def test_settle_single_step_without_window_fails(run_post):
+    message = one_line_error(run_post("settle", "step_tau20.txt"))
+    assert "minimum window must be given" in message
+
+
+def test_settle_cut_short_fails(run_post):
+    message = one_line_error(run_post("settle", "settle_cut.txt"))
+    assert "record cut short" in message and "179.5 ns" in message
+
+
+@pytest.mark.parametrize("name, words", [
+    ("cut_mid_row.txt",    "truncated"),
+    ("cut_mid_number.txt", "truncated"),
+    ("time_backwards.txt", "time does not increase"),
+    ("no_time.txt",        "garbled"),
+    ("not_number.txt",     "garbled"),
+    ("no_rows.txt",        "garbled"),
+])
+def test_settle_broken_file_fails(run_post, name, words):
+    message = one_line_error(run_post("settle", name))
+    assert message.startswith("lazslew.post settle: ") and words in message and "settle.txt" in message
+
+
+def test_settle_missing_file_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = post.main(["settle"])
+    stdout, stderr = capsys.readouterr()
+
+    assert code != 0 and stdout == ""
+    assert stderr.count("\n") == 1 and "no such waveform file" in stderr
+
+
+def test_settle_reads_the_current_folder_without_signoff_dir(generator, case, tmp_path, monkeypatch, capsys):
+    shutil.copy(case("rise_slow.txt"), tmp_path / "settle.txt")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.chdir(tmp_path)
+
+    assert post.main(["settle"]) == 0
+    assert "time_ns = " in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# acquire
+# ------------------------------------------------------------------------------
+
+def test_acquire_sar_sequence(generator, run_post):
+    found = only_figures(run_post("acquire", "sar.txt"), ["open_time_ns", "time_ns"])
+
+    band = generator.ACQUIRE_BAND
+    levels = generator.alternating(len(generator.SAR_OPEN_TAUS))
+    open_expected = max(settled_after(tau, 1.2, band) for tau in generator.SAR_OPEN_TAUS)
+    closed_expected = max(settled_after(tau, levels[index] + generator.HOLD_KICK - levels[index + 1], band)
+                          for index, tau in enumerate(generator.SAR_CLOSE_TAUS))
+
+    assert found["open_time_ns"] == pytest.approx(open_expected * 1e9, rel=0.02)
+    assert found["time_ns"] == pytest.approx(closed_expected * 1e9, rel=0.02)
+
+
+def test_acquire_reports_the_worst_cycles(run_post):
+    run = run_post("acquire", "sar.txt")
+    assert "after the falling step at 1720.5 ns" in run.stdout
+    assert "after the rising step, closing edge at 620.5 ns" in run.stdout
+
+
+def test_acquire_cut_short_fails(run_post):
+    message = one_line_error(run_post("acquire", "sar_cut.txt"))
+    assert "closed switch" in message and "record cut short" in message and "300.0 ns" in message
+
+
+def test_acquire_missing_column_fails(run_post):
+    message = one_line_error(run_post("acquire", "rise_slow.txt"))
+    assert "no column v(ctl), v(out)" in message
+
+
+# ------------------------------------------------------------------------------
+# thd
+# ------------------------------------------------------------------------------
+
+def test_thd_second_harmonic(generator, run_post):
+    found = only_figures(run_post("thd", "sine_second.txt"), ["thd_dbc"])
+    assert found["thd_dbc"] == pytest.approx(generator.SECOND_DBC, abs=1.0)
+
+
+def test_thd_third_harmonic_over_three_cycles(generator, run_post):
+    found = only_figures(run_post("thd", "sine_third.txt", "--cycles", "3"), ["thd_dbc"])
+    assert found["thd_dbc"] == pytest.approx(generator.THIRD_DBC, abs=1.0)
+
+
+def test_thd_too_few_cycles_fails(run_post):
+    message = one_line_error(run_post("thd", "sine_second.txt", "--cycles", "4"))
+    assert "holds 3 whole cycles" in message and "4 asked" in message
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def test_command_line_from_project_root(case, tmp_path):
+    shutil.copy(case("sine_second.txt"), tmp_path / "thd.txt")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    run = subprocess.run([sys.executable, "-m", "lazslew.post", "thd"], cwd=ROOT, env=environment,
+                         capture_output=True, text=True, timeout=120)
+
+    assert run.returncode == 0, run.stderr
+    value = figures(run.stdout)["thd_dbc"]
+    assert math.isfinite(value) and value == pytest.approx(-70, abs=1.0)
+
+
+def test_unknown_bench_fails(capsys):
+    assert post.main(["slew"]) != 0
+    stderr = capsys.readouterr().err
+    assert stderr.count("\n") == 1 and "invalid choice: 'slew'" in stderr
