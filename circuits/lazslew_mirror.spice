@@ -5,12 +5,12 @@
 .subckt lazslew_mirror vdd vss a b out
 
 * sink side, driven from a
-XM12  n12 a    vss  vss  sg13_hv_nmos  w=11u  l=0.5u  ng=2
-XM12C out ncas n12  vss  sg13_hv_nmos  w=11u  l=0.5u  ng=2
+XM12  n12 a    vss  vss  sg13_hv_nmos  w=22u  l=1u    ng=4
+XM12C out ncas n12  vss  sg13_hv_nmos  w=22u  l=1u    ng=4
 
 * source side, driven from b through the PMOS mirror
-XM9   n9  b    vss  vss  sg13_hv_nmos  w=11u  l=0.5u  ng=2
-XM9C  d   ncas n9   vss  sg13_hv_nmos  w=11u  l=0.5u  ng=2
+XM9   n9  b    vss  vss  sg13_hv_nmos  w=22u  l=1u    ng=4
+XM9C  d   ncas n9   vss  sg13_hv_nmos  w=22u  l=1u    ng=4
 XM7   d   d    vdd  vdd  sg13_hv_pmos  w=20u  l=0.5u  ng=4
 XM8   out d    vdd  vdd  sg13_hv_pmos  w=20u  l=0.5u  ng=4
 

@@ -5,12 +5,12 @@
 .subckt lazslew_wta vdd vss inp inm nbias a b
 
 * input pair
-XM1   a   inp  s    s    sg13_hv_pmos  w=40u  l=0.5u  ng=8
-XM2   b   inm  s    s    sg13_hv_pmos  w=40u  l=0.5u  ng=8
+XM1   a   inp  s    s    sg13_hv_pmos  w=120u l=0.5u  ng=24
+XM2   b   inm  s    s    sg13_hv_pmos  w=120u l=0.5u  ng=24
 
 * followers
-XM3   xp  inp  s    s    sg13_hv_pmos  w=16u  l=0.5u  ng=4
-XM4   xm  inm  s    s    sg13_hv_pmos  w=16u  l=0.5u  ng=4
+XM3   xp  inp  s    s    sg13_hv_pmos  w=48u  l=0.5u  ng=12
+XM4   xm  inm  s    s    sg13_hv_pmos  w=48u  l=0.5u  ng=12
 
 * shunts
 XM5   s   gp   vdd  vdd  sg13_hv_pmos  w=40u  l=0.5u  ng=8

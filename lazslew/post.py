@@ -41,16 +41,22 @@ def worst(results):
 # settle
 # ------------------------------------------------------------------------------
 
-def settle(options):
-    waveform = read_waveform(waveform_path("settle.txt"), ["v(src)", "v(hold)"])
+def settle_record(name, min_window_ns):
+    waveform = read_waveform(waveform_path(name), ["v(src)", "v(hold)"])
     time = waveform["time"]
 
     windows = edge_windows(find_edges(time, waveform["v(src)"]), time[-1])
-    minimum = minimum_windows(windows, seconds(options.min_window_ns))
-    result = worst(settle_windows(time, waveform["v(hold)"], windows, SETTLE_BAND, minimum))
+    minimum = minimum_windows(windows, seconds(min_window_ns))
+    return worst(settle_windows(time, waveform["v(hold)"], windows, SETTLE_BAND, minimum)), len(windows)
+
+
+def settle(options):
+    results = {name: settle_record(name, options.min_window_ns) for name in options.records or ["settle.txt"]}
+    name = max(results, key=lambda key: results[key][0].time)
+    result, count = results[name]
 
     edge = result.window.edge
-    print(f"settle: worst of {len(windows)} edges is the {edge.direction} edge at {ns(edge.time)}")
+    print(f"settle: worst of {count} edges in {name} is the {edge.direction} edge at {ns(edge.time)}")
     print(f"time_ns = {result.time * 1e9:.4f}")
 
 
@@ -150,6 +156,7 @@ def parse(argv):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--cycles", type=int, default=2, help="thd: whole cycles in the window")
     parser.add_argument("--min-window-ns", type=float, help="settle: shortest window accepted")
+    parser.add_argument("--records", nargs="+", help="settle: waveform files, the worst of them is printed")
     parser.add_argument("--min-open-ns", type=float, help="acquire: shortest open window accepted")
     parser.add_argument("--min-closed-ns", type=float, help="acquire: shortest closed window accepted")
     return parser.parse_args(argv)

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import figures, settled_after
+from conftest import PostRun, figures, settled_after
 from lazslew import post
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -49,6 +49,20 @@ def test_settle_fall_slower(generator, run_post):
 
     assert found["time_ns"] == pytest.approx(expected, rel=0.02)
     assert "falling edge at 3020.5 ns" in run.stdout
+
+
+@pytest.mark.parametrize("order", [("rise_slow.txt", "fall_slow.txt"), ("fall_slow.txt", "rise_slow.txt")])
+def test_settle_worst_of_records(generator, case, tmp_path, monkeypatch, capsys, order):
+    for name in order:
+        shutil.copy(case(name), tmp_path / name)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = post.main(["settle", "--records", *order])
+    stdout, stderr = capsys.readouterr()
+
+    found = only_figures(PostRun(code, stdout, stderr), ["time_ns"])
+    slowest = max(generator.RISE_SLOW_TAUS + generator.FALL_SLOW_TAUS)
+    assert found["time_ns"] == pytest.approx(settled_after(slowest, 1.2, generator.SETTLE_BAND) * 1e9, rel=0.02)
+    assert "in fall_slow.txt" in stdout
 
 
 def test_settle_single_step_with_given_window(generator, run_post):
