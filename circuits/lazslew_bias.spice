@@ -1,18 +1,23 @@
 * ------------------------------------------------------------------------------
-* lazslew_bias.spice : reference diode and filtered sink gate line
+* lazslew_bias.spice : reference diode and sink gate line
 * ------------------------------------------------------------------------------
 
 .subckt lazslew_bias vdd vss ibias nbias
 
-* reference diode, 5 uA from the bench
-XMB1  ibias ibias vss  vss  sg13_hv_nmos  w=4u  l=4u  ng=1
+* reference diode
+XMB1  ibias ibias vss  vss  sg13_hv_nmos  w=4u  l=4u  ng=1   ; 5 uA at about 0.9 V, 4u long like every sink it sets
 
-* gate line filter
-XRB1  ibias nbias vss  rppd  w=1u  l=20u
-XCB1  nbias vss  cap_cmim  w=26u  l=26u
+* turn through a PMOS pair at half current
+XMB2  pbias ibias vss  vss  sg13_hv_nmos  w=2u  l=4u  ng=1   ; 2.5 uA, half of the 5 uA bias line in the supply budget
+XMB3  pbias pbias vdd  vdd  sg13_hv_pmos  w=2u  l=4u  ng=1
+XMB4  nbias pbias vdd  vdd  sg13_hv_pmos  w=2u  l=4u  ng=1   ; 2.5 uA, the other half
+
+* sink gate line, kept off the reference pin
+XMB5  nbias nbias vss  vss  sg13_hv_nmos  w=2u  l=4u  ng=1   ; same density as XMB1, so a 1u/4u sink carries 1.25 uA
 
 * wire loads, estimated
 XCW1  ibias vss  cparasitic  c=5f
-XCW2  nbias vss  cparasitic  c=10f
+XCW2  pbias vss  cparasitic  c=5f
+XCW3  nbias vss  cparasitic  c=20f
 
 .ends lazslew_bias
