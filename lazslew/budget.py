@@ -37,13 +37,13 @@ SLOW_SPREAD       = 1.5          # gm1 gm9 R / C at ss_hot falls by about what i
 FAST_SPREAD       = 1.5          # gm1 gm9 R / C at ff_cold against tt
 TEMPERATURE       = 300.15       # K, tt
 
-# The class AB stage without feedback bends a full-swing sine by a few percent, and this level
-# sets the loop gain that must be left at the test frequency.
-OPEN_LOOP_HARMONIC_DBC = -24.0
+# Harmonic of the class AB stage without feedback, which sets the loop gain left at 50 kHz.
+# Read off the schematic at ss_hot: -74 dBc on the capacitor with about 41 dB of loop gain.
+OPEN_LOOP_HARMONIC_DBC = -33.0
 
-# Output device conductance rises toward the ends of the swing. Half the mid-swing gain there is
-# taken until the gain against output voltage is simulated.
-GAIN_AT_SWING_END = 0.5
+# Output conductance rises toward the ends of the swing. The DC sweep of the schematic at ss_hot
+# keeps 0.95 of the mid-swing gain at 0.5 and 1.5 V, and 0.9 is taken for margin.
+GAIN_AT_SWING_END = 0.9
 
 # input pair noise
 PAIR_GM_OVER_ID   = 15.0         # 1/V, moderate inversion
@@ -53,9 +53,11 @@ NOISE_EXCESS      = 1.5          # load, R1 R2 and mirrors add half the pair's o
 # quiescent branches at 3.3 V, 27 C, tt
 BIAS_CURRENT      = 5e-6         # A, I_B of each FVF follower
 PAIR_RATIO        = 2.5          # M1/M3
-FOLD_MIRROR       = 0.5          # of I_B
-FOLD_SINK         = 0.25         # of I_B
-OUTPUT_RATIO      = 1.0          # M9 to M7, M12 to M8
+FOLD_MIRROR       = 0.5          # of I_B, NMOS then PMOS diode
+FOLD_PUSH         = 0.5          # of I_B into G, taken by the fixed and the cross-coupled sink
+CLAMP_REPLICA     = 0.25         # of I_B
+OUTPUT_RATIO      = 0.7          # M9 and M12 at 1u against the 2u load, read off the tt operating point
+CASCODE_BIAS      = 3.4e-6       # A, long PMOS into the cascode gate diode
 BIAS_DISTRIBUTION = 5e-6         # A
 
 
@@ -141,9 +143,11 @@ def quiescent_currents(bias=BIAS_CURRENT):
     pair = 2 * PAIR_RATIO * bias
     return {
         "FVF followers":     2 * bias,
-        "FVF folds":         2 * (FOLD_MIRROR + FOLD_SINK) * bias,
+        "FVF folds":         2 * (FOLD_MIRROR + FOLD_PUSH) * bias,
+        "FVF clamp replica": CLAMP_REPLICA * bias,
         "Input pair":        pair,
         "Output mirrors":    OUTPUT_RATIO * pair,
+        "Cascode gate":      CASCODE_BIAS,
         "Bias distribution": BIAS_DISTRIBUTION,
     }
 

@@ -71,8 +71,9 @@ def test_peak_current():
 
 def test_quiescent_current():
     branches = budget.quiescent_currents(5e-6)
-    assert branches["FVF folds"] == pytest.approx(7.5e-6)
-    assert sum(branches.values()) == pytest.approx(72.5e-6)
+    assert branches["FVF folds"] == pytest.approx(10e-6)
+    assert branches["Input pair"] == pytest.approx(25e-6)
+    assert sum(branches.values()) == pytest.approx(72.15e-6)
 
 
 def test_targets_hold_together():
@@ -86,5 +87,5 @@ def test_targets_hold_together():
 
 def test_table_prints_every_row():
     text = budget.table(budget.targets())
-    assert "72.5" in text
+    assert "72.2" in text
     assert "nan" not in text.lower()

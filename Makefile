@@ -1,0 +1,62 @@
+# ------------------------------------------------------------------------------
+# Makefile : lazslew buffer, benches, tests and sign-off
+# ------------------------------------------------------------------------------
+
+PYTHON  := build/venv/bin/python
+SIGNOFF := signoff
+CONFIG  := signoff/lazslew.toml
+
+.PHONY: all main setup test pytest signoff budget tolerance plots clean
+
+all: main
+
+# ------------------------------------------------------------------------------
+# Setup
+# ------------------------------------------------------------------------------
+
+# numpy, scipy, pytest and matplotlib come from PyPI into a venv of the clone
+setup: build/venv/.done
+
+build/venv/.done: requirements.txt
+	python3 -m venv build/venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Main job: acquisition and settling at tt
+# ------------------------------------------------------------------------------
+
+main: setup
+	$(SIGNOFF) sim $(CONFIG) acquire --corner tt
+	$(SIGNOFF) sim $(CONFIG) settle --corner tt
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+test: pytest signoff
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
+# Design studies
+# ------------------------------------------------------------------------------
+
+budget: setup
+	$(PYTHON) -m lazslew.budget
+
+tolerance: setup
+	$(PYTHON) benches/tolerance.py
+
+plots: setup
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,130 @@
+Design failures
+===============
+
+Each failure met while designing the first release is listed with its symptom, cause, fix and the
+run that showed it. "Hand run" means ngspice on a deck made from the bench with the kit's corner
+libraries, outside signoff. Every figure is from the schematic.
+
+1. Input pair body effect
+-------------------------
+
+Symptom
+   With the bulks of M1 to M4 at vdd, S sat 1.11 V above the input at tt, 1.0 V.
+Cause
+   The nwell at vdd puts 1.1 V of source-bulk bias on the pair and raises its threshold from
+   0.65 V to 1.06 V. At in = 1.6 V on a 3.0 V supply the shunts would have no drain voltage left.
+Fix
+   The bulks of M1 to M4 go to S. VSG fell to 0.60 V.
+Run
+   Operating point at tt, in = 1.0 V, hand run of the first cut.
+
+2. Output mirror without cascodes
+---------------------------------
+
+Symptom
+   Systematic offset of 21 mV, one FVF shunt off at rest, and an estimated DC gain near 41 dB.
+Cause
+   M9 sat at 2.56 V of drain and M12 at 1.0 V, and the 0.5 um hv NMOS has 4.3 uS of output
+   conductance at 15 uA.
+Fix
+   NMOS cascodes M9C and M12C hold both drains near 0.3 V. Their gate comes from a long PMOS into
+   a diode inside lazslew_mirror. The offset fell to 2.9 mV.
+Run
+   Operating point at tt, hand run of the first cut.
+
+3. FVF loop margin
+------------------
+
+Symptom
+   fvf.pm_deg of 43.7 deg with both FVFs active.
+Cause
+   The fold mirrors at 2 um length put the pole of the PMOS diode near 60 MHz, three times the
+   FVF crossover.
+Fix
+   The fold devices went to 1 um at the same W/L. The margin rose to 94 deg.
+Run
+   benches/fvf.py by hand at tt.
+
+4. Noise and offset of the load
+-------------------------------
+
+Symptom
+   Output noise of 85.7 uVrms at tt and 90.2 uVrms at ss_hot. Offset sigma of 5.9 mV, with one
+   sample at 21.7 mV.
+Cause
+   The NMOS load M10 and M11 (11 um by 0.5 um) had the same gm as the pair and dominated the noise.
+   The kit's hv NMOS mismatch, about 15 mV um read off the mismatch samples, gave 15 mV of
+   threshold difference between M10 and M11 in the worst sample.
+Fix
+   M1 and M2 to 120 um (gm/Id near 20), M10 and M11 to 44 um by 2 um, M9 and M12 to 22 um by
+   1 um. Noise fell to 54 to 65 uVrms and the offset sigma to 2.0 mV.
+Run
+   ``signoff run signoff/lazslew.toml``, before and after the resize.
+
+5. THD at ss_hot
+----------------
+
+Symptom
+   -68.2 dBc at ss_hot before the resize of failure 4, -66.6 dBc after it, mostly second harmonic.
+Cause
+   The loop gain at 50 kHz was near 38 dB at ss_hot (closed-switch f_u of 4 MHz). The WTA stage
+   rectifies part of the error signal into common-mode current, and what the output stage does not
+   reject appears as second harmonic in proportion to the error. The static transfer was not the
+   cause: its curvature over 0.5 to 1.5 V is 15 uV.
+Fix
+   R1 and R2 from 10 to 15 kOhm, which raises gm9 R from 1.2 to 1.8. THD is -74.2 dBc at ss_hot.
+   The open-switch margin at ff_cold fell from 65 to 50 deg, and 20 kOhm would have left 37 deg.
+Run
+   Hand runs of thd at ss_hot and tt and of loop at ss_hot and ff_cold, then ``signoff run``.
+
+6. Output mirror length against the load
+----------------------------------------
+
+Symptom
+   With M9 and M12 at 0.5 um against the 2 um load, the closed-switch f_u ran from 3.3 MHz at
+   ss_hot to 13 MHz at ff_cold, and THD fell to -64 dBc at ss_hot.
+Cause
+   The current ratio of a mirror with unequal lengths moves with process and temperature.
+Fix
+   The 1 um mirror devices were kept.
+Run
+   Hand runs of thd and loop at ss_hot and ff_cold.
+
+7. Post-script figure names
+---------------------------
+
+Symptom
+   The figures printed by the settle, acquire and thd post scripts were not read.
+Cause
+   They were printed as ``settle.time_ns = ...``. A printed figure name carries no bench prefix, as
+   the row's figure adds it.
+Fix
+   The post scripts print ``time_ns``, ``open_time_ns`` and ``thd_dbc``.
+Run
+   ``signoff sim`` of the ron bench in a scratch configuration.
+
+8. Resistor in the bias line
+----------------------------
+
+Symptom
+   The r3_cmc model warned that the voltage on its body exceeded vmax in every run.
+Cause
+   An rppd filter resistor in the sink gate line sat 0.9 V above its body terminal at vss.
+Fix
+   The filter was removed, and lazslew_bias turns the reference through a PMOS pair into its own
+   diode at nbias.
+Run
+   Noise bench at tt, hand run.
+
+9. Wire loads counted twice
+---------------------------
+
+Symptom
+   Open-switch margin at ff_cold fell from 50.4 to 48.2 deg when wire loads were added to
+   lazslew_wta.
+Cause
+   a and b already carried their estimated wire load in lazslew_load.
+Fix
+   The load on a and b stays in lazslew_load only. The margin is 49.0 deg.
+Run
+   ``signoff run signoff/lazslew.toml``.
