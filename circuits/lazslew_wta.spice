@@ -11,13 +11,13 @@
 * Bulks go to S, not vdd. With the nwell at vdd the body effect adds about
 * 0.4 V to VSG and S runs out of headroom at in = 1.6 V on a 3.0 V supply.
 XM1   a   inp  s    s    sg13_hv_pmos  w=120u l=0.5u  ng=24  ; gm/Id near 20 at 11.6 uA, 0.23 mS for the closed-switch f_u and 60 um2 for offset
-XM2   b   inm  s    s    sg13_hv_pmos  w=120u l=0.5u  ng=24
+XM2   b   inm  s    s    sg13_hv_pmos  w=120u l=0.5u  ng=24  ; matches XM1
 XM3   xp  inp  s    s    sg13_hv_pmos  w=48u  l=0.5u  ng=12  ; pair to follower ratio 2.5, so the pair rests at 2.5 I_B
-XM4   xm  inm  s    s    sg13_hv_pmos  w=48u  l=0.5u  ng=12
+XM4   xm  inm  s    s    sg13_hv_pmos  w=48u  l=0.5u  ng=12  ; matches XM3
 
 * shunts
 XM5   s   gp   vdd  vdd  sg13_hv_pmos  w=40u  l=0.5u  ng=8   ; 2 mA at VSG = 2.3 V, the class AB peak with margin over 1 mA
-XM6   s   gm   vdd  vdd  sg13_hv_pmos  w=40u  l=0.5u  ng=8
+XM6   s   gm   vdd  vdd  sg13_hv_pmos  w=40u  l=0.5u  ng=8   ; matches XM5
 
 * ------------------------------------------------------------------------------
 * Folds
@@ -27,21 +27,21 @@ XM6   s   gm   vdd  vdd  sg13_hv_pmos  w=40u  l=0.5u  ng=8
 XM13  xp  xp   vss  vss  sg13_hv_nmos  w=2u   l=1u    ng=1   ; X one VGS above vss, 0.8 V at tt, inside the follower's window at in = 0.4 V
 XM15  fp  xp   vss  vss  sg13_hv_nmos  w=1u   l=1u    ng=1   ; half of the follower current by size
 XM17  fp  fp   vdd  vdd  sg13_hv_pmos  w=2u   l=1u    ng=1   ; 1u lengths keep the fold poles near 100 MHz, 2u left 44 deg of FVF margin
-XM19  gp  fp   vdd  vdd  sg13_hv_pmos  w=2u   l=1u    ng=1
-XM21  gp  nbias vss vss  sg13_hv_nmos  w=1u   l=4u    ng=1   ; fixed sink, I_B / 4
+XM19  gp  fp   vdd  vdd  sg13_hv_pmos  w=2u   l=1u    ng=1   ; 1:1 from XM17, so G is pushed by half the follower current
+XM21  gp  nbias vss vss  sg13_hv_nmos  w=1u   l=4u    ng=1   ; fixed sink, I_B / 4 from the 1.25 uA sink line
 XM23  gp  xm   vss  vss  sg13_hv_nmos  w=0.5u l=1u    ng=1   ; a quarter of the other follower's current, pulls G down hard when that side swings
 XM25  gp  vcl  vss  vdd  sg13_hv_pmos  w=2u   l=0.5u  ng=1   ; clamp, copy of XM28
 XC5   gp  vdd  cap_cmim  w=5.8u  l=5.8u                      ; 50 fF, FVF crossover near 20 MHz
 
 * inm side
-XM14  xm  xm   vss  vss  sg13_hv_nmos  w=2u   l=1u    ng=1
-XM16  fm  xm   vss  vss  sg13_hv_nmos  w=1u   l=1u    ng=1
-XM18  fm  fm   vdd  vdd  sg13_hv_pmos  w=2u   l=1u    ng=1
-XM20  gm  fm   vdd  vdd  sg13_hv_pmos  w=2u   l=1u    ng=1
-XM22  gm  nbias vss vss  sg13_hv_nmos  w=1u   l=4u    ng=1
-XM24  gm  xp   vss  vss  sg13_hv_nmos  w=0.5u l=1u    ng=1
-XM26  gm  vcl  vss  vdd  sg13_hv_pmos  w=2u   l=0.5u  ng=1
-XC6   gm  vdd  cap_cmim  w=5.8u  l=5.8u
+XM14  xm  xm   vss  vss  sg13_hv_nmos  w=2u   l=1u    ng=1   ; matches XM13
+XM16  fm  xm   vss  vss  sg13_hv_nmos  w=1u   l=1u    ng=1   ; matches XM15
+XM18  fm  fm   vdd  vdd  sg13_hv_pmos  w=2u   l=1u    ng=1   ; matches XM17
+XM20  gm  fm   vdd  vdd  sg13_hv_pmos  w=2u   l=1u    ng=1   ; matches XM19
+XM22  gm  nbias vss vss  sg13_hv_nmos  w=1u   l=4u    ng=1   ; matches XM21
+XM24  gm  xp   vss  vss  sg13_hv_nmos  w=0.5u l=1u    ng=1   ; matches XM23
+XM26  gm  vcl  vss  vdd  sg13_hv_pmos  w=2u   l=0.5u  ng=1   ; matches XM25
+XC6   gm  vdd  cap_cmim  w=5.8u  l=5.8u                      ; matches XC5
 
 * ------------------------------------------------------------------------------
 * Clamp level
@@ -51,7 +51,7 @@ XC6   gm  vdd  cap_cmim  w=5.8u  l=5.8u
 * to vdd. The clamp stops G at the level where a quarter-size shunt copy carries
 * 1.25 uA, so the idle shunt keeps about 5 uA and takes over a step at once.
 XM27  vr  vr   vdd  vdd  sg13_hv_pmos  w=10u  l=0.5u  ng=2   ; a quarter of XM5
-XM28  vcl vcl  vr   vdd  sg13_hv_pmos  w=2u   l=0.5u  ng=1
+XM28  vcl vcl  vr   vdd  sg13_hv_pmos  w=2u   l=0.5u  ng=1   ; clamp reference, copy of XM25 and XM26
 XM29  vcl nbias vss vss  sg13_hv_nmos  w=1u   l=4u    ng=1   ; 1.25 uA
 
 * ------------------------------------------------------------------------------

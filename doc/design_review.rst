@@ -70,4 +70,5 @@ the reason for none, and the test or run that covers it. Figures are from the sc
 
 The findings that the first review checked and found sound (polarity, output charge, error budget,
 time constants, WTA distortion, closed-switch zero, offset budget, power-up, kickback and run time)
-needed no change.
+needed no change. Power-up gained a project row, power_up, because the cross-coupled sinks of S1
+could in principle hold both shunts on (doc/failures.rst, failure 10).

@@ -128,3 +128,23 @@ Fix
    The load on a and b stays in lazslew_load only. The margin is 49.0 deg.
 Run
    ``signoff run signoff/lazslew.toml``.
+
+10. Second stable state of the folds
+------------------------------------
+
+Symptom
+   With the X diodes widened to 20 um (to lower X and widen the follower's window), the operating
+   point at tt settled with both gates near 0.3 V, S at 2.59 V and 8.3 mA of supply current.
+Cause
+   The cross-coupled sinks were widened with the diodes and could then sink more than the 2 um PMOS
+   push mirrors can deliver. Once both followers carry a large current, each gate is pulled down
+   harder than it is pushed up, so both shunts stay on.
+Fix
+   The wide diodes were dropped. The cross-coupled sinks stay small enough to saturate below the
+   push mirrors' reach. From a nodeset at the latched state the operating point returns to the
+   normal one at all four corners, and the project row power_up starts the buffer from 0 V on a
+   10 us supply ramp at every corner. The follower's window at in = 0.4 V stays narrow and is
+   listed in signoff/pending.
+Run
+   Hand runs of the operating point at tt and at the four corners with the nodeset, then
+   ``signoff sim signoff/lazslew.toml powerup`` at the four corners.

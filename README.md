@@ -61,6 +61,7 @@ schematic (no extracted netlist exists yet). Each corner is the lock's: tt (3.3 
 | FVF loop margin (deg) | 45 | 91.2 | 91.9 | 87.9 | 93.9 | schematic |
 | Overshoot of a 20 mV step (%) | 10 | 1.9 | 2.0 | 0.1 | 8.1 | schematic |
 | Supply current, reference excluded (uA) | 90 | 71.4 | | | | schematic |
+| Supply current after power-up from 0 V (uA) | 90 | 70.3 | 61.6 | 71.5 | 67.5 | schematic |
 | Switch on-resistance (Ohm) | 300 | 46.0 | 76.2 | 105.9 | 24.1 | schematic |
 
 The input offset sigma is 1.62 mV over 30 fixed-seed mismatch samples at tt (limit 4 mV), from the
@@ -124,5 +125,7 @@ tighter tolerances.
 Every transistor row is met at all four corners on the schematic. signoff/pending lists what is not
 built yet: the drawn and extracted core, the crossings of the ranges, the kit-rule script, the
 Verilog-A model with its agreement row and long records, the datasheet, the two remaining planted
-faults and the power-down mode. doc/design_review.rst keeps the review findings and the run that
-covers each, and doc/failures.rst the design failures met so far.
+faults and the power-down mode. It also lists one sizing target of the plan that is missed: at
+in = 0.4 V the FVF follower has only 0.02 V over its saturation voltage at ss_hot.
+doc/design_review.rst keeps the review findings and the run that covers each, and doc/failures.rst
+the design failures met so far.
