@@ -113,7 +113,8 @@ Junction areas are non-zero in the simulated netlist. The kit's sg13_hv wrapper 
 and pd from w and ng when they are left at 0, which was checked once by printing them from the
 operating point at tt (`print @n.xdut.xcore.xwta.xm1.nsg13_hv_pmos[as]` and the same for ad, ps and
 pd on six devices across the four blocks, all non-zero; M1 has as = 24.3 pm2). The rppd resistors make
-thermal noise in .noise: R1 and R2 appear among the device contributions of the noise bench at tt.
+thermal noise in .noise: R1 and R2 appear among the device contributions of a hand run of the noise
+bench at tt with per-device output.
 The noise figure is an estimate from .noise at out, with the 10 kOhm source resistor noiseless.
 
 The offset bench draws its 30 samples from the kit's mismatch models with fixed seeds. The settle,
