@@ -148,3 +148,17 @@ Fix
 Run
    Hand runs of the operating point at tt and at the four corners with the nodeset, then
    ``signoff sim signoff/lazslew.toml powerup`` at the four corners.
+
+11. Planted fault out of date
+-----------------------------
+
+Symptom
+   The faults check ended in ERROR: patch rejected its only hunk of tests/faults/wide_fold_sink.patch.
+Cause
+   The comments beside the fold devices of lazslew_wta.spice changed after the patch was made, so
+   its context lines no longer matched.
+Fix
+   The patch was made again from the current file. Any edit within three lines of XM21 needs the
+   same.
+Run
+   ``signoff run signoff/lazslew.toml``, then ``signoff run signoff/lazslew.toml --only faults``.
