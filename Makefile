@@ -46,6 +46,17 @@ signoff: setup
 	done
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+.PHONY: layout
+
+layout: build/gds/lazslew_core.gds
+
+build/gds/lazslew_core.gds: layout/lazslew_core.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r layout/lazslew_core.py
+
+# ------------------------------------------------------------------------------
 # Design studies
 # ------------------------------------------------------------------------------
 

@@ -30,7 +30,7 @@ xcs    hold  0      cap_cmim  w=51.6u  l=51.6u
 set wr_singlescale
 set wr_vecnames
 tran 0.2n 5u
-wrdata acquire.txt v(src) v(ctl) v(out) v(hold)
+wrdata acquire.txt v(src) v(ctl) v(out) v(hold) v(in)
 .endc
 
 .end

@@ -11,13 +11,23 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-SCHEMATIC = ROOT / "circuits" / "lazslew_wta.spice"
-CORE = ROOT / "circuits" / "lazslew_core.spice"
+sys.path.insert(0, str(ROOT))
+
+from lazslew import netlist  # noqa: E402
+
 SWITCH = ROOT / "benches" / "sample_switch.spice"
+
+SHUNT_MODEL = "sg13_hv_pmos"
+SHUNT_NETS  = {"drain": "s", "source": "vdd"}
+PROBE_NET   = "fvf_shunt"
 
 # differential input of each state; 0 is balanced, the others let one side lead
 STATES = {"balanced": 0.0, "inp_leading": 0.01, "inm_leading": -0.01}
 COMMON_MODE = 1.0
+
+NGSPICE_ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|interrupted due to error|"
+                           r"timestep too small|no such command|^undefined parameter|unable to open input file|"
+                           r"^too (few|many) parameters for subcircuit")
 
 
 class CutError(RuntimeError):
@@ -28,88 +38,43 @@ class CutError(RuntimeError):
 # Netlist cut
 # ------------------------------------------------------------------------------
 
-def subcircuits(text):
-    """{name: (ports, body lines)} of every .subckt, with continuation lines joined."""
-    lines = re.sub(r"\n\+", " ", text).split("\n")
-    found, name = {}, None
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            name = words[1]
-            found[name] = ([word for word in words[2:] if "=" not in word], [])
-        elif keyword == ".ends":
-            name = None
-        elif name:
-            found[name][1].append(line)
-    return found
+def probed(text, circuits=netlist.CIRCUITS):
+    """(probed netlist, where the cut subcircuit sits below xcore, S net, shunt pieces) for the netlist's text."""
+    whole = netlist.read(text + "\n" + netlist.completed(text, [netlist.CORE], circuits))
+    reference = netlist.schematic_reference(SHUNT_MODEL, SHUNT_NETS, circuits)
+    found = netlist.located(whole, SHUNT_MODEL, SHUNT_NETS, reference)
+    holder = whole.subcircuits[found[0].subcircuit]
 
-
-def is_source_net(net):
-    return re.fullmatch(r"(?i)(.*[._])?s", net) is not None
-
-
-def shunts(ports, body):
-    """The PMOS devices whose drain is on the S net and whose source is on the supply port."""
-    supply = ports[0]
-    cut = []
-    for line in body:
-        words = line.split()
-        if len(words) >= 6 and words[0][0].lower() == "x" and words[5].lower() == "sg13_hv_pmos":
-            drain, source = words[1], words[3]
-            if is_source_net(drain) and source == supply:
-                cut.append((line, drain))
-    return cut
-
-
-def find_cut(text):
-    """(subcircuit, S net, shunt lines) of the one subcircuit that holds shunts on a net named S."""
-    hits = [(name, ports, body, shunts(ports, body)) for name, (ports, body) in subcircuits(text).items()]
-    hits = [hit for hit in hits if hit[3]]
-    if len(hits) != 1:
-        raise CutError(f"expected one subcircuit with shunts on a net named s, found {len(hits)}")
-    name, ports, body, cut = hits[0]
-    nets = {drain for _, drain in cut}
+    # shunt drains onto their own net
+    changed, nets = {}, set()
+    for piece in found:
+        ends = [position for position in (1, 3) if netlist.named(piece.instance.nodes[position - 1], "s")]
+        if len(ends) != 1:
+            raise CutError(f"{piece.instance.name} in {holder.name} has no single drain or source on s")
+        nets.add(piece.instance.nodes[ends[0] - 1])
+        changed[piece.instance.index] = netlist.renode(whole.lines[piece.instance.index], ends[0], PROBE_NET)
     if len(nets) != 1:
-        raise CutError(f"shunt drains of {name} lie on more than one net: {sorted(nets)}")
-    return name, nets.pop(), [line for line, _ in cut]
+        raise CutError(f"shunt drains of {holder.name} lie on more than one net: {' '.join(sorted(nets))}")
+    net = nets.pop()
+    if any(PROBE_NET in one.nodes for one in holder.instances) or PROBE_NET in holder.ports:
+        raise CutError(f"{holder.name} already has a net named {PROBE_NET}")
 
-
-def probed_netlist(text, expected):
-    name, net, lines = find_cut(text)
-    if len(lines) != expected:
-        raise CutError(f"the cut in {name} finds {len(lines)} shunts on {net}, the schematic has {expected}")
-
-    # shunt drains onto their own net, probe between it and S
-    out = []
-    inside = None
-    for line in re.sub(r"\n\+", " ", text).split("\n"):
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            inside = words[1]
-        if inside == name and line in lines:
-            words[1] = "fvf_shunt"
-            line = " ".join(words)
-        if inside == name and words and words[0].lower() == ".ends":
-            out.append("vfvfprobe fvf_shunt " + net + " dc 0 ac {tian_v}")
-            out.append("ifvfprobe 0 " + net + " dc 0 ac {tian_i}")
-            inside = None
-        out.append(line)
-    return "\n".join(out), name, net, len(lines)
+    # Tian probe between the shunts and the rest of S
+    probe = [f"vfvfprobe {PROBE_NET} {net} dc 0 ac {{tian_v}}",
+             f"ifvfprobe 0 {net} dc 0 ac {{tian_i}}"]
+    text = netlist.edited(whole, changed, {holder.name: probe})
+    path = ".".join(("xcore",) + found[0].path[:-1])
+    return text, path, net, found
 
 
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(header, netlist, differential, path, net):
-    core = "\n".join(line for line in CORE.read_text().split("\n") if not line.lower().startswith(".include"))
+def deck(header, probed_path, differential, path, net):
     return f"""fvf loop gain at S
 .include {header}
-.include {netlist}
-{core}
+.include {probed_path}
 .include {SWITCH}
 .param tian_v=1 tian_i=0
 
@@ -140,17 +105,6 @@ wrdata current_run.txt real(probe_v) imag(probe_v) real(probe_i) imag(probe_i)
 .endc
 .end
 """
-
-
-def instance_path(name):
-    """Where the cut subcircuit sits below the deck's xcore."""
-    if name == "lazslew_core":
-        return "xcore"
-    for line in CORE.read_text().split("\n"):
-        words = line.split()
-        if words and words[0][0].lower() == "x" and words[-1] == name:
-            return "xcore." + words[0].lower()
-    raise CutError(f"lazslew_core holds no instance of {name}")
 
 
 # ------------------------------------------------------------------------------
@@ -199,22 +153,21 @@ def simulate(folder, text):
     (folder / "fvf.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "fvf.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
     (folder / "fvf.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^(Error|.*error:)", done.stdout + done.stderr):
+    if done.returncode != 0 or NGSPICE_ERROR.search(done.stdout + done.stderr):
         raise CutError(f"ngspice failed in {folder}, see fvf.log")
     return read_run(folder / "voltage_run.txt"), read_run(folder / "current_run.txt")
 
 
 def main():
-    header, netlist, folder = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    if not (header and netlist and folder):
+    header, netlist_path, folder = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    if not (header and netlist_path and folder):
         raise CutError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
     folder = Path(folder)
 
-    expected = len(find_cut(SCHEMATIC.read_text())[2])
-    probed, name, net, count = probed_netlist(Path(netlist).read_text(), expected)
-    (folder / "probed.spice").write_text(probed)
-    path = instance_path(name)
-    print(f"cut {count} shunts of {name} from {net}")
+    text, path, net, found = probed(Path(netlist_path).read_text())
+    (folder / "probed.spice").write_text(text)
+    print(f"fvf: cut {len(found)} shunt device{'s' * (len(found) != 1)} in {found[0].subcircuit}, "
+          f"{netlist.width(found) * 1e6:.4g} um in all, from {net}")
 
     worst = None
     for state, differential in STATES.items():
@@ -228,6 +181,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (CutError, OSError, ValueError, subprocess.TimeoutExpired) as error:
+    except (CutError, netlist.NetlistError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"fvf: {error}", file=sys.stderr)
         sys.exit(1)

@@ -10,6 +10,6 @@
 
 XWTA     vdd vss inp inm nbias a b  lazslew_wta
 XLOAD    vss a b                    lazslew_load
-XMIRROR  vdd vss a b out            lazslew_mirror
+XMIRROR  vdd vss a b out nbias          lazslew_mirror
 
 .ends lazslew_core

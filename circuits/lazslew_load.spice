@@ -12,9 +12,4 @@ XM11  b   c    vss  vss  sg13_hv_nmos  w=44u  l=2u    ng=4
 XR1   a   c    vss  rppd  w=2u  l=114u                       ; 15 kOhm, gm9 R near 1.8 with the a and b pole kept above 30 MHz at ff_cold
 XR2   c   b    vss  rppd  w=2u  l=114u
 
-* wire loads, estimated
-XCW1  a   vss  cparasitic  c=10f
-XCW2  b   vss  cparasitic  c=10f
-XCW3  c   vss  cparasitic  c=10f
-
 .ends lazslew_load

@@ -29,7 +29,8 @@ XM15  fp  xp   vss  vss  sg13_hv_nmos  w=1u   l=1u    ng=1   ; half of the follo
 XM17  fp  fp   vdd  vdd  sg13_hv_pmos  w=2u   l=1u    ng=1   ; 1u lengths keep the fold poles near 100 MHz, 2u left 44 deg of FVF margin
 XM19  gp  fp   vdd  vdd  sg13_hv_pmos  w=2u   l=1u    ng=1   ; 1:1 from XM17, so G is pushed by half the follower current
 XM21  gp  nbias vss vss  sg13_hv_nmos  w=1u   l=4u    ng=1   ; fixed sink, I_B / 4 from the 1.25 uA sink line
-XM23  gp  xm   vss  vss  sg13_hv_nmos  w=0.5u l=1u    ng=1   ; a quarter of the other follower's current, pulls G down hard when that side swings
+XM23  lp  xm   vss  vss  sg13_hv_nmos  w=0.5u l=1u    ng=1   ; a quarter of the other follower's current, pulls G down when that side swings
+XM39  gp  nbias lp  vss  sg13_hv_nmos  w=2u   l=1u    ng=1   ; caps that pull near 10 uA, so S is not driven past its follower level
 XM25  gp  vcl  vss  vdd  sg13_hv_pmos  w=2u   l=0.5u  ng=1   ; clamp, copy of XM28
 XC5   gp  vdd  cap_cmim  w=5.8u  l=5.8u                      ; 50 fF, FVF crossover near 20 MHz
 
@@ -39,7 +40,8 @@ XM16  fm  xm   vss  vss  sg13_hv_nmos  w=1u   l=1u    ng=1   ; matches XM15
 XM18  fm  fm   vdd  vdd  sg13_hv_pmos  w=2u   l=1u    ng=1   ; matches XM17
 XM20  gm  fm   vdd  vdd  sg13_hv_pmos  w=2u   l=1u    ng=1   ; matches XM19
 XM22  gm  nbias vss vss  sg13_hv_nmos  w=1u   l=4u    ng=1   ; matches XM21
-XM24  gm  xp   vss  vss  sg13_hv_nmos  w=0.5u l=1u    ng=1   ; matches XM23
+XM24  lm  xp   vss  vss  sg13_hv_nmos  w=0.5u l=1u    ng=1   ; matches XM23
+XM40  gm  nbias lm  vss  sg13_hv_nmos  w=2u   l=1u    ng=1   ; matches XM39
 XM26  gm  vcl  vss  vdd  sg13_hv_pmos  w=2u   l=0.5u  ng=1   ; matches XM25
 XC6   gm  vdd  cap_cmim  w=5.8u  l=5.8u                      ; matches XC5
 
@@ -53,19 +55,5 @@ XC6   gm  vdd  cap_cmim  w=5.8u  l=5.8u                      ; matches XC5
 XM27  vr  vr   vdd  vdd  sg13_hv_pmos  w=10u  l=0.5u  ng=2   ; a quarter of XM5
 XM28  vcl vcl  vr   vdd  sg13_hv_pmos  w=2u   l=0.5u  ng=1   ; clamp reference, copy of XM25 and XM26
 XM29  vcl nbias vss vss  sg13_hv_nmos  w=1u   l=4u    ng=1   ; 1.25 uA
-
-* ------------------------------------------------------------------------------
-* Wire loads, estimated
-* ------------------------------------------------------------------------------
-
-XCW1  s   vss  cparasitic  c=30f
-XCW2  xp  vss  cparasitic  c=5f
-XCW3  xm  vss  cparasitic  c=5f
-XCW4  fp  vss  cparasitic  c=5f
-XCW5  fm  vss  cparasitic  c=5f
-XCW6  gp  vss  cparasitic  c=5f
-XCW7  gm  vss  cparasitic  c=5f
-XCW8  vr  vss  cparasitic  c=3f
-XCW9  vcl vss  cparasitic  c=5f
 
 .ends lazslew_wta

@@ -7,13 +7,16 @@ import os
 import sys
 from pathlib import Path
 
-from lazslew.settling import (SettlingError, Window, edge_windows, find_edges, minimum_windows, ns,
-                              settle_windows)
+import numpy as np
+
+from lazslew.settling import (SettlingError, Window, crossing, edge_windows, find_edges, minimum_windows,
+                              ns, settle_windows, slew_rate)
 from lazslew.spectrum import SpectrumError, last_cycles, thd_dbc, us
 from lazslew.waveform import WaveformError, read_waveform
 
 SETTLE_BAND  = 0.18e-3      # V
 ACQUIRE_BAND = 0.59e-3      # V
+KICK_REACH   = 1e-3         # V, short of the source level that counts as reached
 
 
 class PostError(ValueError):
@@ -47,17 +50,25 @@ def settle_record(name, min_window_ns):
 
     windows = edge_windows(find_edges(time, waveform["v(src)"]), time[-1])
     minimum = minimum_windows(windows, seconds(min_window_ns))
-    return worst(settle_windows(time, waveform["v(hold)"], windows, SETTLE_BAND, minimum)), len(windows)
+    results = settle_windows(time, waveform["v(hold)"], windows, SETTLE_BAND, minimum)
+    slews = [(slew_rate(time, waveform["v(hold)"], window), window.edge) for window in windows]
+    return worst(results), len(windows), min(slews, key=lambda slew: slew[0])
 
 
 def settle(options):
     results = {name: settle_record(name, options.min_window_ns) for name in options.records or ["settle.txt"]}
     name = max(results, key=lambda key: results[key][0].time)
-    result, count = results[name]
+    result, count, _ = results[name]
 
     edge = result.window.edge
     print(f"settle: worst of {count} edges in {name} is the {edge.direction} edge at {ns(edge.time)}")
     print(f"time_ns = {result.time * 1e9:.4f}")
+
+    if options.slew:
+        slowest = min(results, key=lambda key: results[key][2][0])
+        rate, edge = results[slowest][2]
+        print(f"settle: slowest 20 to 80 % slew in {slowest} is the {edge.direction} edge at {ns(edge.time)}")
+        print(f"slew_vus = {rate * 1e-6:.4f}")
 
 
 # ------------------------------------------------------------------------------
@@ -119,12 +130,44 @@ def acquire(options):
     closed_worst = worst(closed_results)
     closed_step = cycles[closed_results.index(closed_worst)][0]
 
+    # input kick before any figure, so a failure prints none
+    worst_kick = None
+    if options.kick:
+        worst_kick = kick(read_waveform(waveform_path("acquire.txt"), ["v(src)", "v(in)"]), source_edges)
+
     step = open_worst.window.edge
     print(f"acquire: {len(cycles)} cycles, worst open settling after the {step.direction} step at {ns(step.time)}")
     print(f"acquire: worst closed settling after the {closed_step.direction} step, "
           f"closing edge at {ns(closed_worst.window.edge.time)}")
     print(f"open_time_ns = {open_worst.time * 1e9:.4f}")
     print(f"time_ns = {closed_worst.time * 1e9:.4f}")
+
+    if worst_kick is not None:
+        excursion, edge = worst_kick
+        print(f"acquire: largest input kick after the {edge.direction} edge at {ns(edge.time)}")
+        print(f"in_kick_mv = {excursion * 1e3:.4f}")
+
+
+def kick(waveform, source_edges):
+    """Largest swing of the input node from its source level once it has first come within reach of it."""
+    time, source, node = waveform["time"], waveform["v(src)"], waveform["v(in)"]
+
+    worst_kick = None
+    for window in edge_windows(source_edges, time[-1]):
+        edge = window.edge
+        level = float(np.interp(window.end, time, source))
+        short = -KICK_REACH if edge.rising else KICK_REACH
+        reached = crossing(time, node, edge.departure, window.end, level + short, edge.rising)
+        if reached is None:
+            raise PostError(f"v(in) never reaches the source level of {level:.4f} V after the "
+                            f"{edge.direction} edge at {ns(edge.time)}")
+
+        after = (time >= reached) & (time <= window.end)
+        excursion = float(np.max(np.abs(node[after] - level)))
+        if worst_kick is None or excursion > worst_kick[0]:
+            worst_kick = (excursion, edge)
+
+    return worst_kick
 
 
 # ------------------------------------------------------------------------------
@@ -157,6 +200,8 @@ def parse(argv):
     parser.add_argument("--cycles", type=int, default=2, help="thd: whole cycles in the window")
     parser.add_argument("--min-window-ns", type=float, help="settle: shortest window accepted")
     parser.add_argument("--records", nargs="+", help="settle: waveform files, the worst of them is printed")
+    parser.add_argument("--slew", action="store_true", help="settle: also print the slowest slew from 20 to 80 percent of the step")
+    parser.add_argument("--kick", action="store_true", help="acquire: also print the input kick, needs v(in)")
     parser.add_argument("--min-open-ns", type=float, help="acquire: shortest open window accepted")
     parser.add_argument("--min-closed-ns", type=float, help="acquire: shortest closed window accepted")
     return parser.parse_args(argv)

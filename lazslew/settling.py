@@ -155,3 +155,51 @@ def settle_windows(time, signal, windows, band, minimum, span=FINAL_SPAN):
 
 def worst_settling(time, signal, windows, band, minimum, span=FINAL_SPAN):
     return max(settle_windows(time, signal, windows, band, minimum, span), key=lambda result: result.time)
+
+
+# ------------------------------------------------------------------------------
+# Slew rate
+# ------------------------------------------------------------------------------
+
+def crossing(time, signal, start, end, level, rising):
+    inside = np.flatnonzero((time >= start) & (time <= end))
+    if inside.size < 2:
+        raise SettlingError(f"the window from {ns(start)} to {ns(end)} holds fewer than two samples")
+
+    values = signal[inside]
+    beyond = values >= level if rising else values <= level
+    if not beyond.any():
+        return None
+    first = int(np.argmax(beyond))
+    if first == 0:
+        return float(time[inside[0]])
+
+    # interpolate between the samples either side
+    index = inside[first]
+    fraction = (level - signal[index - 1]) / (signal[index] - signal[index - 1])
+    return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+
+
+def slew_rate(time, signal, window, low=0.2, high=0.8):
+    """Mean slope between the low and high fractions of the step, in V/s."""
+    edge = window.edge
+    before = float(np.interp(edge.departure, time, signal))
+    after = final_value(time, signal, max(edge.time, window.end - FINAL_SPAN), window.end)
+    step = after - before
+    if (step > 0) != edge.rising or step == 0:
+        raise SettlingError(f"the {edge.direction} edge at {ns(edge.time)} moves the signal the wrong way, "
+                            f"from {before:.4f} V to {after:.4f} V")
+
+    times = []
+    for fraction in (low, high):
+        found = crossing(time, signal, edge.departure, window.end, before + fraction * step, edge.rising)
+        if found is None:
+            raise SettlingError(f"the {edge.direction} edge at {ns(edge.time)} never reaches "
+                                f"{fraction:.0%} of its step")
+        times.append(found)
+
+    if times[1] <= times[0]:
+        raise SettlingError(f"the {edge.direction} edge at {ns(edge.time)} passes {high:.0%} "
+                            f"no later than {low:.0%} of its step")
+    return abs(step) * (high - low) / (times[1] - times[0])
+

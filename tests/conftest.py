@@ -13,6 +13,7 @@ import pytest
 from lazslew import post
 
 CASES = Path(__file__).resolve().parent / "cases"
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
 
 PostRun = namedtuple("PostRun", "code stdout stderr")
 
@@ -27,6 +28,16 @@ def load_generator():
 @pytest.fixture(scope="session")
 def generator():
     return load_generator()
+
+
+@pytest.fixture(scope="session")
+def bench():
+    def load(name):
+        spec = importlib.util.spec_from_file_location(f"bench_{name}", BENCHES / f"{name}.py")
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        return module
+    return load
 
 
 @pytest.fixture

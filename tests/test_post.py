@@ -183,3 +183,54 @@ def test_unknown_bench_fails(capsys):
     assert post.main(["slew"]) != 0
     stderr = capsys.readouterr().err
     assert stderr.count("\n") == 1 and "invalid choice: 'slew'" in stderr
+
+
+# ------------------------------------------------------------------------------
+# slew rate and input kick
+# ------------------------------------------------------------------------------
+
+def slew_of(tau, step=1.2):
+    # exponential settling passes 20 % and 80 % of the step tau * ln 4 apart
+    return 0.6 * step / (tau * math.log(4)) * 1e-6
+
+
+def test_settle_slew_picks_the_slower_edge(generator, run_post):
+    run = run_post("settle", "rise_slow.txt", "--slew")
+    found = only_figures(run, ["time_ns", "slew_vus"])
+    assert found["slew_vus"] == pytest.approx(slew_of(generator.RISE_SLOW_TAUS[0]), rel=0.01)
+    assert "slowest 20 to 80 % slew in settle.txt is the rising edge at 20.5 ns" in run.stdout
+
+
+def test_settle_slew_over_records(generator, case, tmp_path, monkeypatch, capsys):
+    for name in ("rise_slow.txt", "fall_slow.txt"):
+        shutil.copy(case(name), tmp_path / name)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = post.main(["settle", "--slew", "--records", "rise_slow.txt", "fall_slow.txt"])
+    stdout, stderr = capsys.readouterr()
+
+    found = only_figures(PostRun(code, stdout, stderr), ["time_ns", "slew_vus"])
+    assert found["slew_vus"] == pytest.approx(slew_of(max(generator.FALL_SLOW_TAUS)), rel=0.01)
+    assert "in fall_slow.txt is the falling edge at 3020.5 ns" in stdout
+
+
+def test_settle_without_slew_prints_time_only(run_post):
+    only_figures(run_post("settle", "rise_slow.txt"), ["time_ns"])
+
+
+def test_acquire_input_kick(generator, run_post):
+    run = run_post("acquire", "sar_kick.txt", "--kick")
+    found = only_figures(run, ["open_time_ns", "time_ns", "in_kick_mv"])
+
+    worst = max(abs(kick) for kick in generator.INPUT_KICKS) * 1e3
+    assert found["in_kick_mv"] == pytest.approx(worst, rel=0.01)
+    assert "largest input kick after the falling edge at 4920.5 ns" in run.stdout
+
+
+def test_acquire_kick_needs_the_input_node(run_post):
+    message = one_line_error(run_post("acquire", "sar.txt", "--kick"))
+    assert "v(in)" in message
+
+
+def test_acquire_kick_source_never_reached_fails(run_post):
+    message = one_line_error(run_post("acquire", "sar_kick_short.txt", "--kick"))
+    assert "never reaches the source level" in message

@@ -52,6 +52,13 @@ HOLD_KICK      = -3e-3          # V, on hold as the switch opens
 OUT_KICK       = 5e-3           # V, on out as the switch closes
 KICK_TAU       = 5e-9
 
+# input node behind the source resistor, with planted kicks
+INPUT_TAU      = 4e-9
+INPUT_KICKS    = [0.12, 0.15, 0.095, -0.21]    # V from the new source level, one per step
+INPUT_KICK_AT  = 30e-9                         # after the source step
+INPUT_KICK_SPAN = 10e-9                        # half width of the triangle
+INPUT_SHORT    = 0.99                          # scale that keeps a rising v(in) short of the source
+
 
 # ------------------------------------------------------------------------------
 # Time grids and sources
@@ -165,6 +172,26 @@ def sar_case(stop, rng):
     return {"time": time, "v(src)": source, "v(ctl)": control, "v(out)": out, "v(hold)": hold}
 
 
+def input_node(time, steps, levels, kicks, scale=1.0):
+    node = settling_response(time, steps, levels, [INPUT_TAU] * len(steps)) * scale
+    for step, kick in zip(steps, kicks):
+        distance = np.abs(time - (step + INPUT_KICK_AT)) / INPUT_KICK_SPAN
+        node = node + kick * np.clip(1.0 - distance, 0.0, None)
+    return node
+
+
+def sar_kick_case(stop, rng, kicks=INPUT_KICKS, scale=1.0):
+    # same SAR sequence, with v(in) added
+    waveform = sar_case(stop, rng)
+    _, steps, _ = sar_timing(len(SAR_OPEN_TAUS))
+    peaks = [step + INPUT_KICK_AT for step in steps]
+
+    time = np.union1d(waveform["time"], peaks)
+    columns = {name: np.interp(time, waveform["time"], values) for name, values in waveform.items() if name != "time"}
+    columns["v(in)"] = input_node(time, steps, alternating(len(steps)), kicks, scale)
+    return {"time": time, **columns}
+
+
 def sar_stop(closed_time):
     _, _, closings = sar_timing(len(SAR_OPEN_TAUS))
     return closings[-1] + RAMP / 2 + closed_time
@@ -197,6 +224,9 @@ def write_cases(folder=HERE):
         "sine_third.txt":    sine_case(3, THIRD_DBC, rng),
         "sar.txt":           sar_case(sar_stop(SAR_PERIOD - SAR_STEP_DELAY - SAR_OPEN_SPAN - RAMP / 2), rng),
         "sar_cut.txt":       sar_case(sar_stop(SAR_CUT_CLOSED), rng),
+        "sar_kick.txt":      sar_kick_case(sar_stop(SAR_PERIOD - SAR_STEP_DELAY - SAR_OPEN_SPAN - RAMP / 2), rng),
+        "sar_kick_short.txt": sar_kick_case(sar_stop(SAR_PERIOD - SAR_STEP_DELAY - SAR_OPEN_SPAN - RAMP / 2), rng,
+                                            [0.0] * len(INPUT_KICKS), INPUT_SHORT),
     }
     texts = {name: banner(name) + wrdata_text(columns) for name, columns in waveforms.items()}
 

@@ -1,0 +1,548 @@
+# ------------------------------------------------------------------------------
+# lazslew_core.py : drawn core of the lazslew buffer
+# ------------------------------------------------------------------------------
+
+import os
+
+import klayout.db as db
+
+# ------------------------------------------------------------------------------
+# Device sizes
+# ------------------------------------------------------------------------------
+
+# A device of several parts is drawn as that many PCells, for its common centroid.
+# name      pcell      w      l     ng  parts
+SIZES = {
+    "M1":   ("pmosHV", 120.0, 0.5,  24, 2),
+    "M2":   ("pmosHV", 120.0, 0.5,  24, 2),
+    "M3":   ("pmosHV",  48.0, 0.5,  12, 2),
+    "M4":   ("pmosHV",  48.0, 0.5,  12, 2),
+    "MD":   ("pmosHV",  10.0, 0.5,   2, 1),
+    "M5":   ("pmosHV",  40.0, 0.5,   8, 1),
+    "M6":   ("pmosHV",  40.0, 0.5,   8, 1),
+    "M7":   ("pmosHV",  40.0, 0.5,   8, 2),
+    "M8":   ("pmosHV",  40.0, 0.5,   8, 2),
+    "M17":  ("pmosHV",   2.0, 1.0,   1, 1),
+    "M18":  ("pmosHV",   2.0, 1.0,   1, 1),
+    "M19":  ("pmosHV",   2.0, 1.0,   1, 1),
+    "M20":  ("pmosHV",   2.0, 1.0,   1, 1),
+    "M25":  ("pmosHV",   2.0, 0.5,   1, 1),
+    "M26":  ("pmosHV",   2.0, 0.5,   1, 1),
+    "M27":  ("pmosHV",  10.0, 0.5,   2, 1),
+    "M28":  ("pmosHV",   2.0, 0.5,   1, 1),
+    "M35":  ("pmosHV",   2.0, 1.0,   1, 1),
+    "M36":  ("pmosHV",   2.0, 1.0,   1, 1),
+    "M9":   ("nmosHV",  22.0, 1.0,   4, 2),
+    "M12":  ("nmosHV",  22.0, 1.0,   4, 2),
+    "M9C":  ("nmosHV",  22.0, 1.0,   4, 2),
+    "M12C": ("nmosHV",  44.0, 1.0,   8, 2),
+    "M10":  ("nmosHV",  44.0, 2.0,   4, 2),
+    "M11":  ("nmosHV",  44.0, 2.0,   4, 2),
+    "M13":  ("nmosHV",   2.0, 1.0,   1, 1),
+    "M14":  ("nmosHV",   2.0, 1.0,   1, 1),
+    "M15":  ("nmosHV",   1.0, 1.0,   1, 1),
+    "M16":  ("nmosHV",   1.0, 1.0,   1, 1),
+    "M21":  ("nmosHV",   1.0, 4.0,   1, 1),
+    "M22":  ("nmosHV",   1.0, 4.0,   1, 1),
+    "M23":  ("nmosHV",   0.5, 1.0,   1, 1),
+    "M24":  ("nmosHV",   0.5, 1.0,   1, 1),
+    "M29":  ("nmosHV",   1.0, 4.0,   1, 1),
+    "M31":  ("nmosHV",   1.0, 3.0,   1, 1),
+    "M32":  ("nmosHV",   1.0, 4.0,   1, 1),
+    "M33":  ("nmosHV",   1.0, 4.0,   1, 1),
+    "M34":  ("nmosHV",   1.0, 4.0,   1, 1),
+    "M39":  ("nmosHV",   2.0, 1.0,   1, 1),
+    "M40":  ("nmosHV",   2.0, 1.0,   1, 1),
+    "M41":  ("nmosHV",   4.0, 1.0,   1, 1),
+    "M42":  ("nmosHV",   4.0, 1.0,   1, 1),
+    "R1":   ("rppd",     2.0, 114.0, 1, 6),
+    "R2":   ("rppd",     2.0, 114.0, 1, 6),
+    "CC":   ("cmim",    44.7, 44.7,  1, 1),
+    "C5":   ("cmim",     5.8, 5.8,   1, 1),
+    "C6":   ("cmim",     5.8, 5.8,   1, 1),
+}
+
+# ------------------------------------------------------------------------------
+# Layers and rules
+# ------------------------------------------------------------------------------
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "tgo": (44, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
+    "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
+    "m3.text": (30, 25), "m4.text": (50, 25),
+}
+
+WIRE   = 0.30    # signal width on Metal1 to Metal4
+POWER  = 1.00    # width of the vdd and vss trunks
+VIA    = 0.19
+CUT    = 0.16
+GAP    = 1.60    # Activ to Activ between devices in a row
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("lazslew_core")
+drawn = []
+
+
+def layer(name):
+    return layout.layer(*LAYERS[name])
+
+
+def box(name, x0, y0, x1, y1, net=None):
+    shape = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+    top.shapes(layer(name)).insert(shape)
+    drawn.append((net, name, shape))
+    return shape
+
+
+def square(name, x, y, size, net=None):
+    return box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
+
+
+def cut(name, x, y, net=None):
+    square(name, x, y, VIA, net)
+
+
+def stack(x, y, low, high, net):
+    """Vias and landing pads from metal low to metal high at one point."""
+    for level in range(low, high):
+        cut(f"via{level}", x, y, net)
+        square(f"m{level + 1}", x, y, WIRE + 0.08, net)
+    square(f"m{low}", x, y, WIRE + 0.08, net)
+
+
+def vwire(name, x, y0, y1, net, width=WIRE):
+    y0, y1 = sorted((y0, y1))
+    return box(name, x - width / 2, y0 - width / 2, x + width / 2, y1 + width / 2, net)
+
+
+def hwire(name, y, x0, x1, net, width=WIRE):
+    x0, x1 = sorted((x0, x1))
+    return box(name, x0 - width / 2, y - width / 2, x1 + width / 2, y + width / 2, net)
+
+
+def pcell(kind, **params):
+    return layout.create_cell(kind, "SG13_dev", {key: str(value) for key, value in params.items()})
+
+
+def shapes_of(cell, name):
+    region = db.Region(cell.begin_shapes_rec(layer(name)))
+    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()), key=lambda b: b.left)
+
+
+def um(value):
+    return f"{value:.4g}u"
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+class Mos:
+    """A MOS part: sources up to a bar above, drains and gate to bars below."""
+
+    def __init__(self, name, x, y, up, down, gate):
+        kind, width, length, fingers, parts = SIZES[name]
+        cell = pcell(kind, w=um(width / parts), l=um(length), ng=fingers // parts)
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+        self.name, self.x = name, x
+        self.up, self.down, self.gate = up, down, gate
+        strips = [b.moved(x, y) for b in shapes_of(cell, "m1") if b.height() > 0.2]
+        fingers_drawn = [b.moved(x, y) for b in shapes_of(cell, "poly")]
+        self.height = strips[0].height()
+        self.right = strips[-1].right + 0.07
+        top_y, low = y + self.height, y
+        sources, drains = strips[0::2], strips[1::2]
+
+        # source bar
+        for strip in sources:
+            box("m1", strip.left, top_y, strip.right, top_y + 0.25, up)
+        left = x - 0.65 if gate == "dummy" else strips[0].left - 0.1
+        self.source_bar = box("m1", left, top_y + 0.25, strips[-1].right + 0.1, top_y + 0.55, up)
+
+        # drain bar
+        for strip in drains:
+            box("m1", strip.left, low - 0.25, strip.right, low, down)
+        left = x - 0.65 if gate == "dummy" else drains[0].left - 0.1
+        self.drain_bar = box("m1", left, low - 0.55, drains[-1].right + 0.1, low - 0.25, down)
+        self.drain_x = drains[-1].center().x
+
+        # gate bar
+        for finger in fingers_drawn:
+            box("poly", finger.left, low - 1.25, finger.right, finger.bottom)
+        poly = box("poly", x - 0.55, low - 1.25, fingers_drawn[-1].right, low - 0.85)
+        contact = poly.left + 0.12
+        while contact + CUT <= poly.right - 0.12:
+            box("cont", contact, low - 1.13, contact + CUT, low - 0.97)
+            contact += 0.36
+        gate_net = down if gate in ("diode", "dummy") else gate
+        right = max(poly.right, self.drain_x + 0.15) if gate == "diode" else poly.right
+        self.gate_bar = box("m1", x - 0.55, low - 1.2, right, low - 0.9, gate_net)
+        self.gate_x = x - 0.35
+
+        if gate == "diode":
+            box("m1", self.drain_x - 0.15, low - 1.2, self.drain_x + 0.15, low - 0.25, down)
+        if gate == "dummy":
+            box("m1", x - 0.65, low - 1.2, x - 0.35, top_y + 0.55, up)
+
+    def terminals(self):
+        """(net, x, y) of every bar that drops to the channel below."""
+        found = []
+        if self.gate != "dummy":
+            found.append((self.down, self.drain_x, self.drain_bar.center().y))
+        if self.gate not in ("diode", "dummy"):
+            found.append((self.gate, self.gate_x, self.gate_bar.center().y))
+        return found
+
+
+def row(y, x, parts):
+    """Parts left to right from x, GAP apart, Activ bottoms on y."""
+    placed = []
+    for name, up, down, gate in parts:
+        part = Mos(name, x, y, up, down, gate)
+        placed.append(part)
+        x = part.right + GAP
+    return placed
+
+
+def tie_strip(kind, x0, x1, y, parts, net):
+    """Substrate or well tie along a row, joined to the source bars of its own net."""
+    height = 1.0 if kind == "ntap1" else 0.6
+    cell = pcell(kind, w=um(x1 - x0), l=um(height))
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x0, y)))
+    metal = box("m1", x0 + 0.08, y + 0.18, x1 - 0.08, y + height - 0.18, net)
+    for part in parts:
+        if part.up == net:
+            bar = part.source_bar
+            box("m1", bar.left, bar.top, bar.right, metal.bottom + 0.01, net)
+    return metal
+
+
+# ------------------------------------------------------------------------------
+# Floor plan
+# ------------------------------------------------------------------------------
+
+# Activ bottom of each row; channels of tracks lie between them
+BASE = {"R1": 82.8, "R2": 67.45, "R3": 55.2, "R4": 44.15, "R5": 32.8, "R6": 0.0}
+
+# PMOS shunts, folds and output mirror, nwell on vdd
+pmos = row(BASE["R1"], 8.5, [
+    ("M27",  "vdd", "vr",   "diode"),
+    ("M28",  "vr",  "vcl",  "diode"),
+    ("M25",  "vss", "gp",   "vcl"),
+    ("M17",  "vdd", "fp",   "diode"),
+    ("M19",  "vdd", "gp",   "fp"),
+    ("M5",   "vdd", "s",    "gp"),
+    ("M7",   "vdd", "d",    "diode"),
+    ("M8",   "vdd", "out",  "d"),
+    ("M8",   "vdd", "out",  "d"),
+    ("M7",   "vdd", "d",    "diode"),
+    ("M6",   "vdd", "s",    "gm"),
+    ("M20",  "vdd", "gm",   "fm"),
+    ("M18",  "vdd", "fm",   "diode"),
+    ("M26",  "vss", "gm",   "vcl"),
+    ("M35",  "vdd", "pr",   "diode"),
+    ("M36",  "vdd", "ncas", "pr"),
+])
+
+# input pair and followers, nwell on s
+pair = row(BASE["R2"], 1.0, [
+    ("MD",   "s",   "s",    "dummy"),
+    ("M3",   "s",   "xp",   "inp"),
+    ("M4",   "s",   "xm",   "inm"),
+    ("M1",   "s",   "a",    "inp"),
+    ("M2",   "s",   "b",    "inm"),
+    ("M2",   "s",   "b",    "inm"),
+    ("M1",   "s",   "a",    "inp"),
+    ("M4",   "s",   "xm",   "inm"),
+    ("M3",   "s",   "xp",   "inp"),
+    ("MD",   "s",   "s",    "dummy"),
+])
+
+# output mirrors, M9 and M12 in a common centroid
+mirror = row(BASE["R3"], 34.5, [
+    ("M9",   "vss", "n9",   "b"),
+    ("M12",  "vss", "n12",  "a"),
+    ("M12",  "vss", "n12",  "a"),
+    ("M9",   "vss", "n9",   "b"),
+])
+
+# cascodes
+cascode = row(BASE["R4"], 32.0, [
+    ("M12C", "n12", "out",  "ncas"),
+    ("M9C",  "n9",  "d",    "ncas"),
+    ("M9C",  "n9",  "d",    "ncas"),
+    ("M12C", "n12", "out",  "ncas"),
+])
+
+# folds, sinks and cascode level
+folds = row(BASE["R5"], 6.0, [
+    ("M13",  "vss", "xp",   "diode"),
+    ("M15",  "vss", "fp",   "xp"),
+    ("M23",  "vss", "lp",   "xm"),
+    ("M39",  "lp",  "gp",   "nbias"),
+    ("M21",  "vss", "gp",   "nbias"),
+    ("M29",  "vss", "vcl",  "nbias"),
+    ("M31",  "vss", "ncas", "diode"),
+    ("M34",  "vss", "pr",   "nbias"),
+    ("M41",  "vss", "q1",   "nbias"),
+    ("M32",  "q1",  "pr",   "b"),
+    ("M33",  "q2",  "pr",   "a"),
+    ("M42",  "vss", "q2",   "nbias"),
+    ("M22",  "vss", "gm",   "nbias"),
+    ("M40",  "lm",  "gm",   "nbias"),
+    ("M24",  "vss", "lm",   "xp"),
+    ("M16",  "vss", "fm",   "xm"),
+    ("M14",  "vss", "xm",   "diode"),
+])
+
+# load pair
+load = row(BASE["R6"], 9.0, [
+    ("M10",  "vss", "a",    "c"),
+    ("M11",  "vss", "b",    "c"),
+    ("M11",  "vss", "b",    "c"),
+    ("M10",  "vss", "a",    "c"),
+])
+
+ROWS = {"R1": pmos, "R2": pair, "R3": mirror, "R4": cascode, "R5": folds, "R6": load}
+
+# ------------------------------------------------------------------------------
+# Resistors and capacitors
+# ------------------------------------------------------------------------------
+
+# R1 and R2 alternate, a dummy at each end
+SEGMENT_X    = 40.0
+SEGMENT_STEP = 3.0
+SEGMENTS     = ["dummy", "R1", "R2", "R1", "R2", "R1", "R2", "R1", "R2", "R1", "R2", "R1", "R2", "dummy"]
+
+_, width, length, _, parts = SIZES["R1"]
+segment_cell = pcell("rppd", w=um(width), l=um(length / parts), b=0)
+pads = []
+for index, role in enumerate(SEGMENTS):
+    x = SEGMENT_X + index * SEGMENT_STEP
+    top.insert(db.DCellInstArray(segment_cell.cell_index(), db.DTrans(x, BASE["R6"])))
+    bottom_pad, top_pad = [b.moved(x, BASE["R6"]) for b in shapes_of(segment_cell, "m1")]
+    pads.append((role, x + width / 2, bottom_pad.center().y, top_pad.center().y))
+    if role == "dummy":
+        side = x - 0.6 if index == 0 else x + width + 0.3
+        box("m1", side, bottom_pad.bottom, side + 0.3, top_pad.top, "vss")
+        for pad in (bottom_pad, top_pad):
+            box("m1", min(pad.left, side), pad.bottom, max(pad.right, side + 0.3), pad.top, "vss")
+
+# R1 on Metal2 with raised legs, R2 on Metal3 at pad level, so the chains cross
+# without a via between them.
+def chain(first, second, end, net):
+    _, x0, bottom0, top0 = pads[first]
+    _, x1, bottom1, top1 = pads[second]
+    y = top0 if end == "top" else bottom0
+    if net.startswith("r1"):
+        offset = 1.0 if end == "top" else -1.0
+        for x in (x0, x1):
+            cut("via1", x, y, net)
+            vwire("m2", x, y, y + offset, net)
+        hwire("m2", y + offset, x0, x1, net)
+    else:
+        for x in (x0, x1):
+            stack(x, y, 1, 3, net)
+        hwire("m3", y, x0, x1, net)
+
+for first, second, end in [(1, 3, "top"), (3, 5, "bottom"), (5, 7, "top"), (7, 9, "bottom"), (9, 11, "top")]:
+    chain(first, second, end, f"r1_{first}")
+for first, second, end in [(2, 4, "top"), (4, 6, "bottom"), (6, 8, "top"), (8, 10, "bottom"), (10, 12, "top")]:
+    chain(first, second, end, f"r2_{first}")
+
+# Cc on vss, the G caps on vdd. Tabs bring each bottom plate out on Metal5 and
+# each top plate out on TopMetal1, down to a Metal4 pad under its trunk.
+CAP_TOP = -4.5
+STRAP_Y = CAP_TOP - SIZES["CC"][2] - 3.7
+VDD_X   = 66.5
+
+# name  mim x   top   top tab  bottom  bottom tab
+CAPS = [
+    ("CC",  23.6, "out", 43.0,    "vss",  34.0),
+    ("C5",  14.6, "gp",  18.5,    "vdd",  None),
+    ("C6",  70.6, "gm",  72.0,    "vdd",  None),
+]
+
+cap_ends = []
+for name, x, plate, plate_x, bottom, bottom_x in CAPS:
+    _, width, length, _, _ = SIZES[name]
+    cell = pcell("cmim", w=um(width), l=um(length))
+    y = CAP_TOP - 0.6 - length
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+    metal_top = y + length + 0.6
+
+    box("tm1", plate_x - 1.0, y + length - 1.4, plate_x + 1.0, metal_top + 3.1, plate)
+    box("m5", plate_x - 0.6, metal_top + 1.0, plate_x + 0.6, metal_top + 3.0, plate)
+    square("topvia1", plate_x, metal_top + 2.4, 0.42, plate)
+    cut("via4", plate_x, metal_top + 1.4, plate)
+    square("m4", plate_x, metal_top + 1.4, 0.5, plate)
+    cap_ends.append((plate, plate_x, metal_top + 1.4))
+
+    if bottom_x is not None:
+        box("m5", bottom_x - 0.5, metal_top - 0.1, bottom_x + 0.5, metal_top + 0.6, bottom)
+        cut("via4", bottom_x, metal_top + 0.25, bottom)
+        square("m4", bottom_x, metal_top + 0.25, 0.5, bottom)
+        cap_ends.append((bottom, bottom_x, metal_top + 0.25))
+    else:
+        box("m5", x + 0.5, STRAP_Y, x + 1.5, y, bottom)
+
+# G cap bottoms joined under Cc
+box("m5", 15.1, STRAP_Y - 0.5, 72.1, STRAP_Y + 0.5, "vdd")
+cut("via4", VDD_X, STRAP_Y, "vdd")
+square("m4", VDD_X, STRAP_Y, 0.5, "vdd")
+cap_ends.append(("vdd", VDD_X, STRAP_Y))
+
+# ------------------------------------------------------------------------------
+# Wells and ties
+# ------------------------------------------------------------------------------
+
+def extent(parts):
+    return min(p.x for p in parts) - 1.2, max(p.right for p in parts) + 1.2
+
+ties = {}
+for name, kind, net in [("R1", "ntap1", "vdd"), ("R2", "ntap1", "s"), ("R3", "ptap1", "vss"),
+                        ("R4", "ptap1", "vss"), ("R5", "ptap1", "vss"), ("R6", "ptap1", "vss")]:
+    parts = ROWS[name]
+    x0, x1 = extent(parts)
+    y = BASE[name] + max(p.height for p in parts) + 0.9
+    ties[name] = tie_strip(kind, x0, x1, y, parts, net)
+
+    # one oxide and well shape a row, wide enough for NW.e1 around the tie
+    box("tgo", x0 - 0.8, BASE[name] - 1.7, x1 + 0.8, y + 1.8)
+    if kind == "ntap1":
+        box("nwell", x0 - 0.8, BASE[name] - 1.7, x1 + 0.8, y + 1.8)
+
+# ------------------------------------------------------------------------------
+# Channels
+# ------------------------------------------------------------------------------
+
+# track heights, one net a track; the row above drops onto them, the row below
+# rises onto the lowest ones
+TRACKS = {
+    "C0": {"vr": 90.5, "vss": 91.1},
+    "C1": {"s": 74.9, "ncas": 75.5, "pr": 76.1, "gm": 76.7, "fm": 77.3, "out": 77.9,
+           "d": 78.5, "gp": 79.1, "fp": 79.7, "vcl": 80.3, "vr": 80.9},
+    "C2": {"xp": 62.9, "xm": 63.5, "a": 64.1, "b": 64.7, "inp": 65.3, "inm": 65.9},
+    "C3": {"n9": 51.8, "n12": 52.4, "a": 53.0, "b": 53.6},
+    "C4": {"lp": 39.0, "q1": 39.6, "q2": 40.2, "lm": 40.8, "d": 41.4, "out": 42.0, "ncas": 42.6},
+    "C5": {"xp": 21.3, "fp": 21.9, "lp": 22.5, "gp": 23.1, "nbias": 23.7, "vcl": 24.3, "ncas": 24.9,
+           "pr": 25.5, "q1": 26.1, "b": 26.7, "a": 27.3, "q2": 27.9, "gm": 28.5, "lm": 29.1,
+           "xm": 29.7, "fm": 30.3},
+    "C6": {"a": -2.3, "b": -2.9, "c": -3.5, "vss": -4.1},
+}
+BELOW = {"R1": "C1", "R2": "C2", "R3": "C3", "R4": "C4", "R5": "C5", "R6": "C6"}
+ABOVE = {"R1": "C0", "R2": "C1", "R3": "C2", "R4": "C3", "R5": "C4", "R6": "C5"}
+TIED  = {"R1": "vdd", "R2": "s", "R3": "vss", "R4": None, "R5": "vss", "R6": "vss"}
+
+landing = {channel: {net: [] for net in tracks} for channel, tracks in TRACKS.items()}
+
+
+def drop(channel, net, x, y):
+    """Metal2 stub from a Metal1 bar at (x, y) to its track."""
+    track = TRACKS[channel][net]
+    cut("via1", x, y, net)
+    vwire("m2", x, y, track, net)
+    cut("via2", x, track, net)
+    landing[channel][net].append(x)
+
+
+for name, parts in ROWS.items():
+    for part in parts:
+        for net, x, y in part.terminals():
+            drop(BELOW[name], net, x, y)
+        if part.up != TIED[name]:
+            drop(ABOVE[name], part.up, part.x + 0.15, part.source_bar.center().y)
+
+# resistor ends and dummies
+for index, net in [(1, "a"), (2, "b"), (11, "c"), (12, "c"), (0, "vss"), (13, "vss")]:
+    _, x, bottom, _ = pads[index]
+    drop("C6", net, x, bottom)
+
+# well tie of the input stage onto s
+S_TAPS = [8.0, 22.0, 36.0, 50.0, 64.0, 78.0]
+for x in S_TAPS:
+    drop("C1", "s", x, ties["R2"].center().y)
+
+# ------------------------------------------------------------------------------
+# Tracks and trunks
+# ------------------------------------------------------------------------------
+
+# Metal4 trunks join the tracks of one net across rows, and reach the tie strips
+# and capacitor tabs of their net.
+TRUNKS = {
+    "xp":  8.2,  "vr":  11.0, "fp":  14.0, "lp": 15.2, "gp": 18.5, "vcl": 25.0,
+    "vss": 34.0, "ncas": 36.0, "a":  40.0, "d":  41.8, "out": 43.0, "b":  45.0,
+    "q1":  46.2, "q2":  55.0, "pr":  60.0, "vdd": VDD_X, "fm": 70.0, "lm": 71.0,
+    "gm":  72.0, "xm":  74.0,
+}
+WIDE = {"vss": POWER, "vdd": POWER}
+TIE_TRUNK = {"R1": "vdd", "R3": "vss", "R4": "vss", "R5": "vss", "R6": "vss"}
+
+reach = {net: [] for net in TRUNKS}
+for channel, tracks in TRACKS.items():
+    for net, y in tracks.items():
+        xs = landing[channel][net]
+        if net in TRUNKS:
+            xs = xs + [TRUNKS[net]]
+            reach[net].append(y)
+            cut("via3", TRUNKS[net], y, net)
+        hwire("m3", y, min(xs), max(xs), net)
+
+for name, net in TIE_TRUNK.items():
+    y = ties[name].center().y
+    stack(TRUNKS[net], y, 1, 4, net)
+    reach[net].append(y)
+
+for net, x, y in cap_ends:
+    reach[net].append(y)
+
+for net, x in TRUNKS.items():
+    vwire("m4", x, min(reach[net]), max(reach[net]), net, WIDE.get(net, WIRE))
+
+# ------------------------------------------------------------------------------
+# Labels
+# ------------------------------------------------------------------------------
+
+LABELS = {
+    "C1": ["s", "d", "out", "gp", "gm", "ncas", "fp", "fm", "pr", "vcl", "vr"],
+    "C2": ["inp", "inm", "a", "b", "xp", "xm"],
+    "C3": ["n9", "n12"],
+    "C4": ["lp", "lm", "q1", "q2"],
+    "C5": ["nbias"],
+    "C6": ["c"],
+}
+for channel, nets in LABELS.items():
+    for net in nets:
+        x = min(landing[channel][net] + ([TRUNKS[net]] if net in TRUNKS else []))
+        top.shapes(layer("m3.text")).insert(db.DText(net, db.DTrans(x, TRACKS[channel][net])))
+for net in ("vdd", "vss"):
+    top.shapes(layer("m4.text")).insert(db.DText(net, db.DTrans(TRUNKS[net], max(reach[net]))))
+
+# ------------------------------------------------------------------------------
+# Short check
+# ------------------------------------------------------------------------------
+
+# LVS finds a short too, but names no wire; this names the two nets and the place.
+pieces = {}
+for net, name, shape in drawn:
+    if net is not None and name.startswith(("m", "tm")):
+        pieces.setdefault(name, {}).setdefault(net, db.Region()).insert(shape.to_itype(layout.dbu))
+for name, nets in pieces.items():
+    names = sorted(nets)
+    for index, first in enumerate(names):
+        for second in names[index + 1:]:
+            touching = nets[first].merged().interacting(nets[second].merged())
+            if not touching.is_empty():
+                where = touching.bbox().to_dtype(layout.dbu).center()
+                raise RuntimeError(f"{first} touches {second} on {name} near {where}")
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+target = globals().get("output", "build/gds/lazslew_core.gds")
+os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
+layout.write(target)
