@@ -39,7 +39,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -66,8 +66,16 @@ budget: setup
 tolerance: setup
 	$(PYTHON) benches/tolerance.py
 
-plots: setup
+# doc/layout.png needs a Python with the klayout module
+plots: setup layout
 	$(PYTHON) doc/plots.py
+	$(or $(PYTHON_EXE),python3) doc/layout_plot.py
+
+# Short benches at the crossings, outside CI
+.PHONY: crossings
+
+crossings: setup layout
+	$(PYTHON) -m lazslew.crossings
 
 clean:
 	rm -rf build

@@ -6,13 +6,13 @@
 
 * sink side, driven from a
 XM12  n12 a    vss  vss  sg13_hv_nmos  w=22u  l=1u    ng=4   ; 22 um2, mismatch divided by gm1 R of about 3.4 at the input
-XM12C out ncas n12  vss  sg13_hv_nmos  w=44u  l=1u    ng=8   ; twice XM9C, so a 0.5 mA falling step still fits above out = 0.4 V at ss_hot
+XM12C out ncas n12  vss  sg13_hv_nmos  w=88u  l=1u    ng=16  ; four times XM9C, so the falling step keeps its current down to out = 0.5 V at ss_hot
 
 * source side, driven from b through the PMOS mirror
 XM9   n9  b    vss  vss  sg13_hv_nmos  w=22u  l=1u    ng=4
 XM9C  d    ncas n9  vss  sg13_hv_nmos  w=22u  l=1u    ng=4   ; holds XM9 at the drain voltage of XM12
-XM7   d    d   vdd  vdd  sg13_hv_pmos  w=40u  l=0.5u  ng=8   ; 0.5 mA at VSG under 2 V at ss_hot, 1 V left for XM9C and XM9; 0.5u keeps the pole at d far above f_u
-XM8   out  d   vdd  vdd  sg13_hv_pmos  w=40u  l=0.5u  ng=8
+XM7   d    d   vdd  vdd  sg13_hv_pmos  w=80u  l=1u    ng=16  ; 0.5 mA at VSG under 2 V at ss_hot; 1u for the output resistance that THD needs
+XM8   out  d   vdd  vdd  sg13_hv_pmos  w=80u  l=1u    ng=16
 
 * Cascode level that rises with the branch current. Small replicas of XM9 and
 * XM12 add their current to 1.25 uA from nbias, each capped near 20 uA by a
@@ -28,6 +28,6 @@ XM36  ncas pr   vdd vdd  sg13_hv_pmos  w=2u   l=1u    ng=1
 XM31  ncas ncas vss vss  sg13_hv_nmos  w=1u   l=3u    ng=1   ; about 0.9 V at 1.5 uA, 0.3 V of drain for XM9 and XM12 at rest
 
 * compensation
-XCC   out  vss cap_cmim  w=44.7u  l=44.7u                    ; 3 pF, open to closed f_u ratio of 2.25
+XCC   out  vss cap_cmim  w=44.7u  l=56.6u                    ; 3.8 pF, 3 pF left 83 uVrms of output noise at ff, 3.0 V, 85 C
 
 .ends lazslew_mirror

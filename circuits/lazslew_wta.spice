@@ -10,12 +10,13 @@
 
 * Bulks go to S, not vdd. With the nwell at vdd the body effect adds about
 * 0.4 V to VSG and S runs out of headroom at in = 1.6 V on a 3.0 V supply.
-XM1   a   inp  s    s    sg13_hv_pmos  w=120u l=0.5u  ng=24  ; gm/Id near 20 at 11.6 uA, 0.23 mS for the closed-switch f_u and 60 um2 for offset
-XM2   b   inm  s    s    sg13_hv_pmos  w=120u l=0.5u  ng=24  ; matches XM1
-XM3   xp  inp  s    s    sg13_hv_pmos  w=48u  l=0.5u  ng=12  ; pair to follower ratio 2.5, so the pair rests at 2.5 I_B
-XM4   xm  inm  s    s    sg13_hv_pmos  w=48u  l=0.5u  ng=12  ; matches XM3
+XM1   a   inp  s    s    sg13_hv_pmos  w=48u  l=0.4u  ng=12  ; 19 um2 of gate, so turning on for a step pulls under 0.1 pC through the 10 kOhm source
+XM2   b   inm  s    s    sg13_hv_pmos  w=48u  l=0.4u  ng=12  ; matches XM1
+XM3   xp  inp  s    s    sg13_hv_pmos  w=19.2u l=0.4u ng=6   ; pair to follower ratio 2.5, so the pair rests at 2.5 I_B
+XM4   xm  inm  s    s    sg13_hv_pmos  w=19.2u l=0.4u ng=6   ; matches XM3
 
 * shunts
+XCS   s   vdd  cap_cmim  w=18.3u l=18.3u                     ; 0.5 pF holds S while the other follower takes over, which halves the input kick
 XM5   s   gp   vdd  vdd  sg13_hv_pmos  w=40u  l=0.5u  ng=8   ; 2 mA at VSG = 2.3 V, the class AB peak with margin over 1 mA
 XM6   s   gm   vdd  vdd  sg13_hv_pmos  w=40u  l=0.5u  ng=8   ; matches XM5
 
@@ -50,9 +51,9 @@ XC6   gm  vdd  cap_cmim  w=5.8u  l=5.8u                      ; matches XC5
 * ------------------------------------------------------------------------------
 
 * An input offset of a few mV makes one FVF lose at rest, and its G would run
-* to vdd. The clamp stops G at the level where a quarter-size shunt copy carries
-* 1.25 uA, so the idle shunt keeps about 5 uA and takes over a step at once.
-XM27  vr  vr   vdd  vdd  sg13_hv_pmos  w=10u  l=0.5u  ng=2   ; a quarter of XM5
+* to vdd. The clamp stops G at the level where an eighth-size shunt copy carries
+* 1.25 uA, so the idle shunt keeps about 10 uA and takes over a step at once.
+XM27  vr  vr   vdd  vdd  sg13_hv_pmos  w=5u   l=0.5u  ng=1   ; 5 uA idle left a second harmonic under mismatch
 XM28  vcl vcl  vr   vdd  sg13_hv_pmos  w=2u   l=0.5u  ng=1   ; clamp reference, copy of XM25 and XM26
 XM29  vcl nbias vss vss  sg13_hv_nmos  w=1u   l=4u    ng=1   ; 1.25 uA
 

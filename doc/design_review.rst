@@ -67,8 +67,116 @@ the reason for none, and the test or run that covers it. Figures are from the sc
      - Project row settling_skewed, settle with 12 mV on M1 of either sign at every corner, worst
        261.2 ns at ff_cold. Hand runs at ss_hot: 228 ns with both, 366 ns without the clamp and
        412 ns with neither (the fixed sink then doubled to keep I_B).
+   * - R8
+     - On a full step the shunts boost to 1.7 mA at ss_hot, but the output slews at 13 to 15 V/us
+       because M9 and M12 drop into triode under cascodes whose gate is fixed near 1.0 V.
+     - major
+     - The cascode gate ncas now rises with the branch current: small replicas of M9 and M12, each
+       capped by a series sink from nbias, add to 1.25 uA from nbias in a diode. M7 and M8 are
+       80u/1u and M12C is 88u wide. The slew at ss_hot stays short of 60 V/us; a larger cap on the
+       replicas makes the open-switch loop ring at ff_cold (doc/attempts.rst, section 1).
+     - Project row slew_rate (settle.slew_vus) at every corner, listed in signoff/pending with its
+       best figure.
+   * - R9
+     - A step kicks the input node far past the source, 0.78 V at tt and 1.07 V at ff_cold.
+     - major
+     - The cross-coupled sinks are capped near 10 uA by series sinks from nbias (XM39, XM40), the
+       input devices are 48u/0.4u and 19.2u/0.4u, so turning them on draws less gate charge, and
+       0.5 pF from S to vdd holds S when the switch closes onto the held charge, which was the
+       largest kick of all.
+     - Project row input_kick (acquire.in_kick_mv) at every corner. The measure takes the largest
+       excursion either way from the source level once v(in) has first reached it, so the kick at
+       the closing of the switch counts too.
+   * - R10
+     - The takeover and the quiescent point depend on fold, sink and clamp matching that the offset
+       row does not exercise during a step or a sine.
+     - minor
+     - settle and thd run the same 30 fixed-seed samples at tt. Under mismatch the second harmonic
+       of the thd sine grew (an unbalanced hand-over between the two FVFs) until the gate clamp was
+       set so that the idle shunt keeps about 10 uA (doc/attempts.rst, section 2).
+     - Project rows settling_mismatch and thd_mismatch.
+   * - R11
+     - M9 and M12 cannot stay saturated at 1 mA on 3.0 V, and a fixed cascode level high enough for
+       the boost takes M12C out of saturation at rest near out = 0.4 V.
+     - major
+     - M9 and M12 may enter triode during a step, and ncas rests near 0.9 V and rises only with the
+       branch current.
+     - The slew_rate, thd and settle rows at every corner.
+   * - R12
+     - The fvf bench finds no shunt in an extracted core whose nets are numbered, and defines
+       lazslew_core twice.
+     - major
+     - The layout labels s, a, b, c, d, gp, gm, xp, xm, n9, n12 and ncas on metal. benches/fvf.py
+       cuts by net name, prints how many shunt devices it cut, checks their total width against the
+       schematic's 80 um, and includes the schematic core only where the netlist lacks it.
+     - fvf_stability on the extracted core at every corner, and tests/test_fvf_cut.py (a numbered
+       netlist and an extra shunt piece must fail).
+   * - R13
+     - settle_skew shifts M1 by a schematic path that does not exist in the extracted netlist.
+     - minor
+     - benches/settle_skew.py finds M1 by its nets (gate on inp, drain on a, source on s) and fails
+       when it finds none or pieces whose total width differs from the schematic's M1. A drawn
+       device may be split into any number of pieces, so the width is compared, not the count.
+     - settling_skewed on the extracted core at every corner, and tests/test_settle_skew_find.py.
 
 The findings that the first review checked and found sound (polarity, output charge, error budget,
 time constants, WTA distortion, closed-switch zero, offset budget, power-up, kickback and run time)
 needed no change. Power-up gained a project row, power_up, because the cross-coupled sinks of S1
 could in principle hold both shunts on (doc/failures.rst, failure 10).
+
+Review of the output branch change
+----------------------------------
+
+The change to lazslew_mirror (the nbias port, the adaptive cascode level and the wider M7 and M8)
+and the capped cross-coupled sinks were given, with the specification only, to one reviewer who
+worked by reading and hand calculation before they were built. Its findings and what became of
+each are listed below. "Run" names the bench and corner of a scratch copy of the configuration on
+the schematic, as recorded in doc/attempts.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 52
+
+   * - Case
+     - Finding
+     - Severity
+     - Outcome
+   * - V1
+     - M8 has no cascode, so the output resistance is ro8 alone and THD may reach about -65 dBc.
+     - high
+     - Held in part. M7 and M8 went from 0.5u to 1u (80u wide), which moved the thd figure at tt
+       from -76.2 to -80.5 dBc on the schematic. No cascode was added, to keep the headroom at
+       out = 1.6 V on 3.0 V.
+   * - V2
+     - ncas is a high-impedance node inside the output loop, through the replicas and through
+       Cgd of the cascodes, and can ring with the boost.
+     - high
+     - Held. With the replicas capped at 20 uA the open-switch step at ff_cold rang as a limit
+       cycle of about 40 ns period, and four times more current in the ncas generator made it
+       ring at tt too. The fix came from the input side (smaller input devices, 0.5 pF on S), and
+       the cap on the replicas stays at 4u/1u (doc/failures.rst, failure 12).
+   * - V3
+     - The replica ratio is so small that ncas barely rises at 1 mA.
+     - medium
+     - Held in part. The series caps set the top of ncas near 1.8 V at full boost, and ncas rose to
+       1.45 V on the falling step at ss_hot in the slew runs; the slew at ss_hot remains short.
+   * - V4
+     - At rest M9 and M12 keep only 40 to 70 mV above saturation at 3.0 V, -40 C.
+     - medium
+     - Not changed. The rest level of ncas is that of the first release's mirror less 0.15 V, and
+       the thd and offset rows at ss_cold are met.
+   * - V5
+     - The wider M7 and M8 put a low pole at d when the quiescent current is small.
+     - medium
+     - Checked by the loop rows: phase_margin_open at ff_cold is 62.8 deg on the schematic after the
+       change (limit 45).
+   * - V6
+     - A capped cross sink only slows the fall of G, so S still overshoots later.
+     - medium
+     - Held. The caps changed the kick little; the smaller input devices and the capacitor on S
+       brought it under 250 mV.
+   * - V7
+     - The new bias path needs a start-up check, and it adds about 2.5 uA at rest.
+     - low
+     - Covered by the power_up row at every corner and by supply_current.
+

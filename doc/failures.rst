@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while designing the first release is listed with its symptom, cause, fix and the
+Each failure met while designing the buffer is listed with its symptom, cause, fix and the
 run that showed it. "Hand run" means ngspice on a deck made from the bench with the kit's corner
 libraries, outside signoff. Every figure is from the schematic.
 
@@ -162,3 +162,72 @@ Fix
    same.
 Run
    ``signoff run signoff/lazslew.toml``, then ``signoff run signoff/lazslew.toml --only faults``.
+
+12. Open-switch limit cycle at ff_cold
+--------------------------------------
+
+Symptom
+   With the cascode level from capped replicas, the acquire bench at ff_cold never settled: with
+   the switch open the output swung between 1.08 V and 2.15 V with a period of about 40 ns.
+Cause
+   After an overshoot neither follower conducts until the other FVF has moved S, and its gate
+   falls at little more than its fixed sink current. During that dead time the boosted branch
+   drives 3 pF alone, and the gate charge that M1 and M3 take when they turn on kicks the input
+   node, which the loop then follows. Four times more current in the ncas generator made it ring
+   at tt as well.
+Fix
+   Smaller input devices (48u/0.4u and 19.2u/0.4u) take about a third of the gate charge, and 0.5 pF
+   from S to vdd holds S through the hand-over. The open-switch settling at ff_cold fell to 138 ns.
+Run
+   ``signoff sim`` of acquire at ff_cold and tt on scratch copies of the configuration
+   (doc/attempts.rst, section 1, attempts 6 and 7, and section 3).
+
+13. Input kick at the closing of the switch
+-------------------------------------------
+
+Symptom
+   The largest input kick on the acquire bench was not after a source step but 1 ns after the
+   switch closed: v(in) fell 387 mV below a 1.6 V source at tt.
+Cause
+   Closing onto 4 pF that holds the other end of the range pulls the output by 0.66 V through
+   charge sharing with Cc. M2 and M4 then pull S down faster than a shunt can follow, and S carries
+   the input node with it through Cgs of M1 and M3.
+Fix
+   0.5 pF from S to vdd and the smaller input devices. The kick measure takes the largest
+   excursion either way from the source level once v(in) has first reached it, so this edge is
+   counted.
+Run
+   ``signoff sim`` of acquire at tt on scratch copies of the configuration (doc/attempts.rst,
+   section 3).
+
+14. Second harmonic under mismatch
+----------------------------------
+
+Symptom
+   Three of 30 mismatch samples of the thd bench at tt missed -70 dBc, the worst at -66.8 dBc, while
+   the nominal circuit reached -79.5 dBc.
+Cause
+   The failing samples carried a second harmonic near -67 dBc and little third, which points to an
+   unbalanced hand-over between the two FVFs as the error changes sign. With the gate clamp at a
+   quarter-size shunt copy, the idle shunt kept only 5 uA, and mismatch could starve it further.
+Fix
+   The clamp reference XM27 became an eighth of the shunt, so the idle shunt keeps about 10 uA. The
+   worst sample reached -74.6 dBc, with none outside, and the supply current at tt rose to 70 uA.
+Run
+   ``signoff sim signoff/lazslew.toml thd --corner tt --schematic``, 30 samples.
+
+15. Circuit fault on a drawn leaf
+---------------------------------
+
+Symptom
+   The planted fault of the first release patched XM21 in lazslew_wta.spice, which is no longer
+   simulated once lazslew_core runs from its extraction, so the fault could no longer move a row.
+Cause
+   Rows simulate the extracted core, and a patch on a drawn leaf's schematic reaches only LVS.
+Fix
+   The circuit fault moved to lazslew_bias, which is not drawn: the diode of the sink gate line is
+   sized 0.5u instead of 2u, and supply_current fails (216 uA at ss_cold, 261 uA at tt on the
+   schematic). The drawn core has its own layout fault, caught by LVS.
+Run
+   ``signoff sim`` of iq at tt and ss_cold on a scratch copy with the patch applied.
+

@@ -13,29 +13,29 @@ import klayout.db as db
 # A device of several parts is drawn as that many PCells, for its common centroid.
 # name      pcell      w      l     ng  parts
 SIZES = {
-    "M1":   ("pmosHV", 120.0, 0.5,  24, 2),
-    "M2":   ("pmosHV", 120.0, 0.5,  24, 2),
-    "M3":   ("pmosHV",  48.0, 0.5,  12, 2),
-    "M4":   ("pmosHV",  48.0, 0.5,  12, 2),
-    "MD":   ("pmosHV",  10.0, 0.5,   2, 1),
+    "M1":   ("pmosHV",  48.0, 0.4,  12, 2),
+    "M2":   ("pmosHV",  48.0, 0.4,  12, 2),
+    "M3":   ("pmosHV",  19.2, 0.4,   6, 2),
+    "M4":   ("pmosHV",  19.2, 0.4,   6, 2),
+    "MD":   ("pmosHV",   6.4, 0.4,   2, 1),
     "M5":   ("pmosHV",  40.0, 0.5,   8, 1),
     "M6":   ("pmosHV",  40.0, 0.5,   8, 1),
-    "M7":   ("pmosHV",  40.0, 0.5,   8, 2),
-    "M8":   ("pmosHV",  40.0, 0.5,   8, 2),
+    "M7":   ("pmosHV",  80.0, 1.0,  16, 2),
+    "M8":   ("pmosHV",  80.0, 1.0,  16, 2),
     "M17":  ("pmosHV",   2.0, 1.0,   1, 1),
     "M18":  ("pmosHV",   2.0, 1.0,   1, 1),
     "M19":  ("pmosHV",   2.0, 1.0,   1, 1),
     "M20":  ("pmosHV",   2.0, 1.0,   1, 1),
     "M25":  ("pmosHV",   2.0, 0.5,   1, 1),
     "M26":  ("pmosHV",   2.0, 0.5,   1, 1),
-    "M27":  ("pmosHV",  10.0, 0.5,   2, 1),
+    "M27":  ("pmosHV",   5.0, 0.5,   1, 1),
     "M28":  ("pmosHV",   2.0, 0.5,   1, 1),
     "M35":  ("pmosHV",   2.0, 1.0,   1, 1),
     "M36":  ("pmosHV",   2.0, 1.0,   1, 1),
     "M9":   ("nmosHV",  22.0, 1.0,   4, 2),
     "M12":  ("nmosHV",  22.0, 1.0,   4, 2),
     "M9C":  ("nmosHV",  22.0, 1.0,   4, 2),
-    "M12C": ("nmosHV",  44.0, 1.0,   8, 2),
+    "M12C": ("nmosHV",  88.0, 1.0,  16, 2),
     "M10":  ("nmosHV",  44.0, 2.0,   4, 2),
     "M11":  ("nmosHV",  44.0, 2.0,   4, 2),
     "M13":  ("nmosHV",   2.0, 1.0,   1, 1),
@@ -57,7 +57,8 @@ SIZES = {
     "M42":  ("nmosHV",   4.0, 1.0,   1, 1),
     "R1":   ("rppd",     2.0, 114.0, 1, 6),
     "R2":   ("rppd",     2.0, 114.0, 1, 6),
-    "CC":   ("cmim",    44.7, 44.7,  1, 1),
+    "CC":   ("cmim",    44.7, 56.6,  1, 1),
+    "CS":   ("cmim",    18.3, 18.3,  1, 1),
     "C5":   ("cmim",     5.8, 5.8,   1, 1),
     "C6":   ("cmim",     5.8, 5.8,   1, 1),
 }
@@ -228,7 +229,7 @@ def tie_strip(kind, x0, x1, y, parts, net):
 BASE = {"R1": 82.8, "R2": 67.45, "R3": 55.2, "R4": 44.15, "R5": 32.8, "R6": 0.0}
 
 # PMOS shunts, folds and output mirror, nwell on vdd
-pmos = row(BASE["R1"], 8.5, [
+pmos = row(BASE["R1"], -7.0, [
     ("M27",  "vdd", "vr",   "diode"),
     ("M28",  "vr",  "vcl",  "diode"),
     ("M25",  "vss", "gp",   "vcl"),
@@ -248,7 +249,7 @@ pmos = row(BASE["R1"], 8.5, [
 ])
 
 # input pair and followers, nwell on s
-pair = row(BASE["R2"], 1.0, [
+pair = row(BASE["R2"], 20.5, [
     ("MD",   "s",   "s",    "dummy"),
     ("M3",   "s",   "xp",   "inp"),
     ("M4",   "s",   "xm",   "inm"),
@@ -270,7 +271,7 @@ mirror = row(BASE["R3"], 34.5, [
 ])
 
 # cascodes
-cascode = row(BASE["R4"], 32.0, [
+cascode = row(BASE["R4"], 26.2, [
     ("M12C", "n12", "out",  "ncas"),
     ("M9C",  "n9",  "d",    "ncas"),
     ("M9C",  "n9",  "d",    "ncas"),
@@ -355,13 +356,13 @@ for first, second, end in [(2, 4, "top"), (4, 6, "bottom"), (6, 8, "top"), (8, 1
 
 # Cc on vss, the G caps on vdd. Tabs bring each bottom plate out on Metal5 and
 # each top plate out on TopMetal1, down to a Metal4 pad under its trunk.
-CAP_TOP = -4.5
+CAP_TOP = -5.1
 STRAP_Y = CAP_TOP - SIZES["CC"][2] - 3.7
 VDD_X   = 66.5
 
 # name  mim x   top   top tab  bottom  bottom tab
 CAPS = [
-    ("CC",  23.6, "out", 43.0,    "vss",  34.0),
+    ("CC",  23.6, "out", 47.5,    "vss",  34.0),
     ("C5",  14.6, "gp",  18.5,    "vdd",  None),
     ("C6",  70.6, "gm",  72.0,    "vdd",  None),
 ]
@@ -395,6 +396,27 @@ cut("via4", VDD_X, STRAP_Y, "vdd")
 square("m4", VDD_X, STRAP_Y, 0.5, "vdd")
 cap_ends.append(("vdd", VDD_X, STRAP_Y))
 
+# Hold capacitor right of the input array. The top plate comes down onto the
+# s track of C1 at HOLD_TAB, and a Metal5 strap takes the bottom plate across
+# the right trunks to the vdd trunk.
+HOLD_X   = 76.0
+HOLD_TOP = 73.5
+HOLD_TAB = HOLD_X + 1.5
+
+_, width, length, _, _ = SIZES["CS"]
+hold = pcell("cmim", w=um(width), l=um(length))
+y = HOLD_TOP - 0.6 - length
+top.insert(db.DCellInstArray(hold.cell_index(), db.DTrans(HOLD_X, y)))
+box("tm1", HOLD_TAB - 1.0, y + length - 1.4, HOLD_TAB + 1.0, HOLD_TOP + 3.1, "s")
+box("m5", HOLD_TAB - 0.6, HOLD_TOP + 1.0, HOLD_TAB + 0.6, HOLD_TOP + 3.0, "s")
+square("topvia1", HOLD_TAB, HOLD_TOP + 2.4, 0.42, "s")
+cut("via4", HOLD_TAB, HOLD_TOP + 1.4, "s")
+square("m4", HOLD_TAB, HOLD_TOP + 1.4, 0.5, "s")
+
+hold_strap = y + length / 2
+box("m5", VDD_X - 0.5, hold_strap - 0.5, HOLD_X, hold_strap + 0.5, "vdd")
+cut("via4", VDD_X, hold_strap, "vdd")
+
 # ------------------------------------------------------------------------------
 # Wells and ties
 # ------------------------------------------------------------------------------
@@ -420,18 +442,20 @@ for name, kind, net in [("R1", "ntap1", "vdd"), ("R2", "ntap1", "s"), ("R3", "pt
 # ------------------------------------------------------------------------------
 
 # track heights, one net a track; the row above drops onto them, the row below
-# rises onto the lowest ones
+# rises onto the lowest ones. To hold down coupling, the neighbours of s, d
+# and out in C1 and of a in C6 stop short of them, a and b take the outer
+# tracks of C2, and C4 and C6 keep d apart from out and a apart from b.
 TRACKS = {
     "C0": {"vr": 90.5, "vss": 91.1},
-    "C1": {"s": 74.9, "ncas": 75.5, "pr": 76.1, "gm": 76.7, "fm": 77.3, "out": 77.9,
-           "d": 78.5, "gp": 79.1, "fp": 79.7, "vcl": 80.3, "vr": 80.9},
-    "C2": {"xp": 62.9, "xm": 63.5, "a": 64.1, "b": 64.7, "inp": 65.3, "inm": 65.9},
+    "C1": {"s": 74.9, "vr": 75.5, "fp": 76.1, "vcl": 76.7, "pr": 77.3, "ncas": 77.9,
+           "gp": 78.5, "gm": 79.1, "out": 79.7, "fm": 80.3, "d": 80.9},
+    "C2": {"a": 62.9, "xm": 63.5, "xp": 64.1, "inp": 64.7, "inm": 65.3, "b": 65.9},
     "C3": {"n9": 51.8, "n12": 52.4, "a": 53.0, "b": 53.6},
-    "C4": {"lp": 39.0, "q1": 39.6, "q2": 40.2, "lm": 40.8, "d": 41.4, "out": 42.0, "ncas": 42.6},
+    "C4": {"lp": 39.0, "q1": 39.6, "q2": 40.2, "lm": 40.8, "d": 41.4, "ncas": 42.0, "out": 42.6},
     "C5": {"xp": 21.3, "fp": 21.9, "lp": 22.5, "gp": 23.1, "nbias": 23.7, "vcl": 24.3, "ncas": 24.9,
            "pr": 25.5, "q1": 26.1, "b": 26.7, "a": 27.3, "q2": 27.9, "gm": 28.5, "lm": 29.1,
            "xm": 29.7, "fm": 30.3},
-    "C6": {"a": -2.3, "b": -2.9, "c": -3.5, "vss": -4.1},
+    "C6": {"a": -2.3, "b": -3.5, "vss": -4.1, "c": -4.7},
 }
 BELOW = {"R1": "C1", "R2": "C2", "R3": "C3", "R4": "C4", "R5": "C5", "R6": "C6"}
 ABOVE = {"R1": "C0", "R2": "C1", "R3": "C2", "R4": "C3", "R5": "C4", "R6": "C5"}
@@ -462,9 +486,13 @@ for index, net in [(1, "a"), (2, "b"), (11, "c"), (12, "c"), (0, "vss"), (13, "v
     drop("C6", net, x, bottom)
 
 # well tie of the input stage onto s
-S_TAPS = [8.0, 22.0, 36.0, 50.0, 64.0, 78.0]
+S_TAPS = [22.0, 34.0, 46.0, 58.0, 69.0]
 for x in S_TAPS:
     drop("C1", "s", x, ties["R2"].center().y)
+
+# hold capacitor tab onto s
+cut("via3", HOLD_TAB, TRACKS["C1"]["s"], "s")
+landing["C1"]["s"].append(HOLD_TAB)
 
 # ------------------------------------------------------------------------------
 # Tracks and trunks
@@ -474,8 +502,8 @@ for x in S_TAPS:
 # and capacitor tabs of their net.
 TRUNKS = {
     "xp":  8.2,  "vr":  11.0, "fp":  14.0, "lp": 15.2, "gp": 18.5, "vcl": 25.0,
-    "vss": 34.0, "ncas": 36.0, "a":  40.0, "d":  41.8, "out": 43.0, "b":  45.0,
-    "q1":  46.2, "q2":  55.0, "pr":  60.0, "vdd": VDD_X, "fm": 70.0, "lm": 71.0,
+    "vss": 34.0, "ncas": 36.0, "a":  40.0, "d":  41.8, "b":  45.0, "q1": 46.2,
+    "out": 47.5, "q2":  55.0, "pr":  60.0, "vdd": VDD_X, "fm": 70.0, "lm": 71.0,
     "gm":  72.0, "xm":  74.0,
 }
 WIDE = {"vss": POWER, "vdd": POWER}

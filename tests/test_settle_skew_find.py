@@ -46,7 +46,7 @@ def test_schematic_without_bias_fails(skew):
 def test_flat_core_m1(skew, case):
     levels, found = skew.find_m1(case("core_flat.spice").read_text())
     assert [piece.instance.name for piece in found] == ["X1", "X5", "X7", "X10"]
-    assert netlist.width(found) == pytest.approx(120e-6)
+    assert netlist.width(found) == pytest.approx(48e-6)
     assert ".subckt lazslew_core " not in levels
     assert ".subckt lazslew " in levels
 
@@ -68,7 +68,7 @@ def test_flat_core_unlabelled_fails(skew, case):
 
 
 def test_flat_core_missing_piece_fails(skew, case):
-    with pytest.raises(NetlistError, match=r"3 of sg13_hv_pmos .* 90 um wide in all, the schematic has 120 um"):
+    with pytest.raises(NetlistError, match=r"3 of sg13_hv_pmos .* 36 um wide in all, the schematic has 48 um"):
         skew.find_m1(case("core_flat_missing_m1.spice").read_text())
 
 
@@ -103,4 +103,4 @@ def test_main_prints_one_figure(skew, case, tmp_path, monkeypatch, capsys):
 
     stdout = capsys.readouterr().out
     assert list(figures(stdout)) == ["time_ns"]
-    assert "settle_skew: found 4 M1 devices in lazslew_core, 120 um in all" in stdout
+    assert "settle_skew: found 4 M1 devices in lazslew_core, 48 um in all" in stdout

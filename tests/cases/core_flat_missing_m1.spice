@@ -11,18 +11,18 @@ X4 nbias nbias vss vss sg13_hv_nmos w=2u l=4u ng=1
 .subckt lazslew_core vdd vss inp inm out nbias
 * input array, M1 and M2 in four pieces each, the extractor swaps some drains and sources
 X0 s s s s sg13_hv_pmos w=5u l=0.5u ng=1 pre_layout=0
-X1 a inp s s sg13_hv_pmos w=30u l=0.5u ng=6 as=8.5p ad=7.6p pre_layout=0
-X2 b inm s s sg13_hv_pmos w=30u l=0.5u ng=6 pre_layout=0
-X3 xp inp s s sg13_hv_pmos w=24u l=0.5u ng=6 pre_layout=0
-X4 s inm b s sg13_hv_pmos w=30u l=0.5u ng=6 pre_layout=0
-X5 s inp a s sg13_hv_pmos w = 30u l = 0.5u ng = 6 pre_layout=0
-X6 xm inm s s sg13_hv_pmos w=24u l=0.5u ng=6 pre_layout=0
+X1 a inp s s sg13_hv_pmos w=12u l=0.4u ng=3 as=8.5p ad=7.6p pre_layout=0
+X2 b inm s s sg13_hv_pmos w=12u l=0.4u ng=3 pre_layout=0
+X3 xp inp s s sg13_hv_pmos w=9.6u l=0.4u ng=3 pre_layout=0
+X4 s inm b s sg13_hv_pmos w=12u l=0.4u ng=3 pre_layout=0
+X5 s inp a s sg13_hv_pmos w = 12u l = 0.4u ng = 3 pre_layout=0
+X6 xm inm s s sg13_hv_pmos w=9.6u l=0.4u ng=3 pre_layout=0
 X7 a inp s s sg13_hv_pmos
-+ w=30u l=0.5u ng=6 pre_layout=0
-X8 b inm s s sg13_hv_pmos w=30u l=0.5u ng=6 pre_layout=0
-X9 xm inm s s sg13_hv_pmos w=24u l=0.5u ng=6 pre_layout=0
-X11 s inm b s sg13_hv_pmos w=30u l=0.5u ng=6 pre_layout=0
-X12 xp inp s s sg13_hv_pmos w=24u l=0.5u ng=6 pre_layout=0
++ w=12u l=0.4u ng=3 pre_layout=0
+X8 b inm s s sg13_hv_pmos w=12u l=0.4u ng=3 pre_layout=0
+X9 xm inm s s sg13_hv_pmos w=9.6u l=0.4u ng=3 pre_layout=0
+X11 s inm b s sg13_hv_pmos w=12u l=0.4u ng=3 pre_layout=0
+X12 xp inp s s sg13_hv_pmos w=9.6u l=0.4u ng=3 pre_layout=0
 X13 s s s s sg13_hv_pmos w=5u l=0.5u ng=1 pre_layout=0
 
 * shunts, M5 in two pieces, M6 as one piece of two copies

@@ -1,0 +1,158 @@
+Attempts on missed rows
+=======================
+
+A project row that stays missed is kept in signoff/pending with its best figure. Each attempt on it
+is recorded here with the change, the figure and the run that gave it. Unless a section says
+otherwise, a run is ``signoff sim`` of the named bench and corner on a scratch copy of
+signoff/lazslew.toml whose schematic carries the change, with the three leaves of the core
+simulated from the schematic. A rejected change was not kept, so each line starts from the last
+change that was.
+
+1. Slew rate (slew_rate)
+------------------------
+
+The row asks for 60 V/us on the lesser of the rising and falling 20 to 80 % slew of the settle
+record, at every corner. ss_hot is the corner that misses, on the falling edge. Near the end of
+that edge M12 and M12C are both in triode with the output below 0.7 V, and the current follows the
+error, so the last part of the window is slow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 16 28
+
+   * - No.
+     - Change
+     - Slew at ss_hot (V/us)
+     - Other effect
+   * - 1
+     - Cascode level from replicas of M9 and M12 with a series cap of 1u/1u at nbias.
+     - 28.5
+     - none seen
+   * - 2
+     - Series cap 2u/1u.
+     - 37.2
+     - none seen
+   * - 3
+     - Series cap 4u/1u.
+     - 44.4
+     - none seen
+   * - 4
+     - M12C doubled to 44u.
+     - 51.9
+     - The open-switch step rings at ff_cold (found later with the acquire bench).
+   * - 5
+     - M7 and M8 at 80u/1u, M1 to M4 at 48u/0.4u and 19.2u/0.4u, 0.5 pF on S, M12C at 88u. With the
+       gate clamp of section 2, attempt 7, this is the released circuit (51.9 V/us).
+     - 51.6
+     - Open-switch ringing gone, input kick met.
+   * - 6
+     - Series cap 8u/1u, on attempt 5 with M12C at 44u.
+     - 55.2
+     - Open-switch settling at ff_cold 394 ns and input kick 328 mV at ff_cold, so rejected.
+   * - 7
+     - Four times the current in the whole ncas generator, on attempt 5 with M12C at 44u.
+     - 55.0
+     - The open-switch step limit-cycles at ff_cold, so rejected.
+   * - 8
+     - Gate clamp at an eighth-size shunt copy (section 2, attempt 7), then series cap 6u/1u.
+     - 53.6
+     - Input kick 227 mV at ff_cold. Not kept, since the gain is small against the loss of margin.
+   * - 9
+     - Gate clamp as in attempt 8, then XM31 at 1u/4u for a higher ncas.
+     - 53.1
+     - Not kept, for the same reason.
+
+Attempts 1 to 4 ran the settle stimulus on a copy of the settle bench that saves more nodes, and
+attempts 5 to 7 the settle bench itself. The figure on the extracted core is in the README.
+
+2. THD under mismatch (thd_mismatch)
+------------------------------------
+
+The row asks for -70 dBc in every one of 30 fixed-seed mismatch samples of the thd bench at tt. The
+failing samples had a second harmonic of -67 dBc and a third below -84 dBc, so the hand-over
+between the two FVFs had become unbalanced by mismatch. Each run is ``signoff sim`` of thd at tt
+with 30 samples. Attempt 7 met the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 54 20 20
+
+   * - No.
+     - Change
+     - Worst sample (dBc)
+     - Samples outside
+   * - 1
+     - First cut of this release (input devices 120u/0.5u and 48u/0.5u, M7 and M8 40u/0.5u).
+     - -66.2
+     - 2
+   * - 2
+     - Cascode level from nbias alone (replicas off), on attempt 1.
+     - -66.1
+     - not counted
+   * - 3
+     - Cross-coupled sinks without their caps, on attempt 1.
+     - -67.4
+     - not counted
+   * - 4
+     - M7 and M8 back to 20u/0.5u, on attempt 1.
+     - -66.4
+     - not counted
+   * - 5
+     - Released circuit (section 1, attempt 5). Nominal -79.5 dBc.
+     - -66.8
+     - 3
+   * - 6
+     - Cross-coupled sink caps widened to 8u/1u, on attempt 5.
+     - -66.3
+     - not counted
+   * - 7
+     - Gate clamp reference XM27 at an eighth of the shunt (5u) instead of a quarter, on attempt 5,
+       so the idle shunt keeps about 10 uA instead of 5 uA. Kept.
+     - -74.6
+     - 0
+
+The first release reached -71.6 dBc in its worst sample with the same seeds, but its draws fall on
+other devices, since this release has more of them.
+
+3. Input kick (input_kick)
+--------------------------
+
+These attempts brought the row within its limit on the schematic and are kept because the measure
+and the fix depend on each other. Each run is the acquire bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 54 20 20
+
+   * - No.
+     - Change
+     - Kick at tt (mV)
+     - Kick at ff_cold (mV)
+   * - 1
+     - Cross-coupled sinks capped near 10 uA, cascode level from replicas.
+     - 380
+     - 474
+   * - 2
+     - A PMOS in series with the shunts that caps them near 0.6 mA, on attempt 1.
+     - 374
+     - not run
+   * - 3
+     - NMOS clamps from a and b to c, on attempt 1.
+     - 374
+     - not run
+   * - 4
+     - Input devices halved in width, with M7 and M8 at 80u/1u.
+     - 346
+     - 372
+   * - 5
+     - Input devices at 48u/0.4u and 19.2u/0.4u.
+     - 306
+     - 336
+   * - 6
+     - 0.5 pF from S to vdd, M12C at 88u.
+     - 188
+     - 211
+   * - 7
+     - Gate clamp at an eighth-size shunt copy (section 2, attempt 7). Released circuit.
+     - 194
+     - 217
