@@ -71,6 +71,13 @@ plots: setup layout
 	$(PYTHON) doc/plots.py
 	$(or $(PYTHON_EXE),python3) doc/layout_plot.py
 
+# Extracted wiring of the budgeted nets
+.PHONY: wiring
+
+wiring: setup layout
+	$(SIGNOFF) extract signoff/lazslew_core.toml lazslew_core
+	$(PYTHON) layout/wiring.py
+
 # Short benches at the crossings, outside CI
 .PHONY: crossings
 

@@ -42,7 +42,8 @@ error, so the last part of the window is slow.
      - The open-switch step rings at ff_cold (found later with the acquire bench).
    * - 5
      - M7 and M8 at 80u/1u, M1 to M4 at 48u/0.4u and 19.2u/0.4u, 0.5 pF on S, M12C at 88u. With the
-       gate clamp of section 2, attempt 7, this is the released circuit (51.9 V/us).
+       gate clamp of section 2, attempt 7 (51.9 V/us), and with the Cc of attempt 10, this is the
+       released circuit.
      - 51.6
      - Open-switch ringing gone, input kick met.
    * - 6
@@ -61,6 +62,11 @@ error, so the last part of the window is slow.
      - Gate clamp as in attempt 8, then XM31 at 1u/4u for a higher ncas.
      - 53.1
      - Not kept, for the same reason.
+   * - 10
+     - Cc from 3 pF to 3.8 pF on the released circuit, to bring the output noise at the ff, 3.0 V,
+       85 C crossing from 83.2 to 78.8 uVrms. Kept.
+     - 49.4
+     - 44.9 V/us on the extracted core in ``signoff run signoff/lazslew.toml``.
 
 Attempts 1 to 4 ran the settle stimulus on a copy of the settle bench that saves more nodes, and
 attempts 5 to 7 the settle bench itself. The figure on the extracted core is in the README.

@@ -164,12 +164,12 @@ the schematic, as recorded in doc/attempts.rst.
      - At rest M9 and M12 keep only 40 to 70 mV above saturation at 3.0 V, -40 C.
      - medium
      - Not changed. The rest level of ncas is that of the first release's mirror less 0.15 V, and
-       the thd and offset rows at ss_cold are met.
+       the thd row at ss_cold is met (-80.5 dBc on the extracted core).
    * - V5
      - The wider M7 and M8 put a low pole at d when the quiescent current is small.
      - medium
-     - Checked by the loop rows: phase_margin_open at ff_cold is 62.8 deg on the schematic after the
-       change (limit 45).
+     - Checked by the loop rows: phase_margin_open at ff_cold is 59.6 deg on the extracted core
+       (limit 45).
    * - V6
      - A capped cross sink only slows the fall of G, so S still overshoots later.
      - medium

@@ -231,3 +231,20 @@ Fix
 Run
    ``signoff sim`` of iq at tt and ss_cold on a scratch copy with the patch applied.
 
+
+16. Output noise at a hot fast crossing
+---------------------------------------
+
+Symptom
+   ``make crossings`` found 83.3 uVrms of output noise at ff, 3.0 V, 85 C, against 80, while the
+   four corners of the lock stayed near 70 uVrms.
+Cause
+   The noise is integrated at the output up to 100 MHz, so it follows the closed-loop bandwidth
+   and the temperature, and this crossing has the widest bandwidth of the hot ones. The smaller
+   input devices and the stronger idle shunt had added about 5 uVrms everywhere.
+Fix
+   Cc went from 3 pF to 3.8 pF, which brought the crossing to 78.8 uVrms on the schematic and cost
+   about 5 % of slew rate (doc/attempts.rst, section 1, attempt 10). XM27 at 7u with Cc at 3.5 pF also gave
+   78.3 uVrms, but XM27 at 7u alone left the worst mismatch sample of the thd bench at -70.7 dBc.
+Run
+   ``make crossings``, then ``signoff sim`` of noise at that crossing on a scratch copy.

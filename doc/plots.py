@@ -32,7 +32,7 @@ def acquisition():
         axis.plot(time[window] - start, wave["v(hold)"][window], label="sampling capacitor", linewidth=1)
         axis.set_ylabel("V")
         axis.grid(True, linewidth=0.3)
-    axes[0].set_title("Acquisition at tt, schematic (signoff sim acquire --corner tt)", fontsize=9)
+    axes[0].set_title("Acquisition at tt, extracted core (signoff sim acquire --corner tt)", fontsize=9)
     axes[0].legend(fontsize=7, loc="right")
     axes[1].set_xlabel("ns after the switch opens")
     figure.tight_layout()

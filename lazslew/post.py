@@ -17,6 +17,7 @@ from lazslew.waveform import WaveformError, read_waveform
 SETTLE_BAND  = 0.18e-3      # V
 ACQUIRE_BAND = 0.59e-3      # V
 KICK_REACH   = 1e-3         # V, short of the source level that counts as reached
+SOURCE_OHM   = 10e3         # the benches' source resistor
 
 
 class PostError(ValueError):
@@ -143,9 +144,10 @@ def acquire(options):
     print(f"time_ns = {closed_worst.time * 1e9:.4f}")
 
     if worst_kick is not None:
-        excursion, edge = worst_kick
+        excursion, charge, edge = worst_kick
         print(f"acquire: largest input kick after the {edge.direction} edge at {ns(edge.time)}")
         print(f"in_kick_mv = {excursion * 1e3:.4f}")
+        print(f"in_kick_pc = {charge * 1e12:.4f}")
 
 
 def kick(waveform, source_edges):
@@ -162,12 +164,20 @@ def kick(waveform, source_edges):
             raise PostError(f"v(in) never reaches the source level of {level:.4f} V after the "
                             f"{edge.direction} edge at {ns(edge.time)}")
 
-        after = (time >= reached) & (time <= window.end)
-        excursion = float(np.max(np.abs(node[after] - level)))
+        after = (time > reached) & (time <= window.end)
+        times = np.concatenate(([reached], time[after]))
+        deviation = np.concatenate(([np.interp(reached, time, node)], node[after])) - level
+        excursion = float(np.max(np.abs(deviation)))
         if worst_kick is None or excursion > worst_kick[0]:
-            worst_kick = (excursion, edge)
+            worst_kick = (excursion, kick_charge(times, deviation), edge)
 
     return worst_kick
+
+
+def kick_charge(time, deviation):
+    """Charge pushed back through the source resistor, on the side of the larger excursion."""
+    side = np.sign(deviation[np.argmax(np.abs(deviation))])
+    return float(np.trapezoid(np.clip(side * deviation, 0.0, None), time)) / SOURCE_OHM
 
 
 # ------------------------------------------------------------------------------

@@ -219,10 +219,14 @@ def test_settle_without_slew_prints_time_only(run_post):
 
 def test_acquire_input_kick(generator, run_post):
     run = run_post("acquire", "sar_kick.txt", "--kick")
-    found = only_figures(run, ["open_time_ns", "time_ns", "in_kick_mv"])
+    found = only_figures(run, ["open_time_ns", "time_ns", "in_kick_mv", "in_kick_pc"])
 
-    worst = max(abs(kick) for kick in generator.INPUT_KICKS) * 1e3
-    assert found["in_kick_mv"] == pytest.approx(worst, rel=0.01)
+    worst = max(abs(kick) for kick in generator.INPUT_KICKS)
+    assert found["in_kick_mv"] == pytest.approx(worst * 1e3, rel=0.01)
+
+    # triangle of the worst kick, against 10 kOhm
+    charge = worst * generator.INPUT_KICK_SPAN / 10e3
+    assert found["in_kick_pc"] == pytest.approx(charge * 1e12, rel=0.02)
     assert "largest input kick after the falling edge at 4920.5 ns" in run.stdout
 
 

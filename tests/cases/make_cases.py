@@ -184,9 +184,10 @@ def sar_kick_case(stop, rng, kicks=INPUT_KICKS, scale=1.0):
     # same SAR sequence, with v(in) added
     waveform = sar_case(stop, rng)
     _, steps, _ = sar_timing(len(SAR_OPEN_TAUS))
-    peaks = [step + INPUT_KICK_AT for step in steps]
+    corners = [step + INPUT_KICK_AT + offset for step in steps
+               for offset in (-INPUT_KICK_SPAN, 0.0, INPUT_KICK_SPAN)]
 
-    time = np.union1d(waveform["time"], peaks)
+    time = np.union1d(waveform["time"], corners)
     columns = {name: np.interp(time, waveform["time"], values) for name, values in waveform.items() if name != "time"}
     columns["v(in)"] = input_node(time, steps, alternating(len(steps)), kicks, scale)
     return {"time": time, **columns}

@@ -10,8 +10,9 @@ NMOS diode and a mirror pair, so the followers stay saturated over the input ran
 supply. Two rppd resistors between the load nodes give local common-mode feedback, which multiplies
 the differential load current into the output mirrors. All devices are sg13_hv MOS.
 
-This is the first release: the whole buffer at transistor level, simulated from the hand-written
-schematics. The core is not drawn yet and the behavioural model does not exist yet.
+This is the second release. The class AB current of the input stage now reaches the load, the
+core lazslew_core is drawn by a klayout.db script, and every row runs on its extracted netlist.
+lazslew_bias is still simulated from its schematic. The behavioural model does not exist yet.
 
 ## 1. Block diagram
 
@@ -31,7 +32,9 @@ schematics. The core is not drawn yet and the behavioural model does not exist y
 ```
 
 The blocks and their ports are listed in the table below. lazslew_core and lazslew are netlists of
-the leaves and are included by the benches.
+the leaves and are included by the benches. lazslew_mirror takes nbias for its cascode gate, whose
+level rises with the branch current: small replicas of M9 and M12, each capped near 20 uA by a sink
+from nbias, add to 1.25 uA from nbias in a diode.
 
 | Subcircuit     | Ports                          | Contents |
 |----------------|--------------------------------|----------|
@@ -40,38 +43,116 @@ the leaves and are included by the benches.
 | lazslew_bias   | vdd vss ibias nbias            | reference diode, sink gate line |
 | lazslew_wta    | vdd vss inp inm nbias a b      | pair M1 M2, followers M3 M4, shunts M5 M6, both folds, G clamp |
 | lazslew_load   | vss a b                        | M10 M11 with gates at the midpoint of R1 and R2 |
-| lazslew_mirror | vdd vss a b out                | M9 M12 with cascodes, M7 M8, cascode gate, Cc of 3 pF |
+| lazslew_mirror | vdd vss a b out nbias          | M9 M12 with cascodes, M7 M8, adaptive cascode gate, Cc of 3.8 pF |
 
 ## 2. Results
 
-The figures below are from `signoff run signoff/lazslew.toml` on this release, simulated from the
-schematic (no extracted netlist exists yet). Each corner is the lock's: tt (3.3 V, 27 C), ss_cold
-(3.0 V, -40 C), ss_hot (3.0 V, 85 C, low R, high C) and ff_cold (3.6 V, -40 C, high R, low C).
+The figures below are from `signoff run signoff/lazslew.toml` of this release, with lazslew_core
+extracted from build/gds/lazslew_core.gds by Magic (the cells.spice of each run folder says so) and
+lazslew_bias simulated from its schematic. signoff's own tables label these rows "on the
+schematic", because one listed cell is still a schematic. Each corner is the lock's: tt (3.3 V,
+27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C, low R, high C) and ff_cold (3.6 V, -40 C,
+high R, low C).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | View |
 |---|---|---|---|---|---|---|
-| Acquisition to 0.59 mV (ns) | 500 | 115.1 | 112.0 | 165.1 | 141.5 | schematic |
-| Open-switch settling to 0.59 mV (ns) | 500 | 93.5 | 90.4 | 91.6 | 118.3 | schematic |
-| Settling to 0.18 mV (ns) | 500 | 152.8 | 164.8 | 221.5 | 156.4 | schematic |
-| Settling to 0.18 mV, 12 mV pair skew (ns) | 500 | 183.0 | 194.3 | 228.2 | 261.2 | schematic |
-| THD, 1.0 Vpp 50 kHz (dBc) | -70 | -79.4 | -79.3 | -74.2 | -82.5 | schematic |
-| Output noise, 1 kHz to 100 MHz (uVrms) | 80 | 74.0 | 62.1 | 71.0 | 74.9 | schematic |
-| Phase margin, switch closed (deg) | 60 | 75.5 | 75.1 | 80.8 | 68.4 | schematic |
-| Phase margin, switch open (deg) | 45 | 60.7 | 58.9 | 70.5 | 49.0 | schematic |
-| FVF loop margin (deg) | 45 | 91.2 | 91.9 | 87.9 | 93.9 | schematic |
-| Overshoot of a 20 mV step (%) | 10 | 1.9 | 2.0 | 0.1 | 8.1 | schematic |
-| Supply current, reference excluded (uA) | 90 | 71.4 | | | | schematic |
-| Supply current after power-up from 0 V (uA) | 90 | 70.3 | 61.6 | 71.5 | 67.5 | schematic |
-| Switch on-resistance (Ohm) | 300 | 46.0 | 76.2 | 105.9 | 24.1 | schematic |
+| Acquisition to 0.59 mV (ns) | 500 | 99.8 | 100.3 | 127.6 | 77.8 | extracted |
+| Open-switch settling to 0.59 mV (ns) | 500 | 79.8 | 97.5 | 104.1 | 113.3 | extracted |
+| Settling to 0.18 mV (ns) | 500 | 135.4 | 123.9 | 171.1 | 117.8 | extracted |
+| Settling to 0.18 mV, 12 mV pair skew (ns) | 500 | 138.8 | 142.0 | 172.0 | 135.5 | extracted |
+| THD, 1.0 Vpp 50 kHz (dBc) | -70 | -82.0 | -80.5 | -78.8 | -83.3 | extracted |
+| Output noise, 1 kHz to 100 MHz (uVrms) | 80 | 67.5 | 58.3 | 67.5 | 65.6 | extracted |
+| Phase margin, switch closed (deg) | 60 | 78.5 | 78.1 | 82.1 | 74.2 | extracted |
+| Phase margin, switch open (deg) | 45 | 67.1 | 66.3 | 73.8 | 59.6 | extracted |
+| FVF loop margin (deg) | 45 | 95.3 | 92.1 | 93.3 | 93.6 | extracted |
+| Overshoot of a 20 mV step (%) | 10 | 0.0 | 0.0 | 0.0 | 0.0 | extracted |
+| Supply current, reference excluded (uA) | 90 | 70.0 | | | | extracted |
+| Supply current after power-up from 0 V (uA) | 90 | 69.0 | 61.8 | 71.8 | 63.6 | extracted |
+| Switch on-resistance (Ohm) | 300 | 46.0 | 76.2 | 105.9 | 24.1 | bench switch |
+| Slew rate, lesser edge, 20 to 80 % (V/us) | 60 | 60.7 | 74.1 | **44.9** | 84.6 | extracted |
+| Input kick beyond the source level (mV) | 250 | 157.9 | 174.9 | 133.5 | 196.5 | extracted |
+| Charge of that kick into the source (pC) | | 0.043 | 0.178 | 0.037 | 0.185 | extracted |
+| Output noise at 85 C, 3.0 V (uVrms) | 80 | 72.5 | 70.7 | 67.5 | 78.8 | extracted |
 
-The input offset sigma is 1.62 mV over 30 fixed-seed mismatch samples at tt (limit 4 mV), from the
-same run. The stretch rows are printed and gate nothing: settling reaches 221.5 ns against 300 ns,
-and THD reaches -74.2 dBc against -76 dBc. The model agreement row has no bench yet.
+The slew rate misses at ss_hot on the falling edge and stands in signoff/pending. Near the end of
+that edge M12 and M12C are both in triode with the output below 0.7 V, and more current for the
+cascode level makes the open-switch loop ring at ff_cold; doc/attempts.rst records the ten
+attempts. The input kick is the largest excursion of the input node, either way, from the settled
+source level once it has first reached it after an edge, so the kick of the switch closing onto the
+held charge counts too. Its charge is the area of that excursion on its larger side, divided by the
+10 kOhm source resistance.
 
-The acquisition at tt, from `signoff sim signoff/lazslew.toml acquire --corner tt` on the schematic,
-is shown below (made by doc/plots.py).
+The mismatch rows run 30 fixed-seed samples at tt, in the same run. Every sample holds its limit.
+
+| Figure | Limit | Result | View |
+|---|---|---|---|
+| Input offset sigma (mV) | 4 | 1.66 | extracted |
+| Input offset sigma (mV) | 4 | 2.86 | schematic |
+| Settling to 0.18 mV, every sample (ns) | 500 | 104.5 to 160.4 | extracted |
+| THD, every sample (dBc) | -70 | -84.9 to -77.2 | extracted |
+
+The schematic offset is from `signoff sim signoff/lazslew.toml offset --corner tt --schematic`.
+The kit's w and l mismatch terms are drawn once for each instance, whatever its size, and the
+extraction writes every finger as an instance of its own, so these terms average out on the
+extracted core and not on the schematic.
+
+The acquisition at tt, from `signoff sim signoff/lazslew.toml acquire --corner tt`, is shown below
+(made by doc/plots.py).
 
 ![Acquisition at tt](doc/acquire_tt.png)
+
+### 2.1 Drawn core
+
+layout/lazslew_core.py draws lazslew_core as one cell with the kit's PCells, in the rows of the
+floor plan: PMOS shunts and mirror (M7 and M8 on one centroid), the input array (M1 and M2
+common-centroid, M3 and M4 interleaved, dummies at both ends, one nwell tied to S), the NMOS mirrors
+and folds, the load with R1 and R2 as interdigitated rppd segments, and the capacitors. Every NMOS
+row has its substrate ties, and the ports and the nets s, a, b, c, d, gp, gm, xp, xm, n9, n12 and
+ncas are labelled on metal. `signoff run signoff/lazslew_core.toml` runs the kit's DRC (no
+violation), LVS (match) and extraction, and holds the open-switch phase margin of the core alone
+with nbias from a kit NMOS diode at 5 uA. Its planted fault, tests/faults/layout_m24_gate.patch,
+puts the gate of the cross-coupled sink M24 on xm instead of xp, and LVS catches it.
+
+![Layout of lazslew_core](doc/layout.png)
+
+The extracted capacitance of the budgeted nets is compared with the wiring budget of the plan in
+the table below, from `make wiring` (every extracted capacitor that touches the net, coupling to
+other signals included, and its part to vdd and vss). Every net is over its budget. Most of d comes
+from inside the 32 fingers of M7 and M8 at 1 um, and a and b would need the load row next to the
+input row, which the floor plan does not allow.
+
+| Net | Total (fF) | To vdd and vss (fF) | Budget (fF) |
+|---|---|---|---|
+| s | 45.5 | 11.4 | 30 |
+| a | 32.7 | 12.0 | 10 |
+| b | 32.0 | 12.0 | 10 |
+| c | 44.2 | 38.0 | 10 |
+| d | 51.2 | 39.3 | 10 |
+| out | 41.5 | 18.7 | 20 |
+| gp | 20.0 | 11.5 | 5 |
+| gm | 20.6 | 10.9 | 5 |
+
+The extraction moved the loop figures little. Against `signoff sim ... --schematic` of the same
+circuit, the open-switch margin fell by 1.3 deg at tt, 1.5 deg at ss_cold, 1.0 deg at ss_hot and
+1.6 deg at ff_cold (61.2 to 59.6 deg). The overshoot of the 20 mV step stayed at 0 % at every
+corner, and the output noise moved by 0.2 uVrms at most (65.4 to 65.6 uVrms at ff_cold).
+
+The specification also asks for an own script that measures LU.b and the wide-line spacings. It is
+not written: signoff's drc runs the kit's deck, which holds exactly those rules (LU.b, M1.e and
+M1.f, M2.e to M5.e, M2.f to M5.f, and TM2.bR), and the project writes no check of what signoff
+checks. The item stays in signoff/pending under kit_rules with this reason.
+
+### 2.2 Crossings
+
+`make crossings` runs fvf, loop, iq, settle_skew, thd and noise once at each crossing of the
+ranges (ff at 85 C and 3.0 V, ss at -40 C with both passives at bcs, tt with both passives at each
+extreme, and sf and fs at -40 C and 85 C on 3.0 V) on the extracted core, and writes every figure
+with its run into doc/crossings.rst. In the run of this release (48 runs in 5.6 minutes) every
+judged figure holds its limit at every crossing. The closest is the output noise at ff, 3.0 V,
+85 C, 78.8 uVrms against 80. It missed at 83.3 uVrms before Cc went from 3 pF to 3.8 pF
+(doc/failures.rst, failure 16), and the project row noise_hot_low now holds the noise at 85 C on
+3.0 V at every corner of the lock, which covers that crossing. The supply current is printed but
+not judged at a crossing, since its row holds at tt only, and ranges from 62.7 to 74.9 uA.
 
 ## 3. Use
 
@@ -82,9 +163,12 @@ Two commands do all the set-up on a fresh machine.
 | `make` | creates build/venv, then runs the acquisition and settling benches at tt and prints their figures |
 | `make test` | runs the pytest cases, then `signoff run` on every configuration in signoff/ |
 
-Further targets: `make budget` prints the error budget and the sizing targets, `make tolerance`
-reruns settle, acquire and thd at ten times tighter tolerances and writes doc/tolerance.rst, and
-`make plots` redraws doc/acquire_tt.png.
+Further targets: `make layout` builds build/gds/lazslew_core.gds from layout/lazslew_core.py,
+`make wiring` extracts the core and prints its wiring against the budget, `make crossings` runs the
+crossings into doc/crossings.rst, `make budget` prints the error budget and the sizing targets,
+`make tolerance` reruns settle, acquire and thd at ten times tighter tolerances and writes
+doc/tolerance.rst, and `make plots` redraws doc/acquire_tt.png and doc/layout.png. `make test`
+builds the layout first, since signoff/lazslew_core.toml and the extracted rows need the GDS.
 
 The project needs these tools on the machine:
 
@@ -93,6 +177,8 @@ The project needs these tools on the machine:
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
   signoff/pending.
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- KLayout with its Python module, which runs the kit's PCells for the drawing. doc/layout.png is
+  drawn through `$PYTHON_EXE`, a Python that has the klayout module.
 - Python 3.11 with venv. numpy, scipy, pytest and matplotlib come from PyPI, at the versions of
   requirements.txt, into build/venv.
 
@@ -101,32 +187,36 @@ The project needs these tools on the machine:
 | Path | Contents |
 |---|---|
 | circuits/ | the leaf subcircuits, lazslew_core.spice and lazslew.spice |
-| benches/ | ngspice decks, the sampling switch, the FVF probe command and the tolerance run |
-| lazslew/ | error budget, waveform reader, settling and spectrum measurement, bench post scripts |
+| layout/ | the drawing script of lazslew_core and the wiring report |
+| benches/ | ngspice decks, the sampling switch, the FVF probe and skew commands and the tolerance run |
+| lazslew/ | error budget, waveform reader, settling, slew and spectrum measurement, bench post scripts, netlist reader, crossings run |
 | tests/ | pytest cases, their generated inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | configuration, the locked limits and the pending list |
-| doc/ | design review table, design failures, tolerance record, plots |
+| doc/ | design review table, design failures, attempts on missed rows, crossings and tolerance records, plots |
 
 ## 5. Simulation notes
 
-Junction areas are non-zero in the simulated netlist. The kit's sg13_hv wrapper computes as, ad, ps
-and pd from w and ng when they are left at 0, which was checked once by printing them from the
-operating point at tt (`print @n.xdut.xcore.xwta.xm1.nsg13_hv_pmos[as]` and the same for ad, ps and
-pd on six devices across the four blocks, all non-zero; M1 has as = 24.3 pm2). The rppd resistors make
-thermal noise in .noise: R1 and R2 appear among the device contributions of a hand run of the noise
-bench at tt with per-device output.
-The noise figure is an estimate from .noise at out, with the 10 kOhm source resistor noiseless.
+Junction areas are non-zero in every simulated netlist. On the schematic the kit's sg13_hv wrapper
+computes as, ad, ps and pd from w and ng when they are left at 0, which was checked once in the
+first release by printing them from the operating point at tt (M1 had as = 24.3 pm2). The extracted
+core carries Magic's own areas and perimeters on every device (M1's fingers have as = 0.76 pm2 and
+ps = 4.38 um, for example). The rppd resistors make thermal noise in .noise: R1 and R2 appear among
+the device contributions of a hand run of the noise bench at tt with per-device output in the first
+release. The noise figure is an estimate from .noise at out, with the 10 kOhm source resistor
+noiseless.
 
-The offset bench draws its 30 samples from the kit's mismatch models with fixed seeds. The settle,
-acquire, thd and step benches use reltol 1e-6; doc/tolerance.rst records the run at ten times
-tighter tolerances.
+The offset, settle and thd benches draw their 30 samples from the kit's mismatch models with fixed
+seeds. The settle, acquire, thd and step benches use reltol 1e-6. doc/tolerance.rst records the run
+at ten times tighter tolerances, made on the first release's schematic and not repeated on this
+circuit.
 
 ## 6. Status
 
-Every transistor row is met at all four corners on the schematic. signoff/pending lists what is not
-built yet: the drawn and extracted core, the crossings of the ranges, the kit-rule script, the
-Verilog-A model with its agreement row and long records, the datasheet, the two remaining planted
-faults and the power-down mode. It also lists one sizing target of the plan that is missed: at
-in = 0.4 V the FVF follower has only 0.02 V over its saturation voltage at ss_hot.
-doc/design_review.rst keeps the review findings and the run that covers each, and doc/failures.rst
-the design failures met so far.
+Every locked row is met at all four corners on the extracted core, except model_agreement, whose
+model is not written yet. Of the project rows, slew_rate misses at ss_hot and the rest are met.
+signoff/pending lists those two rows and what is not built yet: the kit-rule script (with its
+reason), the Verilog-A model with its long records, the datasheet, the second circuit fault and the
+power-down mode. It also lists one sizing target of the plan that was missed in the first release
+and not measured again: at in = 0.4 V the FVF follower had only 0.02 V over its saturation voltage
+at ss_hot. doc/design_review.rst keeps the review findings and the run that covers each,
+doc/failures.rst the design failures met so far, and doc/attempts.rst the attempts on missed rows.
