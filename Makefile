@@ -26,7 +26,7 @@ build/venv/.done: requirements.txt
 # Main job: acquisition and settling at tt
 # ------------------------------------------------------------------------------
 
-main: setup
+main: setup layout
 	$(SIGNOFF) sim $(CONFIG) acquire --corner tt
 	$(SIGNOFF) sim $(CONFIG) settle --corner tt
 
@@ -63,7 +63,7 @@ build/gds/lazslew_core.gds: layout/lazslew_core.py
 budget: setup
 	$(PYTHON) -m lazslew.budget
 
-tolerance: setup
+tolerance: setup layout
 	$(PYTHON) benches/tolerance.py
 
 # doc/layout.png needs a Python with the klayout module

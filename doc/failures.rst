@@ -3,7 +3,8 @@ Design failures
 
 Each failure met while designing the buffer is listed with its symptom, cause, fix and the
 run that showed it. "Hand run" means ngspice on a deck made from the bench with the kit's corner
-libraries, outside signoff. Every figure is from the schematic.
+libraries, outside signoff. Every figure is from the schematic unless its run names the extracted
+core.
 
 1. Input pair body effect
 -------------------------
@@ -236,8 +237,8 @@ Run
 ---------------------------------------
 
 Symptom
-   ``make crossings`` found 83.3 uVrms of output noise at ff, 3.0 V, 85 C, against 80, while the
-   four corners of the lock stayed near 70 uVrms.
+   ``make crossings`` found 83.3 uVrms of output noise at ff, 3.0 V, 85 C on the extracted core,
+   against 80, while the four corners of the lock stayed near 70 uVrms.
 Cause
    The noise is integrated at the output up to 100 MHz, so it follows the closed-loop bandwidth
    and the temperature, and this crossing has the widest bandwidth of the hot ones. The smaller

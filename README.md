@@ -110,8 +110,11 @@ and folds, the load with R1 and R2 as interdigitated rppd segments, and the capa
 row has its substrate ties, and the ports and the nets s, a, b, c, d, gp, gm, xp, xm, n9, n12 and
 ncas are labelled on metal. `signoff run signoff/lazslew_core.toml` runs the kit's DRC (no
 violation), LVS (match) and extraction, and holds the open-switch phase margin of the core alone
-with nbias from a kit NMOS diode at 5 uA. Its planted fault, tests/faults/layout_m24_gate.patch,
-puts the gate of the cross-coupled sink M24 on xm instead of xp, and LVS catches it.
+with nbias from a kit NMOS diode at 5 uA: 67.7 deg at tt, 74.1 deg at ss_hot and 60.7 deg at
+ff_cold on the extracted core, against 45. Its planted fault, tests/faults/layout_m24_gate.patch,
+puts the gate of the cross-coupled sink M24 on xm instead of xp, and LVS catches it. The planted
+circuit fault of signoff/lazslew.toml, tests/faults/narrow_sink_diode.patch, sizes the diode of the
+sink gate line in lazslew_bias 0.5u wide instead of 2u, and supply_current catches it.
 
 ![Layout of lazslew_core](doc/layout.png)
 
@@ -160,7 +163,7 @@ Two commands do all the set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make` | creates build/venv, then runs the acquisition and settling benches at tt and prints their figures |
+| `make` | creates build/venv, builds the drawn core, then runs the acquisition and settling benches at tt and prints their figures |
 | `make test` | runs the pytest cases, then `signoff run` on every configuration in signoff/ |
 
 Further targets: `make layout` builds build/gds/lazslew_core.gds from layout/lazslew_core.py,
@@ -169,6 +172,9 @@ crossings into doc/crossings.rst, `make budget` prints the error budget and the 
 `make tolerance` reruns settle, acquire and thd at ten times tighter tolerances and writes
 doc/tolerance.rst, and `make plots` redraws doc/acquire_tt.png and doc/layout.png. `make test`
 builds the layout first, since signoff/lazslew_core.toml and the extracted rows need the GDS.
+
+The CI job (.ci/run) builds the drawn core from its script and runs `make test`. On this machine it
+takes about 8 minutes (492 s for the run of this release).
 
 The project needs these tools on the machine:
 
