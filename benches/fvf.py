@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -24,10 +23,6 @@ PROBE_NET   = "fvf_shunt"
 # differential input of each state; 0 is balanced, the others let one side lead
 STATES = {"balanced": 0.0, "inp_leading": 0.01, "inm_leading": -0.01}
 COMMON_MODE = 1.0
-
-NGSPICE_ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|interrupted due to error|"
-                           r"timestep too small|no such command|^undefined parameter|unable to open input file|"
-                           r"^too (few|many) parameters for subcircuit")
 
 
 class CutError(RuntimeError):
@@ -153,7 +148,7 @@ def simulate(folder, text):
     (folder / "fvf.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "fvf.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
     (folder / "fvf.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or NGSPICE_ERROR.search(done.stdout + done.stderr):
+    if done.returncode != 0 or netlist.NGSPICE_ERROR.search(done.stdout + done.stderr):
         raise CutError(f"ngspice failed in {folder}, see fvf.log")
     return read_run(folder / "voltage_run.txt"), read_run(folder / "current_run.txt")
 

@@ -20,10 +20,6 @@ M1_NETS  = {"gate": "inp", "drain": "a", "source": "s"}
 SHIFT    = 0.012        # V on delvto
 RECORDS  = {"plus": ("skew_plus.txt", +1), "minus": ("skew_minus.txt", -1)}
 
-NGSPICE_ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|interrupted due to error|"
-                           r"timestep too small|no such command|^undefined parameter|unable to open input file|"
-                           r"^too (few|many) parameters for subcircuit")
-
 
 class SkewError(RuntimeError):
     pass
@@ -121,7 +117,7 @@ def simulate(folder, text, count):
     done = subprocess.run(["ngspice", "-b", "settle_skew.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "settle_skew.log").write_text(log)
-    if done.returncode != 0 or NGSPICE_ERROR.search(log):
+    if done.returncode != 0 or netlist.NGSPICE_ERROR.search(log):
         raise SkewError(f"ngspice failed in {folder}, see settle_skew.log")
     check_shifts(log, count)
     for record, _ in RECORDS.values():

@@ -20,6 +20,12 @@ SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e
 INCLUDE = re.compile(r"(?i)^\s*\.inc(?:lude)?\s+[\"']?([^\"'\s]+)")
 
 
+# lines of an ngspice log that void a run
+NGSPICE_ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|interrupted due to error|"
+                           r"timestep too small|no such command|^undefined parameter|unable to open input file|"
+                           r"^too (few|many) parameters for subcircuit")
+
+
 class NetlistError(ValueError):
     pass
 
