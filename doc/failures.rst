@@ -249,3 +249,30 @@ Fix
    78.3 uVrms, but XM27 at 7u alone left the worst mismatch sample of the thd bench at -70.7 dBc.
 Run
    ``make crossings``, then ``signoff sim`` of noise at that crossing on a scratch copy.
+
+17. Larger Cc shorted the supplies
+----------------------------------
+
+Symptom
+   After Cc went to 3.8 pF as a square (50.3 um), LVS of lazslew_core failed: vdd and vss shorted.
+Cause
+   The capacitors hang from one top edge in a row, and the wider Cc reached under the G capacitor
+   C6, whose bottom plate is on vdd while that of Cc is on vss.
+Fix
+   Cc keeps its 44.7 um width and grows downwards to 56.6 um (the same 3.8 pF), in the schematic
+   and in the size table of the layout script alike. DRC and LVS then passed.
+Run
+   ``signoff run signoff/lazslew_core.toml --only drc,lvs`` after ``make layout``.
+
+18. Kick charge integrated from the wrong sample
+------------------------------------------------
+
+Symptom
+   The test with a planted 210 mV triangular kick found 0.194 pC instead of 0.210 pC.
+Cause
+   The integral started at the first sample after the input node reached the source level, so the
+   part of the kick between the interpolated crossing and that sample was lost.
+Fix
+   The integral starts at the interpolated crossing, and the test holds the charge to 2 %.
+Run
+   ``build/venv/bin/python -m pytest -q tests/test_post.py`` on tests/cases/sar_kick.txt.
