@@ -31,6 +31,8 @@ xsw    vdd 0 ctl out hold            sample_switch
 xcs    hold  0      cap_cmim  w=51.6u  l=51.6u
 
 .control
+set wr_singlescale
+set wr_vecnames
 ac dec 40 1k 1g
 let loop = -v(out) / v(inm)
 let loop_db = db(loop)
@@ -39,6 +41,7 @@ meas ac fu_closed when loop_db=0
 meas ac phase_closed find loop_deg when loop_db=0
 let pm_closed_deg = 180 + phase_closed
 print pm_closed_deg
+wrdata loop_closed.txt loop_db loop_deg
 
 alterparam closed=0
 reset
@@ -50,6 +53,7 @@ meas ac fu_open when loop_db=0
 meas ac phase_open find loop_deg when loop_db=0
 let pm_open_deg = 180 + phase_open
 print pm_open_deg
+wrdata loop_open.txt loop_db loop_deg
 .endc
 
 .end

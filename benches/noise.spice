@@ -25,12 +25,15 @@ xsw    vdd 0 vdd out hold            sample_switch
 xcs    hold  0      cap_cmim  w=51.6u  l=51.6u
 
 .control
+set wr_singlescale
+set wr_vecnames
 noise v(out) vsrc dec 50 1k 100meg
 setplot noise1
 let density_squared = onoise_spectrum^2
 let total = sqrt(integ(density_squared))
 let out_uvrms = 1e6 * total[length(total) - 1]
 print out_uvrms
+wrdata noise.txt onoise_spectrum
 .endc
 
 .end

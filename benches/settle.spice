@@ -29,7 +29,7 @@ xcs    hold  0      cap_cmim  w=51.6u  l=51.6u
 set wr_singlescale
 set wr_vecnames
 tran 0.2n 3u
-wrdata settle.txt v(src) v(hold)
+wrdata settle.txt v(src) v(hold) i(vdd)
 .endc
 
 .end

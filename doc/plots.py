@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
-# plots.py : datasheet curves from the tt benches
+# plots.py : datasheet plots from fresh bench runs
 # ------------------------------------------------------------------------------
+
+# Generates doc/acquire_tt.png, doc/settle_ss_hot.png, doc/loop_ff_cold.png and doc/noise_tt.png.
 
 import subprocess
 import sys
@@ -9,19 +11,90 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lazslew.waveform import read_waveform  # noqa: E402
+from lazslew.settling import (SettlingError, edge_windows, find_edges, minimum_windows,  # noqa: E402
+                              settle_windows)
+from lazslew.waveform import WaveformError, read_waveform  # noqa: E402
 
-RUN = ROOT / "build" / "signoff" / "lazslew.sim.acquire" / "spec" / "acquire" / "tt"
+CONFIG      = "signoff/lazslew.toml"
+RUNS        = Path("build") / "plots"
+DOC         = ROOT / "doc"
+DPI         = 80
+SETTLE_BAND = 0.18e-3       # V
+ERROR_FLOOR = 1e-3          # mV, bottom of the log axis
 
+
+class PlotError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Bench runs
+# ------------------------------------------------------------------------------
+
+def run_bench(bench, corner, *options):
+    out = RUNS / f"{bench}_{corner}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, *options, "--out", str(out)]
+    print(" ".join(command), flush=True)
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        raise PlotError(f"cannot start signoff ({error.strerror})") from None
+    lines = result.stdout.splitlines()
+
+    # signoff exits 1 on a missed row as well as on a failed run. Exit 1 is accepted only when every row
+    # was measured, met or missed, because the curves behind a missed row are still worth a plot.
+    rows = [line for line in lines if line.startswith("row ")]
+    statuses = [line.split(", ", 1)[1].split(":", 1)[0] if ", " in line else line for line in rows]
+    unmeasured = [row for row, status in zip(rows, statuses) if not status.startswith(("met", "missed"))]
+    missed = any(status.startswith("missed") for status in statuses)
+    if result.returncode not in (0, 1) or unmeasured or not rows or (result.returncode == 1 and not missed):
+        tail = "\n".join((lines + result.stderr.splitlines())[-8:])
+        raise PlotError(f"{' '.join(command)} failed (exit {result.returncode}), runs in {out}\n{tail}")
+
+    prefix = f"{bench} {corner}: "
+    figures_line = next((line for line in lines if line.startswith(prefix)), None)
+    if figures_line is None:
+        raise PlotError(f"{' '.join(command)} printed no figures for {bench} at {corner}")
+    print(figures_line, flush=True)
+
+    figures = {}
+    for item in figures_line[len(prefix):].split(", "):
+        name, _, value = item.partition("=")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise PlotError(f"{bench} at {corner} printed '{item}', which is not a figure") from None
+    return ROOT / out / "spec" / bench / corner, figures, " ".join(command)
+
+
+def figure_of(figures, name, bench, corner):
+    if name not in figures:
+        raise PlotError(f"{bench} at {corner} printed no {name} (it printed {', '.join(figures)})")
+    return figures[name]
+
+
+def title(text, corner, command):
+    return f"{text} at {corner}, extracted core\n{command}"
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(DOC / name, dpi=DPI)
+    plt.close(figure)
+
+
+# ------------------------------------------------------------------------------
+# Acquisition
+# ------------------------------------------------------------------------------
 
 def acquisition():
-    subprocess.run(["signoff", "sim", "signoff/lazslew.toml", "acquire", "--corner", "tt"], cwd=ROOT, check=True,
-                   capture_output=True)
-    wave = read_waveform(RUN / "acquire.txt", ["v(src)", "v(ctl)", "v(out)", "v(hold)"])
+    folder, _, _ = run_bench("acquire", "tt")
+    wave = read_waveform(folder / "acquire.txt", ["v(src)", "v(ctl)", "v(out)", "v(hold)"])
     time = wave["time"] * 1e9
 
     figure, axes = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True)
@@ -35,9 +108,139 @@ def acquisition():
     axes[0].set_title("Acquisition at tt, extracted core (signoff sim acquire --corner tt)", fontsize=9)
     axes[0].legend(fontsize=7, loc="right")
     axes[1].set_xlabel("ns after the switch opens")
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "acquire_tt.png", dpi=80)
+    save(figure, "acquire_tt.png")
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def settling():
+    # Leave out the 30 mismatch samples of the settle rows. They take minutes on every core and are not plotted.
+    options = ("--samples", "0")
+    folder, figures, command = run_bench("settle", "ss_hot", *options)
+    worst_ns = figure_of(figures, "time_ns", "settle", "ss_hot")
+    wave = read_waveform(folder / "settle.txt", ["v(src)", "v(hold)"])
+    time, source, hold = wave["time"], wave["v(src)"], wave["v(hold)"]
+
+    windows = edge_windows(find_edges(time, source), time[-1])
+    if len(windows) != 2:
+        raise PlotError(f"{folder / 'settle.txt'}: {len(windows)} source edges, the bench steps up and back")
+    results = settle_windows(time, hold, windows, SETTLE_BAND, minimum_windows(windows))
+
+    figure = plt.figure(figsize=(7, 4.4))
+    grid = figure.add_gridspec(2, 2, height_ratios=(1, 1.2))
+    edges = [figure.add_subplot(grid[0, column]) for column in range(2)]
+    errors = figure.add_subplot(grid[1, :])
+    span = 500
+
+    # the two edges
+    for axis, result in zip(edges, results):
+        edge = result.window.edge
+        after = (time - edge.time) * 1e9
+        shown = (after >= -20) & (after <= span)
+        axis.plot(after[shown], source[shown], label="source", linewidth=1)
+        axis.plot(after[shown], hold[shown], label="sampling capacitor", linewidth=1)
+        axis.set_title(f"{edge.direction} edge", fontsize=8)
+        axis.set_xlim(-20, span)
+        axis.set_ylabel("V", fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.grid(True, linewidth=0.3)
+    edges[0].legend(fontsize=7, loc="lower right")
+
+    # error against the final value
+    for result, color in zip(results, ("C0", "C1")):
+        window, edge = result.window, result.window.edge
+        inside = (time >= edge.time) & (time <= window.end)
+        after = (time[inside] - edge.time) * 1e9
+        error = np.maximum(np.abs(hold[inside] - result.final) * 1e3, ERROR_FLOOR)
+        errors.semilogy(after, error, color=color, linewidth=1,
+                        label=f"{edge.direction}, {result.time * 1e9:.0f} ns")
+        errors.axvline(result.time * 1e9, color=color, linewidth=0.8, linestyle=":")
+    errors.axhline(SETTLE_BAND * 1e3, color="k", linewidth=0.8, linestyle="--", label="0.18 mV band")
+    errors.set_xlim(-20, span)
+    errors.set_ylim(ERROR_FLOOR, 2e3)
+    errors.set_xlabel("ns after the source edge", fontsize=8)
+    errors.set_ylabel("|error| (mV)", fontsize=8)
+    errors.tick_params(labelsize=7)
+    errors.grid(True, which="major", linewidth=0.3)
+    errors.legend(fontsize=7, loc="upper right")
+
+    figure.suptitle(title(f"Settling of 0.4 to 1.6 V and back within 0.18 mV in {worst_ns:.0f} ns", "ss_hot",
+                          command), fontsize=9)
+    save(figure, "settle_ss_hot.png")
+
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+
+def loop_gain():
+    folder, figures, command = run_bench("loop", "ff_cold")
+    states = {}
+    for state in ("closed", "open"):
+        wave = read_waveform(folder / f"loop_{state}.txt", ["loop_db", "loop_deg"], first="frequency")
+        unity = figure_of(figures, f"fu_{state}", "loop", "ff_cold")
+        margin = figure_of(figures, f"pm_{state}_deg", "loop", "ff_cold")
+        states[state] = wave, unity, margin
+
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(7, 4.4), sharex=True)
+    for (state, (wave, unity, margin)), color in zip(states.items(), ("C0", "C1")):
+        frequency = wave["frequency"]
+        label = f"switch {state}, unity gain at {unity / 1e6:.1f} MHz, margin {margin:.1f} deg"
+        magnitude.semilogx(frequency, wave["loop_db"], color=color, linewidth=1, label=label)
+        phase.semilogx(frequency, wave["loop_deg"], color=color, linewidth=1)
+        for axis in (magnitude, phase):
+            axis.axvline(unity, color=color, linewidth=0.8, linestyle=":")
+    magnitude.axhline(0, color="k", linewidth=0.6)
+    phase.axhline(-180, color="k", linewidth=0.6)
+
+    magnitude.set_ylabel("loop gain (dB)", fontsize=8)
+    phase.set_ylabel("phase (deg)", fontsize=8)
+    phase.set_xlabel("Hz", fontsize=8)
+    phase.set_yticks(range(-360, 1, 45))
+    for axis in (magnitude, phase):
+        axis.tick_params(labelsize=7)
+        axis.grid(True, which="major", linewidth=0.3)
+    magnitude.legend(fontsize=7, loc="lower left")
+
+    margins = " and ".join(f"{states[state][2]:.1f}" for state in states)
+    magnitude.set_title(title(f"Loop gain, switch closed and open, margins {margins} deg", "ff_cold", command),
+                        fontsize=9)
+    save(figure, "loop_ff_cold.png")
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+def noise():
+    folder, figures, command = run_bench("noise", "tt")
+    total = figure_of(figures, "out_uvrms", "noise", "tt")
+    wave = read_waveform(folder / "noise.txt", ["onoise_spectrum"], first="frequency")
+
+    figure, axis = plt.subplots(figsize=(7, 4))
+    axis.loglog(wave["frequency"], wave["onoise_spectrum"] * 1e9, linewidth=1)
+    axis.set_xlim(1e3, 1e8)
+    axis.set_xlabel("Hz", fontsize=8)
+    axis.set_ylabel(r"output noise (nV/$\sqrt{\mathrm{Hz}}$)", fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.set_title(title(f"Output noise, {total:.1f} uVrms from 1 kHz to 100 MHz", "tt", command), fontsize=9)
+    save(figure, "noise_tt.png")
+
+
+def main():
+    try:
+        acquisition()
+        settling()
+        loop_gain()
+        noise()
+    except (PlotError, WaveformError, SettlingError) as error:
+        print(f"plots.py: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    acquisition()
+    sys.exit(main())

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from lazslew.settling import (SettlingError, Window, crossing, edge_windows, find_edges, minimum_windows,
-                              ns, settle_windows, slew_rate)
+                              ns, settle_windows, slew_rate, step_charges)
 from lazslew.spectrum import SpectrumError, last_cycles, thd_dbc, us
 from lazslew.waveform import WaveformError, read_waveform
 
@@ -45,21 +45,28 @@ def worst(results):
 # settle
 # ------------------------------------------------------------------------------
 
-def settle_record(name, min_window_ns):
-    waveform = read_waveform(waveform_path(name), ["v(src)", "v(hold)"])
+def settle_record(name, min_window_ns, charge=False):
+    waveform = read_waveform(waveform_path(name), ["v(src)", "v(hold)"] + (["i(vdd)"] if charge else []))
     time = waveform["time"]
 
     windows = edge_windows(find_edges(time, waveform["v(src)"]), time[-1])
     minimum = minimum_windows(windows, seconds(min_window_ns))
     results = settle_windows(time, waveform["v(hold)"], windows, SETTLE_BAND, minimum)
     slews = [(slew_rate(time, waveform["v(hold)"], window), window.edge) for window in windows]
-    return worst(results), len(windows), min(slews, key=lambda slew: slew[0])
+    if not charge:
+        return worst(results), len(windows), min(slews, key=lambda slew: slew[0])
+
+    # ngspice gives the current into the source's positive pin, so the supply draws its negative
+    at_rest, charges = step_charges(time, -waveform["i(vdd)"], windows)
+    return (worst(results), len(windows), min(slews, key=lambda slew: slew[0]),
+            (at_rest, max(zip(charges, windows), key=lambda pair: pair[0])))
 
 
 def settle(options):
-    results = {name: settle_record(name, options.min_window_ns) for name in options.records or ["settle.txt"]}
+    results = {name: settle_record(name, options.min_window_ns, options.charge)
+               for name in options.records or ["settle.txt"]}
     name = max(results, key=lambda key: results[key][0].time)
-    result, count, _ = results[name]
+    result, count = results[name][:2]
 
     edge = result.window.edge
     print(f"settle: worst of {count} edges in {name} is the {edge.direction} edge at {ns(edge.time)}")
@@ -70,6 +77,12 @@ def settle(options):
         rate, edge = results[slowest][2]
         print(f"settle: slowest 20 to 80 % slew in {slowest} is the {edge.direction} edge at {ns(edge.time)}")
         print(f"slew_vus = {rate * 1e-6:.4f}")
+
+    if options.charge:
+        at_rest, (charge, window) = results[name][3]
+        print(f"settle: most supply charge in {name} on the {window.edge.direction} edge at {ns(window.edge.time)}")
+        print(f"idle_ua = {at_rest * 1e6:.4f}")
+        print(f"step_charge_pc = {charge * 1e12:.4f}")
 
 
 # ------------------------------------------------------------------------------
@@ -211,6 +224,7 @@ def parse(argv):
     parser.add_argument("--min-window-ns", type=float, help="settle: shortest window accepted")
     parser.add_argument("--records", nargs="+", help="settle: waveform files, the worst of them is printed")
     parser.add_argument("--slew", action="store_true", help="settle: also print the slowest slew from 20 to 80 percent of the step")
+    parser.add_argument("--charge", action="store_true", help="settle: also print the supply charge of the larger step, needs i(vdd)")
     parser.add_argument("--kick", action="store_true", help="acquire: also print the input kick, needs v(in)")
     parser.add_argument("--min-open-ns", type=float, help="acquire: shortest open window accepted")
     parser.add_argument("--min-closed-ns", type=float, help="acquire: shortest closed window accepted")

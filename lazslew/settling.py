@@ -203,3 +203,25 @@ def slew_rate(time, signal, window, low=0.2, high=0.8):
                             f"no later than {low:.0%} of its step")
     return abs(step) * (high - low) / (times[1] - times[0])
 
+
+
+# ------------------------------------------------------------------------------
+# Supply charge per step
+# ------------------------------------------------------------------------------
+
+REST_SPAN = 100e-9      # s before the first edge, where the supply is read at rest
+
+
+def step_charges(time, supply, windows, rest_span=REST_SPAN):
+    """(supply at rest, charge above rest drawn in each window) from the supply current."""
+    first = windows[0].edge.departure
+    rest = (time >= first - rest_span) & (time < first)
+    if time[0] > first - rest_span or np.count_nonzero(rest) < 2:
+        raise SettlingError(f"the record holds less than {rest_span * 1e9:.0f} ns at rest before the first edge")
+    at_rest = float(np.trapezoid(supply[rest], time[rest]) / (time[rest][-1] - time[rest][0]))
+
+    charges = []
+    for window in windows:
+        inside = (time >= window.edge.departure) & (time <= window.end)
+        charges.append(float(np.trapezoid(supply[inside] - at_rest, time[inside])))
+    return at_rest, charges

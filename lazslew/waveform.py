@@ -6,12 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
+SCALE_UNITS = {"time": " s", "frequency": " Hz"}
+
 
 class WaveformError(ValueError):
     pass
 
 
-def read_waveform(path, columns=()):
+def read_waveform(path, columns=(), first="time"):
     path = Path(path)
     text = _read_text(path)
     lines = _content_lines(text)
@@ -21,8 +23,8 @@ def read_waveform(path, columns=()):
     # header
     header_number, header = lines[0]
     names = header.split()
-    if names[0] != "time":
-        raise WaveformError(f"{path}: garbled, line {header_number} does not start with a time column "
+    if names[0] != first:
+        raise WaveformError(f"{path}: garbled, line {header_number} does not start with a {first} column "
                             f"(found {' '.join(names)})")
     if len(set(names)) != len(names):
         raise WaveformError(f"{path}: garbled, line {header_number} repeats a column name")
@@ -32,7 +34,7 @@ def read_waveform(path, columns=()):
         raise WaveformError(f"{path}: garbled, no rows under the header")
 
     values = _parse_rows(path, rows, len(names), text.endswith(("\n", "\r")))
-    _check_time(path, rows, values[:, 0])
+    _check_time(path, rows, values[:, 0], first)
 
     waveform = {name: values[:, index] for index, name in enumerate(names)}
     missing = [name for name in columns if name not in waveform]
@@ -92,11 +94,12 @@ def _parse_rows(path, rows, width, complete):
     raise WaveformError(f"{path}: garbled, the rows cannot be read as numbers")
 
 
-def _check_time(path, rows, time):
+def _check_time(path, rows, time, first="time"):
     steps = np.diff(time)
     bad = np.flatnonzero(steps <= 0)
     if bad.size:
         index = bad[0] + 1
-        raise WaveformError(f"{path}: time does not increase at line {rows[index][0]} "
-                            f"({time[index - 1]:.8e} s, then {time[index]:.8e} s), the record is "
+        unit = SCALE_UNITS.get(first, "")
+        raise WaveformError(f"{path}: {first} does not increase at line {rows[index][0]} "
+                            f"({time[index - 1]:.8e}{unit}, then {time[index]:.8e}{unit}), the record is "
                             f"truncated or garbled")

@@ -65,6 +65,11 @@ def test_settle_worst_of_records(generator, case, tmp_path, monkeypatch, capsys,
     assert "in fall_slow.txt" in stdout
 
 
+def test_settle_charge_needs_the_supply_column(run_post):
+    message = one_line_error(run_post("settle", "rise_slow.txt", "--charge"))
+    assert "no column i(vdd)" in message
+
+
 def test_settle_single_step_with_given_window(generator, run_post):
     found = only_figures(run_post("settle", "step_tau20.txt", "--min-window-ns", "900"), ["time_ns"])
     expected = settled_after(generator.STEP_TAU, 1.2, generator.SETTLE_BAND) * 1e9

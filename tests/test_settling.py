@@ -7,7 +7,7 @@ import pytest
 
 from conftest import settled_after
 from lazslew.settling import (SettlingError, edge_windows, final_value, find_edges, minimum_windows,
-                              settle_windows, settling_time, worst_settling)
+                              settle_windows, settling_time, step_charges, worst_settling)
 from lazslew.waveform import read_waveform
 
 BAND = 0.18e-3
@@ -123,3 +123,35 @@ def test_final_value_is_a_time_average():
 
     assert final_value(time, signal, 0.0, 10e-9) == pytest.approx(5e-3, rel=1e-12)
     assert final_value(time, signal, 4e-9, 10e-9) == pytest.approx(7e-3, rel=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Supply charge per step
+# ------------------------------------------------------------------------------
+
+def charge_record(first_pc, second_pc, rest=70e-6):
+    """A rest level with one square pulse of supply current after each of two edges."""
+    time = np.arange(0, 3e-6, 0.1e-9)
+    source = np.where((time >= 1e-6) & (time < 2e-6), 1.6, 0.4)
+    supply = np.full_like(time, rest)
+    for start, charge in ((1.01e-6, first_pc), (2.01e-6, second_pc)):
+        supply[(time >= start) & (time < start + 50e-9)] += charge * 1e-12 / 50e-9
+    return time, source, supply
+
+
+@pytest.mark.parametrize("first, second", [(30.0, 12.0), (12.0, 30.0)])
+def test_step_charges_in_both_orders(first, second):
+    time, source, supply = charge_record(first, second)
+    windows = edge_windows(find_edges(time, source), time[-1])
+    at_rest, charges = step_charges(time, supply, windows)
+
+    assert at_rest == pytest.approx(70e-6, rel=1e-6)
+    assert [charge * 1e12 for charge in charges] == pytest.approx([first, second], rel=0.01)
+
+
+def test_step_charges_need_a_rest_before_the_first_edge():
+    time, source, supply = charge_record(30.0, 12.0)
+    late = time >= 0.95e-6
+    windows = edge_windows(find_edges(time[late], source[late]), time[-1])
+    with pytest.raises(SettlingError, match="at rest before the first edge"):
+        step_charges(time[late], supply[late], windows)

@@ -86,3 +86,36 @@ def test_last_row_cut_mid_number(case):
 def test_time_steps_back(case):
     message = read_error(case("time_backwards.txt"))
     assert "time does not increase at line 201" in message
+    assert " s, then " in message
+
+
+# ------------------------------------------------------------------------------
+# Frequency records
+# ------------------------------------------------------------------------------
+
+def write_sweep(path, frequencies):
+    rows = "".join(f" {frequency:.10e}  {1e-7 / frequency:.10e}\n" for frequency in frequencies)
+    path.write_text(" frequency  onoise_spectrum\n" + rows)
+    return path
+
+
+def test_reads_frequency_first(tmp_path):
+    path = write_sweep(tmp_path / "noise.txt", [1e3, 1e4, 1e5])
+    waveform = read_waveform(path, ["onoise_spectrum"], first="frequency")
+
+    assert list(waveform) == ["frequency", "onoise_spectrum"]
+    assert waveform["frequency"][-1] == 1e5
+    assert waveform["onoise_spectrum"][0] == pytest.approx(1e-10)
+
+
+def test_frequency_first_needs_the_argument(tmp_path):
+    message = read_error(write_sweep(tmp_path / "noise.txt", [1e3, 1e4]))
+    assert "garbled" in message and "does not start with a time column" in message
+
+
+def test_frequency_steps_back(tmp_path):
+    path = write_sweep(tmp_path / "noise.txt", [1e3, 1e4, 5e3])
+    with pytest.raises(WaveformError) as error:
+        read_waveform(path, first="frequency")
+    assert "frequency does not increase at line 4" in str(error.value)
+    assert "Hz, then" in str(error.value)
