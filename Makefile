@@ -6,7 +6,7 @@ PYTHON  := build/venv/bin/python
 SIGNOFF := signoff
 CONFIG  := signoff/lazslew.toml
 
-.PHONY: all main setup test pytest signoff budget tolerance plots clean
+.PHONY: all main setup model test pytest signoff budget tolerance plots characteristics clean
 
 all: main
 
@@ -23,10 +23,20 @@ build/venv/.done: requirements.txt
 	touch $@
 
 # ------------------------------------------------------------------------------
+# Behavioural model
+# ------------------------------------------------------------------------------
+
+model: build/model/lazslew.osdi
+
+build/model/lazslew.osdi: model/lazslew.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# ------------------------------------------------------------------------------
 # Main job: acquisition and settling at tt
 # ------------------------------------------------------------------------------
 
-main: setup layout
+main: setup layout model
 	$(SIGNOFF) sim $(CONFIG) acquire --corner tt
 	$(SIGNOFF) sim $(CONFIG) settle --corner tt
 
@@ -36,10 +46,10 @@ main: setup layout
 
 test: pytest signoff
 
-pytest: setup
+pytest: setup model
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup layout
+signoff: setup layout model
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -63,13 +73,17 @@ build/gds/lazslew_core.gds: layout/lazslew_core.py
 budget: setup
 	$(PYTHON) -m lazslew.budget
 
-tolerance: setup layout
+tolerance: setup layout model
 	$(PYTHON) benches/tolerance.py
 
 # doc/layout.png needs a Python with the klayout module
-plots: setup layout
+plots: setup layout model
 	$(PYTHON) doc/plots.py
 	$(or $(PYTHON_EXE),python3) doc/layout_plot.py
+
+# Datasheet table from the last signoff run of each configuration
+characteristics: setup
+	$(PYTHON) doc/characteristics.py
 
 # Extracted wiring of the budgeted nets
 .PHONY: wiring
@@ -81,8 +95,17 @@ wiring: setup layout
 # Short benches at the crossings, outside CI
 .PHONY: crossings
 
-crossings: setup layout
+crossings: setup layout model
 	$(PYTHON) -m lazslew.crossings
+
+# Long records on the fitted model, outside CI
+.PHONY: fft inl
+
+fft: setup layout model
+	$(PYTHON) -m lazslew.records fft
+
+inl: setup layout model
+	$(PYTHON) -m lazslew.records inl
 
 clean:
 	rm -rf build

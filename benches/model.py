@@ -229,13 +229,18 @@ def fit(folder, includes):
     vd = mid["v-sweep"] - model_fit.MID_LEVEL
     gm, fp2, fp3 = model_fit.fit_poles(*complex_column(folder / "transconductance.txt", "gm_real", "gm_imag"))
     source, sink, class_ab_error = model_fit.fit_class_ab(vd, mid["isource"], gm)
+    slopes = {level: model_fit.balance(sweep["v-sweep"] - level, sweep["isource"])
+              for level, sweep in sweeps.items()}
+    gms = [gm * slopes[level][0] / slopes[model_fit.MID_LEVEL][0] for level in model_fit.LEVELS]
+    gm_level = model_fit.level_coefficients(model_fit.LEVELS, gms)
     limits = {"source": [], "sink": []}
-    for level, sweep in sweeps.items():
-        offset = np.interp(0.0, sweep["v-sweep"] - level, sweep["isource"])
+    for level, sweep, level_gm in zip(model_fit.LEVELS, sweeps.values(), gms):
+        vd_level = sweep["v-sweep"] - level
         for name, side, sign in (("source", source, 1), ("sink", sink, -1)):
-            taken = sign * (sweep["v-sweep"] - level) > 0
-            limits[name].append(model_fit.fit_limit(sign * (sweep["v-sweep"][taken] - level),
-                                                    sign * (sweep["isource"][taken] - offset), gm, side))
+            taken = sign * vd_level > 0
+            limits[name].append(model_fit.fit_limit(sign * vd_level[taken],
+                                                    sign * (sweep["isource"][taken] - slopes[level][1]),
+                                                    level_gm, side))
     source_level = model_fit.level_coefficients(model_fit.LEVELS, limits["source"])
     sink_level = model_fit.level_coefficients(model_fit.LEVELS, limits["sink"])
 
@@ -261,7 +266,7 @@ def fit(folder, includes):
     per_sourced, per_sunk = model_fit.fit_supply(mid["isource"], mid["isupply"], at_rest)
 
     parameters = model_fit.Parameters(
-        *offsets, white, corner, gm,
+        *offsets, white, corner, gm, *gm_level,
         source.knee, source.power, source.limit, source.sharpness,
         sink.knee, sink.power, sink.limit, sink.sharpness,
         *source_level, *sink_level, sr_src, sr_snk, tau_off, cin, cgs,

@@ -162,3 +162,67 @@ and the fix depend on each other. Each run is the acquire bench.
      - Gate clamp at an eighth-size shunt copy (section 2, attempt 7). Released circuit.
      - 194
      - 217
+
+4. Model agreement (model_agreement)
+------------------------------------
+
+The row compares the settling time of the settle stimulus on the Verilog-A model, fitted at the
+corner, with that of the transistors (extracted core, schematic bias), in percent of the
+transistors' figure. Each run is ``signoff sim signoff/lazslew.toml model`` at the named corner in
+the working tree, with the model and its fit at that stage. Where a figure is marked by hand, the
+model deck of that run folder was run again with the one parameter changed in its card. The
+attempts are kept because the row is met only since the fourth one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 46 12 12 12 12
+
+   * - No.
+     - Change
+     - tt (%)
+     - ss_cold (%)
+     - ss_hot (%)
+     - ff_cold (%)
+   * - 1
+     - Static class AB curve from one sweep at 1.0 V, two poles after it. The model slews at
+       86.7 V/us at tt, where the transistors slew at 60.7 V/us, and overshoots after the step.
+     - 2.0
+     - not run
+     - 11.2
+     - not run
+   * - 2
+     - The drive (the input behind the second pole) slew-limited while it grows, slew rates
+       fitted to the output current of an input step with out held. Falling back at the second
+       pole gives 21.2 % at ss_hot by hand, a fitted fall-back time of 1.8 ns gives 14.6 %.
+     - not run
+     - not run
+     - 14.6
+     - not run
+   * - 3
+     - Class AB limits that move with the level on inm, read from sweeps at 0.45, 1.0 and 1.55 V,
+       on attempt 2. At ff_cold the transistors' rising edge overshoots by 160 mV, pushed by the
+       input node, which the model keeps still.
+     - 0.5
+     - 4.7
+     - 10.4
+     - 22.0
+   * - 4
+     - Input charge: the gates of the pair against S, taken as the lower input plus the drive,
+       with both capacitances read from the input current of the same step. gm from the ac run,
+       noise floor fitted up to 10 MHz.
+     - 2.3
+     - 0.1
+     - 8.2
+     - 13.6
+   * - 5
+     - gm moving with the level on inm, from the slopes at balance of the three sweeps (the model's
+       THD at tt had been 10.9 dB better than the thd row). Released model.
+     - 0.0
+     - 3.5
+     - 5.6
+     - 12.5
+
+ff_cold keeps the least margin. With the transistors' own input waveform in place of the source,
+attempt 3 gave 102.9 ns against 117.8 ns, so the rest of the difference at that corner lies in
+the recovery after the overshoot. 10 ns after the peak the transistors are still 50.6 mV above the
+final value and the model 8.6 mV. The cause of the slower recovery was not isolated.

@@ -276,3 +276,77 @@ Fix
    The integral starts at the interpolated crossing, and the test holds the charge to 2 %.
 Run
    ``build/venv/bin/python -m pytest -q tests/test_post.py`` on tests/cases/sar_kick.txt.
+
+19. Model records overwritten by the model's own run
+----------------------------------------------------
+
+Symptom
+   The noise spectrum left in the model bench's run folder as the transistors' was the model's,
+   with a flat 17 nV/rtHz to 50 MHz.
+Cause
+   The transistor and model runs of the buffer deck both wrote noise.txt and supply.txt. The fit
+   had read the transistors' files before the model run, so the fitted figures were right, but the
+   folder no longer showed what they came from.
+Fix
+   The buffer deck names its records after the view (noise_transistors.txt, noise_model.txt).
+Run
+   ``signoff sim signoff/lazslew.toml model --corner tt``.
+
+20. Transconductance read from the sweep was high
+-------------------------------------------------
+
+Symptom
+   The class AB fit on a known curve gave gm 2 % above the value that made it.
+Cause
+   The slope was read over +-10 mV about zero, where the class AB boost already adds about 2 %.
+Fix
+   gm comes from the ac run of the core, and the sweep gives only the current at balance.
+Run
+   ``build/venv/bin/python -m pytest -q tests/test_model_fit.py``.
+
+21. Drive fit diverged for a high third pole
+--------------------------------------------
+
+Symptom
+   The drive response returned NaN for a step when the third pole was put at 4 GHz.
+Cause
+   The output current followed its target by a forward Euler step of 0.1 ns, which is unstable for
+   time constants below 0.05 ns.
+Fix
+   The current follows by the exact exponential of each step, which holds for any pole.
+Run
+   ``build/venv/bin/python -m pytest -q tests/test_model_fit.py``.
+
+22. Model settled 22 % early at ff_cold
+---------------------------------------
+
+Symptom
+   With the class AB limits moving with the level, the model met the agreement row at tt, ss_cold
+   and ss_hot but settled in 91.9 ns at ff_cold against 117.8 ns on the transistors.
+Cause
+   The transistors' input node is pushed up by 87 mV through the 10 kOhm source while the output
+   slews, and the buffer then overshoots by 160 mV. The model drew no input current, so its input
+   stayed at the source level.
+Fix
+   The model charges the gates of the pair against S, taken as the lower input plus the drive,
+   with both capacitances fitted to the input current of the block step. ff_cold then gave
+   13.6 %. The attempts are in doc/attempts.rst section 4.
+Run
+   ``signoff sim signoff/lazslew.toml model --corner ff_cold``.
+
+23. Model distortion 11 dB below the transistors
+------------------------------------------------
+
+Symptom
+   The 16384-point record on the model fitted at tt gave -92.9 dBc of THD, against -82.0 dBc from
+   the thd row on the transistors at the same corner.
+Cause
+   The model's small-signal gm did not move with the level. On the transistors it falls by 3.6 %
+   from 0.45 V to 1.55 V on inm, and the error voltage that carries the load current then holds a
+   second harmonic.
+Fix
+   gm follows the level as exp(gm_1 x + gm_2 x^2), fitted through the slopes at balance of the three
+   class AB sweeps. The short record at tt then gave -82.0 dBc.
+Run
+   ``signoff sim signoff/lazslew.toml model --corner tt`` and the short check record of ``make fft``
+   rerun by hand on the new parameters.

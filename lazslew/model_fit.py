@@ -35,37 +35,39 @@ class Side:
 
 @dataclass
 class Parameters:
-    vos:      float
-    vos_1:    float
-    vos_2:    float
-    vos_3:    float
-    vn_white: float
-    f_corner: float
-    gm:       float
-    va_src:   float
-    pw_src:   float
-    imax_src: float
-    nl_src:   float
-    va_snk:   float
-    pw_snk:   float
-    imax_snk: float
-    nl_snk:   float
+    vos:       float
+    vos_1:     float
+    vos_2:     float
+    vos_3:     float
+    vn_white:  float
+    f_corner:  float
+    gm:        float
+    gm_1:      float
+    gm_2:      float
+    va_src:    float
+    pw_src:    float
+    imax_src:  float
+    nl_src:    float
+    va_snk:    float
+    pw_snk:    float
+    imax_snk:  float
+    nl_snk:    float
     lim_src_1: float
     lim_src_2: float
     lim_snk_1: float
     lim_snk_2: float
-    sr_src:   float
-    sr_snk:   float
-    tau_off:  float
-    cin:      float
-    cgs:      float
-    fp2:      float
-    fp3:      float
-    ro:       float
-    cout:     float
-    iq:       float
-    kdd_src:  float
-    kdd_snk:  float
+    sr_src:    float
+    sr_snk:    float
+    tau_off:   float
+    cin:       float
+    cgs:       float
+    fp2:       float
+    fp3:       float
+    ro:        float
+    cout:      float
+    iq:        float
+    kdd_src:   float
+    kdd_snk:   float
 
     def card(self, name):
         values = [f"v_mid={MID_LEVEL:g}"] + [f"{one.name}={getattr(self, one.name):.6g}" for one in fields(self)]
@@ -96,14 +98,15 @@ def check_sweep(name, x, y):
     return x, y
 
 
-def current_at_zero(vd, current, span=SLOPE_SPAN):
+def balance(vd, current, span=SLOPE_SPAN):
+    """(slope, current) at vd = 0 from the sweep's points within +-span."""
     inside = np.abs(vd) <= span
     if np.count_nonzero(inside) < 3 or vd[inside].min() > -span / 2 or vd[inside].max() < span / 2:
         raise FitError(f"the sweep does not cover +-{span * 1e3:g} mV about zero")
     slope, at_zero = np.polyfit(vd[inside], current[inside], 1)
     if slope <= 0:
         raise FitError(f"the output current falls with the input ({slope * 1e6:.3g} uS), the sign is swapped")
-    return at_zero
+    return slope, at_zero
 
 
 def fit_side(magnitude, current, gm):
@@ -122,7 +125,7 @@ def fit_class_ab(vd, current, gm):
     gm is the small-signal figure from the ac run, because a slope read off the sweep about
     zero is already raised by the class AB boost."""
     vd, current = check_sweep("class AB sweep", vd, current)
-    at_zero = current_at_zero(vd, current)
+    _, at_zero = balance(vd, current)
 
     sides, errors = [], []
     for sign in (1, -1):
@@ -146,10 +149,10 @@ def fit_limit(magnitude, current, gm, side):
 
 
 def level_coefficients(levels, limits, mid=MID_LEVEL):
-    """(c1, c2) of limit(level) = limit(mid) exp(c1 x + c2 x^2), x = level - mid, through three levels."""
+    """(c1, c2) of y(level) = y(mid) exp(c1 x + c2 x^2), x = level - mid, through three levels."""
     levels, limits = np.asarray(levels, dtype=float), np.asarray(limits, dtype=float)
     if levels.size != 3 or np.any(limits <= 0):
-        raise FitError("the level fit needs three levels with positive limits")
+        raise FitError("the level fit needs three levels with positive values")
     at_mid = limits[np.argmin(np.abs(levels - mid))]
     x = levels - mid
     c2, c1, _ = np.polyfit(x, np.log(limits / at_mid), 2)

@@ -21,6 +21,8 @@ module lazslew_ota(vdd, vss, inp, inm, out);
 
     // class AB transconductance
     parameter real gm        = 300e-6   from (0:inf)  ;
+    parameter real gm_1      = 0.0                    ; // log-gm against the inm level, 1/V
+    parameter real gm_2      = 0.0                    ; // 1/V^2
     parameter real va_src    = 0.05     from (0:inf)  ; // knee of the boost, sourcing
     parameter real pw_src    = 2.0      from (0:inf)  ;
     parameter real imax_src  = 800e-6   from (0:inf)  ;
@@ -55,7 +57,7 @@ module lazslew_ota(vdd, vss, inp, inm, out);
     parameter real kdd_snk   = 0.5      from [0:inf)  ; // extra supply current per A sunk
 
     real level, vd, x, error, rate_on, growing, tau2, tau_back;
-    real level_m, limit_src, limit_snk, u, boost, ilin, itrans;
+    real level_m, gm_level, limit_src, limit_snk, u, boost, ilin, itrans;
     real lower, source_node, isrc, isnk, rscale;
 
     analog begin
@@ -82,18 +84,19 @@ module lazslew_ota(vdd, vss, inp, inm, out);
         I(drive) <+ -tau2 * (growing * rate_on * tanh(error / (rate_on * tau2))
                              + (1.0 - growing) * error / tau_back);
 
-        // class AB characteristic, each side its own knee and a limit that moves with the level
+        // class AB characteristic, each side its own knee, gm and limits moving with the level
         level_m   = V(inm, vss) - v_mid;
+        gm_level  = gm * exp(level_m * (gm_1 + level_m * gm_2));
         limit_src = imax_src * exp(level_m * (lim_src_1 + level_m * lim_src_2));
         limit_snk = imax_snk * exp(level_m * (lim_snk_1 + level_m * lim_snk_2));
         u = abs(x);
         if (x >= 0) begin
             boost  = 1.0 + pow(u / va_src, pw_src);
-            ilin   = gm * u * boost;
+            ilin   = gm_level * u * boost;
             itrans = ilin / pow(1.0 + pow(ilin / limit_src, nl_src), 1.0 / nl_src);
         end else begin
             boost  = 1.0 + pow(u / va_snk, pw_snk);
-            ilin   = gm * u * boost;
+            ilin   = gm_level * u * boost;
             itrans = -ilin / pow(1.0 + pow(ilin / limit_snk, nl_snk), 1.0 / nl_snk);
         end
 

@@ -59,6 +59,28 @@ INPUT_KICK_AT  = 30e-9                         # after the source step
 INPUT_KICK_SPAN = 10e-9                        # half width of the triangle
 INPUT_SHORT    = 0.99                          # scale that keeps a rising v(in) short of the source
 
+# coherent record, as lazslew/records.py samples it
+COHERENT_LEAD  = 100e-6         # s
+COHERENT_RATE  = 1e6            # S/s
+COHERENT_POINTS = 256
+COHERENT_CYCLES = 13            # prime
+COHERENT_STEP  = 200e-9         # s, mean step
+COHERENT_THIRD = -80.0          # dBc
+COHERENT_SHORT = 30e-6          # s, missing from the end of the cut record
+
+# slow ramp with a planted bump
+RAMP_START     = 0.35           # V
+RAMP_STOP      = 1.65           # V
+RAMP_TIME      = 13e-3          # s
+RAMP_STEP      = 10e-6          # s, mean step
+RAMP_GAIN      = 0.9995
+RAMP_OFFSET    = 2e-3           # V
+RAMP_LSB       = 1.2 / 1024     # V
+RAMP_BUMP      = -0.6           # LSB
+RAMP_BUMP_CODE = 700
+RAMP_BUMP_WIDTH = 20            # codes, standard deviation
+RAMP_SHORT_STOP = 1.5           # V, where the short ramp ends
+
 
 # ------------------------------------------------------------------------------
 # Time grids and sources
@@ -193,6 +215,30 @@ def sar_kick_case(stop, rng, kicks=INPUT_KICKS, scale=1.0):
     return {"time": time, **columns}
 
 
+def coherent_case(stop, rng):
+    time = jittered_grid(stop, COHERENT_STEP, rng)
+    phase = 2 * math.pi * COHERENT_CYCLES * COHERENT_RATE / COHERENT_POINTS * time
+    hold = (SINE_OFFSET + SINE_AMPLITUDE * np.sin(phase)
+            + SINE_AMPLITUDE * 10 ** (COHERENT_THIRD / 20) * np.sin(3 * phase + 0.4))
+    return {"time": time, "v(hold)": hold}
+
+
+def code_level(code):
+    return LOW + (code + 0.5) * RAMP_LSB
+
+
+def ramp_case(stop_level, rng, falls=False):
+    time = jittered_grid(RAMP_TIME * (stop_level - RAMP_START) / (RAMP_STOP - RAMP_START), RAMP_STEP, rng)
+    source = RAMP_START + (RAMP_STOP - RAMP_START) * time / RAMP_TIME
+    if falls:
+        middle = time.size // 2
+        source[middle] = source[middle - 1] - 1e-4
+    bump = RAMP_BUMP * RAMP_LSB * np.exp(-0.5 * ((source - code_level(RAMP_BUMP_CODE))
+                                                 / (RAMP_BUMP_WIDTH * RAMP_LSB)) ** 2)
+    hold = RAMP_OFFSET + RAMP_GAIN * source + bump
+    return {"time": time, "v(src)": source, "v(hold)": hold}
+
+
 def sar_stop(closed_time):
     _, _, closings = sar_timing(len(SAR_OPEN_TAUS))
     return closings[-1] + RAMP / 2 + closed_time
@@ -244,6 +290,20 @@ def write_cases(folder=HERE):
     texts["not_number.txt"] = (banner("not_number.txt") + "".join(rows[1:30])
                                + rows[30].replace(rows[30].split()[2], "1.2345678-04", 1) + "".join(rows[31:60]))
     texts["no_rows.txt"] = banner("no_rows.txt") + rows[1]
+
+    # long records, from a generator of their own so that the cases above keep their draws
+    rng = np.random.default_rng(SEED + 1)
+    whole_stop = COHERENT_LEAD + (COHERENT_POINTS + 1) / COHERENT_RATE
+    records = {
+        "coherent_third.txt": coherent_case(whole_stop, rng),
+        "coherent_cut.txt":   coherent_case(whole_stop - COHERENT_SHORT, rng),
+        "ramp_bump.txt":      ramp_case(RAMP_STOP, rng),
+        "ramp_short.txt":     ramp_case(RAMP_SHORT_STOP, rng),
+        "ramp_falls.txt":     ramp_case(RAMP_STOP, rng, falls=True),
+    }
+    texts.update({name: banner(name) + wrdata_text(columns) for name, columns in records.items()})
+    ramp_rows = texts["ramp_bump.txt"].splitlines(keepends=True)
+    texts["ramp_cut.txt"] = banner("ramp_cut.txt") + "".join(ramp_rows[1:-1]) + ramp_rows[-1][:30]
 
     for name, text in texts.items():
         (folder / name).write_text(text)

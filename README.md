@@ -10,9 +10,10 @@ NMOS diode and a mirror pair, so the followers stay saturated over the input ran
 supply. Two rppd resistors between the load nodes give local common-mode feedback, which multiplies
 the differential load current into the output mirrors. All devices are sg13_hv MOS.
 
-This is the second release. The class AB current of the input stage now reaches the load, the
-core lazslew_core is drawn by a klayout.db script, and every row runs on its extracted netlist.
-lazslew_bias is still simulated from its schematic. The behavioural model does not exist yet.
+This is the third release. The core lazslew_core is drawn by a klayout.db script and every row
+runs on its extracted netlist, with lazslew_bias simulated from its schematic. A Verilog-A model of
+the OTA, fitted to the transistors at each corner, runs the long records (a 16384-point FFT and an
+INL ramp). The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -166,12 +167,16 @@ Two commands do all the set-up on a fresh machine.
 | `make` | creates build/venv, builds the drawn core, then runs the acquisition and settling benches at tt and prints their figures |
 | `make test` | runs the pytest cases, then `signoff run` on every configuration in signoff/ |
 
-Further targets: `make layout` builds build/gds/lazslew_core.gds from layout/lazslew_core.py,
+Further targets: `make model` compiles model/lazslew.va with OpenVAF into build/model/lazslew.osdi,
+`make fft` and `make inl` fit the model at tt, ss_hot and ff_cold and run the long records into
+doc/long_records.rst, `make characteristics` writes the datasheet's table doc/characteristics.rst from
+the last `signoff run`, `make layout` builds build/gds/lazslew_core.gds from layout/lazslew_core.py,
 `make wiring` extracts the core and prints its wiring against the budget, `make crossings` runs the
 crossings into doc/crossings.rst, `make budget` prints the error budget and the sizing targets,
 `make tolerance` reruns settle, acquire and thd at ten times tighter tolerances and writes
-doc/tolerance.rst, and `make plots` redraws doc/acquire_tt.png and doc/layout.png. `make test`
-builds the layout first, since signoff/lazslew_core.toml and the extracted rows need the GDS.
+doc/tolerance.rst, and `make plots` redraws the datasheet's plots of settling, loop gain, noise,
+acquisition and layout. `make test` builds the layout and the model first, since
+signoff/lazslew_core.toml and the extracted rows need the GDS and the model bench needs the model.
 
 The CI job (.ci/run) builds the drawn core from its script and runs `make test`. On this machine it
 takes about 8 minutes (492 s for the run of this release).
@@ -183,6 +188,7 @@ The project needs these tools on the machine:
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
   signoff/pending.
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- OpenVAF, which compiles the Verilog-A model into an OSDI library for ngspice.
 - KLayout with its Python module, which runs the kit's PCells for the drawing. doc/layout.png is
   drawn through `$PYTHON_EXE`, a Python that has the klayout module.
 - Python 3.11 with venv. numpy, scipy, pytest and matplotlib come from PyPI, at the versions of
@@ -193,12 +199,13 @@ The project needs these tools on the machine:
 | Path | Contents |
 |---|---|
 | circuits/ | the leaf subcircuits, lazslew_core.spice and lazslew.spice |
+| model/ | the Verilog-A model of the OTA |
 | layout/ | the drawing script of lazslew_core and the wiring report |
-| benches/ | ngspice decks, the sampling switch, the FVF probe and skew commands and the tolerance run |
-| lazslew/ | error budget, waveform reader, settling, slew and spectrum measurement, bench post scripts, netlist reader, crossings run |
+| benches/ | ngspice decks, the sampling switch, the FVF probe, skew and model-fit commands and the tolerance run |
+| lazslew/ | error budget, waveform reader, settling, slew, spectrum and linearity measurement, bench post scripts, netlist reader, model fit, crossings run, long records |
 | tests/ | pytest cases, their generated inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | configuration, the locked limits and the pending list |
-| doc/ | design review table, design failures, attempts on missed rows, crossings and tolerance records, plots |
+| doc/ | datasheet, design review table, design failures, attempts on missed rows, crossings, long-record and tolerance records, plots and their scripts |
 
 ## 5. Simulation notes
 
