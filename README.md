@@ -48,7 +48,7 @@ from nbias, add to 1.25 uA from nbias in a diode.
 
 ## 2. Results
 
-The figures below are from `signoff run signoff/lazslew.toml` of this release, with lazslew_core
+The figures below are from `signoff run signoff/lazslew.toml --release` of this release, with lazslew_core
 extracted from build/gds/lazslew_core.gds by Magic (the cells.spice of each run folder says so) and
 lazslew_bias simulated from its schematic. signoff's own tables label these rows "on the
 schematic", because one listed cell is still a schematic. Each corner is the lock's: tt (3.3 V,
@@ -74,11 +74,14 @@ high R, low C).
 | Input kick beyond the source level (mV) | 250 | 157.9 | 174.9 | 133.5 | 196.5 | extracted |
 | Charge of that kick into the source (pC) | | 0.043 | 0.178 | 0.037 | 0.185 | extracted |
 | Output noise at 85 C, 3.0 V (uVrms) | 80 | 72.5 | 70.7 | 67.5 | 78.8 | extracted |
+| Supply charge per full-range step above rest (pC) | | 30.9 | 33.5 | 32.8 | 30.4 | extracted |
+| Model settling against the transistors (%) | 15 | 0.0 | 3.5 | 5.6 | 12.5 | model against extracted |
 
 The slew rate misses at ss_hot on the falling edge and stands in signoff/pending. Near the end of
 that edge M12 and M12C are both in triode with the output below 0.7 V, and more current for the
-cascode level makes the open-switch loop ring at ff_cold; doc/attempts.rst records the ten
-attempts. The input kick is the largest excursion of the input node, either way, from the settled
+cascode level makes the open-switch loop ring at ff_cold. doc/attempts.rst records the ten
+attempts, and the row names three of them under out_of_reach, so it is printed as unmet at a
+release. The input kick is the largest excursion of the input node, either way, from the settled
 source level once it has first reached it after an edge, so the kick of the switch closing onto the
 held charge counts too. Its charge is the area of that excursion on its larger side, divided by the
 10 kOhm source resistance.
@@ -114,8 +117,11 @@ violation), LVS (match) and extraction, and holds the open-switch phase margin o
 with nbias from a kit NMOS diode at 5 uA: 67.7 deg at tt, 74.1 deg at ss_hot and 60.7 deg at
 ff_cold on the extracted core, against 45. Its planted fault, tests/faults/layout_m24_gate.patch,
 puts the gate of the cross-coupled sink M24 on xm instead of xp, and LVS catches it. The planted
-circuit fault of signoff/lazslew.toml, tests/faults/narrow_sink_diode.patch, sizes the diode of the
-sink gate line in lazslew_bias 0.5u wide instead of 2u, and supply_current catches it.
+circuit faults of signoff/lazslew.toml are tests/faults/narrow_sink_diode.patch, which sizes the
+diode of the sink gate line in lazslew_bias 0.5u wide instead of 2u and is caught by
+supply_current, and tests/faults/small_cc.patch, which enters Cc with a length of 5.66 um instead of
+56.6 um in the schematic and the layout script alike and is caught by phase_margin_open. The second
+moves the model: fitted at tt, cout falls from 3.90 to 0.47 pF.
 
 ![Layout of lazslew_core](doc/layout.png)
 
@@ -158,6 +164,21 @@ judged figure holds its limit at every crossing. The closest is the output noise
 3.0 V at every corner of the lock, which covers that crossing. The supply current is printed but
 not judged at a crossing, since its row holds at tt only, and ranges from 62.7 to 74.9 uA.
 
+### 2.3 Model and long records
+
+model/lazslew.va is a Verilog-A model of the OTA without events, compiled by OpenVAF. The model
+bench (benches/model.py) fits it at each corner to block benches of the transistors (class AB
+sweeps at three levels, ac runs of the transconductance and output admittance, a large input step
+with out held, and the offset, noise and supply of the buffer), then runs the settle stimulus on
+both. Its settling lies within 12.5 % of the transistors' at every corner (table above). The model
+and its fit are described in doc/datasheet.rst, section 9, and the attempts that led to it in
+doc/attempts.rst, section 4.
+
+`make fft` and `make inl` fit the model again at tt, ss_hot and ff_cold and run a coherent record
+of 16384 samples and a slow ramp on it, into doc/long_records.rst. The THD of the record is -82.0,
+-77.9 and -83.7 dBc, within 0.9 dB of the thd row of the transistors at the same corner, the SNDR
+with the .noise estimate is 73.0 to 74.5 dB, and the INL stays below 0.01 LSB.
+
 ## 3. Use
 
 Two commands do all the set-up on a fresh machine.
@@ -178,8 +199,9 @@ doc/tolerance.rst, and `make plots` redraws the datasheet's plots of settling, l
 acquisition and layout. `make test` builds the layout and the model first, since
 signoff/lazslew_core.toml and the extracted rows need the GDS and the model bench needs the model.
 
-The CI job (.ci/run) builds the drawn core from its script and runs `make test`. On this machine it
-takes about 8 minutes (492 s for the run of this release).
+The CI job (.ci/run) builds the drawn core from its script and runs `make test`, which also
+compiles the model. On this machine it takes about CI_MINUTES minutes (CI_SECONDS s for the run of
+this release). `make fft` takes about 11 minutes and `make inl` about 5.
 
 The project needs these tools on the machine:
 
@@ -225,11 +247,10 @@ circuit.
 
 ## 6. Status
 
-Every locked row is met at all four corners on the extracted core, except model_agreement, whose
-model is not written yet. Of the project rows, slew_rate misses at ss_hot and the rest are met.
-signoff/pending lists those two rows and what is not built yet: the kit-rule script (with its
-reason), the Verilog-A model with its long records, the datasheet, the second circuit fault and the
-power-down mode. It also lists one sizing target of the plan that was missed in the first release
-and not measured again: at in = 0.4 V the FVF follower had only 0.02 V over its saturation voltage
-at ss_hot. doc/design_review.rst keeps the review findings and the run that covers each,
+Every locked row is met at all four corners on the extracted core, model_agreement included. Of the
+project rows, slew_rate misses at ss_hot and stands in signoff/pending as out of reach, after the
+attempts of doc/attempts.rst. signoff/pending also lists the kit-rule script (with its reason), the
+power-down mode, which is later work, and one sizing target of the plan: at in = 0.4 V the FVF
+follower has only 0.047 V over its saturation voltage at ss_hot. doc/datasheet.rst is the
+datasheet. doc/design_review.rst keeps the review findings and the run that covers each,
 doc/failures.rst the design failures met so far, and doc/attempts.rst the attempts on missed rows.
