@@ -70,6 +70,8 @@ error, so the last part of the window is slow.
 
 Attempts 1 to 4 ran the settle stimulus on a copy of the settle bench that saves more nodes, and
 attempts 5 to 7 the settle bench itself. The figure on the extracted core is in the README.
+Attempts 6, 7 and 8 are written out in doc/attempts/, and the row names them under out_of_reach in
+signoff/lazslew.toml, so that it stands at a release printed as unmet with its best figure.
 
 2. THD under mismatch (thd_mismatch)
 ------------------------------------
