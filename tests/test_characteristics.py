@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------------------
+# test_characteristics.py : worst figure of each datasheet row
+# ------------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("characteristics", ROOT / "doc" / "characteristics.py")
+characteristics = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(characteristics)
+
+UPPER = {"name": "settling", "max": 500, "unit": "ns"}
+LOWER = {"name": "slew_rate", "min": 60, "unit": "V/us"}
+
+
+@pytest.mark.parametrize("measured", [[("tt", 135.4), ("ss_hot", 171.1)], [("ss_hot", 171.1), ("tt", 135.4)]])
+def test_worst_of_an_upper_limit_in_both_orders(measured):
+    assert characteristics.worst(UPPER, measured) == ("ss_hot", 171.1)
+
+
+@pytest.mark.parametrize("measured", [[("tt", 60.7), ("ss_hot", 44.9)], [("ss_hot", 44.9), ("tt", 60.7)]])
+def test_worst_of_a_lower_limit_in_both_orders(measured):
+    assert characteristics.worst(LOWER, measured) == ("ss_hot", 44.9)
+
+
+def test_verdict_against_either_limit():
+    assert characteristics.holds(UPPER, 500) and not characteristics.holds(UPPER, 500.1)
+    assert characteristics.holds(LOWER, 60) and not characteristics.holds(LOWER, 44.9)
+
+
+def test_garbled_value_fails(tmp_path, monkeypatch):
+    folder = tmp_path / "build" / "signoff" / "lazslew" / "spec"
+    folder.mkdir(parents=True)
+    (folder / "values.csv").write_text("row,where,value,unit,netlist\nsettling,tt,n/a,ns,schematic\n")
+    monkeypatch.setattr(characteristics, "ROOT", tmp_path)
+    with pytest.raises(characteristics.TableError, match="holds 'n/a'"):
+        characteristics.values("lazslew")
+
+
+def test_missing_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(characteristics, "ROOT", tmp_path)
+    with pytest.raises(characteristics.TableError, match="is missing"):
+        characteristics.values("lazslew")
