@@ -266,11 +266,16 @@ def fit(folder, includes):
     per_sourced, per_sunk = model_fit.fit_supply(mid["isource"], mid["isupply"], at_rest)
 
     parameters = model_fit.Parameters(
-        *offsets, white, corner, gm, *gm_level,
-        source.knee, source.power, source.limit, source.sharpness,
-        sink.knee, sink.power, sink.limit, sink.sharpness,
-        *source_level, *sink_level, sr_src, sr_snk, tau_off, cin, cgs,
-        fp2, fp3, ro, cout, at_rest, per_sourced, per_sunk)
+        vos=offsets[0], vos_1=offsets[1], vos_2=offsets[2], vos_3=offsets[3],
+        vn_white=white, f_corner=corner,
+        gm=gm, gm_1=gm_level[0], gm_2=gm_level[1],
+        va_src=source.knee, pw_src=source.power, imax_src=source.limit, nl_src=source.sharpness,
+        va_snk=sink.knee, pw_snk=sink.power, imax_snk=sink.limit, nl_snk=sink.sharpness,
+        lim_src_1=source_level[0], lim_src_2=source_level[1],
+        lim_snk_1=sink_level[0], lim_snk_2=sink_level[1],
+        sr_src=sr_src, sr_snk=sr_snk, tau_off=tau_off, cin=cin, cgs=cgs,
+        fp2=fp2, fp3=fp3, ro=ro, cout=cout,
+        iq=at_rest, kdd_src=per_sourced, kdd_snk=per_sunk)
     return parameters, class_ab_error, drive_error
 
 

@@ -251,6 +251,7 @@ Every locked row is met at all four corners on the extracted core, model_agreeme
 project rows, slew_rate misses at ss_hot and stands in signoff/pending as out of reach, after the
 attempts of doc/attempts.rst. signoff/pending also lists the kit-rule script (with its reason), the
 power-down mode, which is later work, and one sizing target of the plan: at in = 0.4 V the FVF
-follower has only 0.047 V over its saturation voltage at ss_hot. doc/datasheet.rst is the
+follower has only 0.047 V over its saturation voltage at ss_hot (a hand run of the operating
+point on the extracted core). doc/datasheet.rst is the
 datasheet. doc/design_review.rst keeps the review findings and the run that covers each,
 doc/failures.rst the design failures met so far, and doc/attempts.rst the attempts on missed rows.
