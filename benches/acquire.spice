@@ -19,7 +19,7 @@ iref   vref  ibias  5u
 vsrc   src   0      pwl(0 0.4  1.02u 0.4  1.022u 1.6  3.02u 1.6  3.022u 0.4)
 rsrc   src   in     10k
 
-xdut   vdd 0 ibias in out            lazslew
+xdut   vdd 0 ibias 0 in out          lazslew
 
 * sampling switch and capacitor, open 1 us in each cycle
 vctl   ctl   0      pwl(0 {vdd}  1u {vdd}  1.001u 0  2u 0  2.001u {vdd}  3u {vdd}  3.001u 0  4u 0  4.001u {vdd})

@@ -18,7 +18,7 @@ xmb    nbias nbias 0 0  sg13_hv_nmos  w=4u  l=4u  ng=1
 vsrc   src   0      1.0
 rsrc   src   in     10k
 
-xcore  vdd 0 in inm out nbias        lazslew_core
+xcore  vdd 0 in inm out nbias 0      lazslew_core
 
 * injection in series with the feedback; inm is a gate, so the break is not loaded
 vinj   inm   out    dc 0 ac 1

@@ -78,8 +78,8 @@ vref   vref  0      {{vdd}}
 iref   vref  ibias  5u
 vinp   inp   0      {COMMON_MODE + differential / 2}
 vinm   inm   0      {COMMON_MODE - differential / 2}
-xbias  vdd 0 ibias nbias             lazslew_bias
-xcore  vdd 0 inp inm out nbias       lazslew_core
+xbias  vdd 0 ibias 0 nbias           lazslew_bias
+xcore  vdd 0 inp inm out nbias 0     lazslew_core
 xsw    vdd 0 vdd out hold            sample_switch
 xcs    hold  0      cap_cmim  w=51.6u  l=51.6u
 

@@ -18,7 +18,7 @@ iref   vref  ibias  5u
 vsrc   src   0      pwl(0 0.4  20u 0.4  20.1u 1.0  40u 1.0  40.1u 1.6  60u 1.6)
 rsrc   src   in     10k
 
-xdut   vdd 0 ibias in out            lazslew
+xdut   vdd 0 ibias 0 in out          lazslew
 
 * switch held open, on a supply of its own
 vdds   vdds  0      {vdd}

@@ -19,8 +19,8 @@ iref   vref  ibias  5u
 vsrc   src   0      1.0
 rsrc   src   in     10k
 
-xbias  vdd 0 ibias nbias             lazslew_bias
-xcore  vdd 0 in inm out nbias        lazslew_core
+xbias  vdd 0 ibias 0 nbias           lazslew_bias
+xcore  vdd 0 in inm out nbias 0      lazslew_core
 
 * injection in series with the feedback; inm is a gate, so the break is not loaded
 vinj   inm   out    dc 0 ac 1

@@ -43,8 +43,8 @@ xcs    hold  0      cap_cmim  w=51.6u  l=51.6u
 
 
 CORE = """\
-{supplies}xbias  vdd 0 ibias nbias             lazslew_bias
-xcore  vdd 0 inp inm out nbias       lazslew_core
+{supplies}xbias  vdd 0 ibias 0 nbias           lazslew_bias
+xcore  vdd 0 inp inm out nbias 0     lazslew_core
 
 * source through 10 kOhm, inm and out held
 vinp   source 0     {source}
@@ -128,7 +128,7 @@ wrdata offset_{view}.txt error
 vsrc   src   0      dc {model_fit.MID_LEVEL} ac 1
 rsrc   src   in     10k  noisy=0
 
-xdut   vdd 0 ibias in out            {dut}
+xdut   vdd 0 ibias 0 in out          {dut}
 
 {LOAD}
 .control
@@ -164,7 +164,7 @@ def settle_deck(includes, dut, record):
 vsrc   src   0      pwl(0 0.4  1u 0.4  1.002u 1.6  2u 1.6  2.002u 0.4)
 rsrc   src   in     10k
 
-xdut   vdd 0 ibias in out            {dut}
+xdut   vdd 0 ibias 0 in out          {dut}
 
 {LOAD}
 .control
@@ -179,11 +179,12 @@ wrdata {record} v(src) v(hold)
 
 
 def model_subcircuit(parameters, corner):
-    # The reference input is left on a resistor so that the bench's 5 uA has a path.
+    # The reference input is left on a resistor so that the bench's 5 uA has a path. pd is a pin
+    # only, so that the model takes the buffer's instance line: the model has no power-down mode.
     return f"""* {PARAMETERS} : parameters fitted at {corner}, written by benches/model.py
 {parameters.card(CARD)}
 
-.subckt lazslew_model vdd vss ibias in out
+.subckt lazslew_model vdd vss ibias pd in out
 nota   vdd vss in out out            {CARD}
 rref   ibias vss                     100k
 .ends lazslew_model

@@ -18,7 +18,7 @@ iref   vref  ibias  5u
 vsrc   src   0      dc 1.0 ac 1
 rsrc   src   in     10k  noisy=0
 
-xdut   vdd 0 ibias in out            lazslew
+xdut   vdd 0 ibias 0 in out          lazslew
 
 * switch held closed
 xsw    vdd 0 vdd out hold            sample_switch

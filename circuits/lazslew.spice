@@ -5,9 +5,10 @@
 .include lazslew_bias.spice
 .include lazslew_core.spice
 
-.subckt lazslew vdd vss ibias in out
+.subckt lazslew vdd vss ibias pd in out
 
-XBIAS  vdd vss ibias nbias              lazslew_bias
-XCORE  vdd vss in out out nbias         lazslew_core
+* pd high powers the buffer down; the owner of ibias switches it off with pd
+XBIAS  vdd vss ibias pd nbias           lazslew_bias
+XCORE  vdd vss in out out nbias pd      lazslew_core
 
 .ends lazslew

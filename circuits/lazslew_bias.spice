@@ -2,7 +2,7 @@
 * lazslew_bias.spice : reference diode and sink gate line
 * ------------------------------------------------------------------------------
 
-.subckt lazslew_bias vdd vss ibias nbias
+.subckt lazslew_bias vdd vss ibias pd nbias
 
 * reference diode
 XMB1  ibias ibias vss  vss  sg13_hv_nmos  w=4u  l=4u  ng=1   ; 5 uA at about 0.9 V, 4u long like every sink it sets
@@ -14,6 +14,11 @@ XMB4  nbias pbias vdd  vdd  sg13_hv_pmos  w=2u  l=4u  ng=1   ; 2.5 uA, the other
 
 * sink gate line, kept off the reference pin
 XMB5  nbias nbias vss  vss  sg13_hv_nmos  w=2u  l=4u  ng=1   ; same density as XMB1, so a 1u/4u sink carries 1.25 uA
+
+* power-down: with the reference off, both pulls hold the lines at vss, so every
+* sink of the core is off (pbias follows XMB3 to vdd and XMB4 is off too)
+XMB6  ibias pd   vss  vss  sg13_hv_nmos  w=1u  l=0.5u ng=1   ; holds XMB1 and XMB2 off once the reference is off
+XMB7  nbias pd   vss  vss  sg13_hv_nmos  w=1u  l=0.5u ng=1   ; every sink gate of the core hangs on nbias
 
 * wire loads, estimated
 XCW1  ibias vss  cparasitic  c=5f

@@ -2,7 +2,7 @@
 * lazslew_mirror.spice : output mirrors and compensation
 * ------------------------------------------------------------------------------
 
-.subckt lazslew_mirror vdd vss a b out nbias
+.subckt lazslew_mirror vdd vss a b out nbias pdb
 
 * sink side, driven from a
 XM12  n12 a    vss  vss  sg13_hv_nmos  w=22u  l=1u    ng=4   ; 22 um2, mismatch divided by gm1 R of about 3.4 at the input
@@ -26,6 +26,9 @@ XM42  q2   nbias vss vss sg13_hv_nmos  w=4u   l=1u    ng=1   ; matches XM41
 XM35  pr   pr   vdd vdd  sg13_hv_pmos  w=2u   l=1u    ng=1   ; turns the sum towards the ncas diode, 1:1
 XM36  ncas pr   vdd vdd  sg13_hv_pmos  w=2u   l=1u    ng=1
 XM31  ncas ncas vss vss  sg13_hv_nmos  w=1u   l=3u    ng=1   ; about 0.9 V at 1.5 uA, 0.3 V of drain for XM9 and XM12 at rest
+
+* power-down: d at vdd turns XM7 and XM8 off, so out is high impedance
+XM37  d    pdb  vdd vdd  sg13_hv_pmos  w=2u   l=0.5u  ng=1   ; twice the G pulls, as d carries the gates of XM7 and XM8
 
 * compensation
 XCC   out  vss cap_cmim  w=44.7u  l=56.6u                    ; 3.8 pF, 3 pF left 83 uVrms of output noise at ff, 3.0 V, 85 C

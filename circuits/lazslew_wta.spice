@@ -2,7 +2,7 @@
 * lazslew_wta.spice : winner-take-all input stage, two folded FVFs
 * ------------------------------------------------------------------------------
 
-.subckt lazslew_wta vdd vss inp inm nbias a b
+.subckt lazslew_wta vdd vss inp inm nbias pdb a b
 
 * ------------------------------------------------------------------------------
 * Input pair and followers
@@ -56,5 +56,16 @@ XC6   gm  vdd  cap_cmim  w=5.8u  l=5.8u                      ; matches XC5
 XM27  vr  vr   vdd  vdd  sg13_hv_pmos  w=5u   l=0.5u  ng=1   ; 5 uA idle left a second harmonic under mismatch
 XM28  vcl vcl  vr   vdd  sg13_hv_pmos  w=2u   l=0.5u  ng=1   ; clamp reference, copy of XM25 and XM26
 XM29  vcl nbias vss vss  sg13_hv_nmos  w=1u   l=4u    ng=1   ; 1.25 uA
+
+* ------------------------------------------------------------------------------
+* Power-down pulls, on while pdb is low
+* ------------------------------------------------------------------------------
+
+* G at vdd turns the shunts off. vcl goes to vdd with it: left to rise through
+* XM27 and XM28 in subthreshold, it would keep the clamps on from the G pulls
+* with over 1.2 V of gate drive for milliseconds at the cold corners.
+XM43  gp  pdb  vdd  vdd  sg13_hv_pmos  w=1u   l=0.5u  ng=1   ; against the 10 uA cap of XM39, small for the load on G
+XM44  gm  pdb  vdd  vdd  sg13_hv_pmos  w=1u   l=0.5u  ng=1   ; matches XM43
+XM45  vcl pdb  vdd  vdd  sg13_hv_pmos  w=1u   l=0.5u  ng=1   ; against 1.25 uA of XM29 while nbias falls
 
 .ends lazslew_wta

@@ -180,3 +180,66 @@ the schematic, as recorded in doc/attempts.rst.
      - low
      - Covered by the power_up row at every corner and by supply_current.
 
+
+Review of the power-down plan
+-----------------------------
+
+The power-down plan was given, with the specification and the rest of the plan, to one reviewer
+who had no part in it and worked by reading. Its findings, all adopted, are listed below with the
+run that covers each. "Release run" is ``signoff run signoff/lazslew.toml --release`` of the fourth
+release, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - With G pulled to vdd and nbias at vss, the clamp PMOS from G to vss keeps about 1.6 V of
+       gate drive, because vcl rises only through two diodes in subthreshold. At the cold corners
+       each clamp carries of order 10 uA 10 us after entry. A bench that starts with pd already
+       high misses it.
+     - blocker
+     - vcl has its own pull-up, M45. The pdown bench enters power-down from normal operation and
+       reads the supply 10 us and 1 ms after pd rises.
+     - power_down_current at every corner, 4.7 nA at worst (ss_hot) in the release run. Without
+       M45 the schematic drew 18.0 uA at 10 us and 2.0 uA at 1 ms at ss_cold (``signoff sim
+       signoff/lazslew.toml pdown --corner ss_cold --schematic`` on a scratch copy).
+   * - R15
+     - Without the G, nbias or d pull device each node still returns to its off level once the
+       reference is off, and a wake chain of about 0.6 us fits inside 2 us, so the planned fault
+       could not fail a row.
+     - major
+     - The planted fault leaves out the vcl pull-up, and the wake limit is 1 us.
+     - tests/faults/no_vcl_pullup.patch, caught by power_down_current in the release run (22.4 uA
+       at ss_cold, three of four corners above 1 uA). wake_time is 315.6 ns at worst (ss_hot).
+   * - R16
+     - Measured against the input, the wake-up time would hold the static error of the buffer,
+       which moves by 1.2 mV over the range, and any offset of a few mV.
+     - major
+     - The capacitor is measured against its own final value, the mean of the last 20 ns of a
+       10.5 us record, as the settle bench does.
+     - wake_time and wake_time_mode_change, and the wake cases of tests/test_post.py (one settles
+       3 mV away from its source level).
+   * - R17
+     - The folds latch where the NMOS cross-coupled sinks are strong against the PMOS push
+       mirrors, with fast NMOS and slow PMOS on 3.0 V, which no power-up or wake run reached.
+     - major
+     - The powerup, wake and latch benches run at the sf and fs crossings at -40 C and 85 C on
+       3.0 V, and latch_release is a project row at the four corners.
+     - doc/crossings.rst from ``make crossings``, where no crossing latches (62.0 to 74.9 uA, wake
+       223.7 to 279.7 ns), and latch_release (61.8 to 71.8 uA) in the release run.
+   * - R18
+     - The pull devices sit on nets inside lazslew_core, which was drawn before they existed, and
+       instance lines that name the core's ports would not elaborate. A PMOS with its gate at vss
+       would alone draw 3.4 uA in power-down.
+     - minor
+     - The script draws the inverter MI1 and MI2, the pull-ups M43, M44, M45 and M37 and the pd
+       pin, and the core is drawn and extracted again. Every bench ties pd low, and no device
+       draws from vdd without bias in power-down.
+     - ``signoff run signoff/lazslew_core.toml`` (DRC clean, LVS match, SIGNOFF PASS), every row
+       of the release run on the new extraction, and power_down_current.

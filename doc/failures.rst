@@ -350,3 +350,34 @@ Fix
 Run
    ``signoff sim signoff/lazslew.toml model --corner tt`` and the short check record of ``make fft``
    rerun by hand on the new parameters.
+
+24. Latched-state nodeset on schematic names
+--------------------------------------------
+
+Symptom
+   The latch bench on the extracted core ended without figures. ngspice warned "Nodeset on
+   non-existent node - xdut.xcore.xwta.gp, ignored" for each of the three nodes, and signoff voided
+   the run.
+Cause
+   The deck named the nodes by their schematic path. The extracted core is flat, with net names
+   such as xwta_gp.
+Fix
+   The .nodeset and .ic lines name the labelled nets as extracted (xdut.xcore.xwta_gp, xwta_gm,
+   xwta_s). The transient then starts from 5.27 mA of supply at ss_hot and returns to 71.8 uA.
+Run
+   ``signoff sim signoff/lazslew.toml latch --corner ss_hot``.
+
+25. Power-down readings between time points
+-------------------------------------------
+
+Symptom
+   In the first pdown deck the averages over 0.5 us at 10 us after entry failed with "out of
+   interval", and the run gave no figure.
+Cause
+   The maximum time step was 0.5 us, so the reading window held no time point of its own once the
+   circuit had come to rest.
+Fix
+   Each reading averages over 1 us and the maximum step is 0.1 us. At ss_cold the run then gave
+   2.9 nA at 10 us and 32 pA at 1 ms on the schematic.
+Run
+   ``signoff sim signoff/lazslew.toml pdown --corner ss_cold --schematic``.

@@ -2,7 +2,8 @@
 # plots.py : datasheet plots from fresh bench runs
 # ------------------------------------------------------------------------------
 
-# Generates doc/acquire_tt.png, doc/settle_ss_hot.png, doc/loop_ff_cold.png and doc/noise_tt.png.
+# Generates doc/acquire_tt.png, doc/settle_ss_hot.png, doc/loop_ff_cold.png, doc/noise_tt.png and
+# doc/wake_CORNER.png. Names on the command line make only those plots.
 
 import subprocess
 import sys
@@ -17,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lazslew.settling import (SettlingError, edge_windows, find_edges, minimum_windows,  # noqa: E402
-                              settle_windows)
+                              settle_windows, settling_time)
 from lazslew.waveform import WaveformError, read_waveform  # noqa: E402
 
 CONFIG      = "signoff/lazslew.toml"
@@ -26,6 +27,8 @@ DOC         = ROOT / "doc"
 DPI         = 80
 SETTLE_BAND = 0.18e-3       # V
 ERROR_FLOOR = 1e-3          # mV, bottom of the log axis
+WAKE_CORNER = "ss_hot"      # slowest wake-up of the release run
+WAKE_BAND   = 0.59e-3       # V
 
 
 class PlotError(RuntimeError):
@@ -230,12 +233,54 @@ def noise():
     save(figure, "noise_tt.png")
 
 
-def main():
+# ------------------------------------------------------------------------------
+# Wake-up
+# ------------------------------------------------------------------------------
+
+def wake_up():
+    folder, figures, command = run_bench("wake", WAKE_CORNER)
+    worst_ns = figure_of(figures, "time_ns", "wake", WAKE_CORNER)
+    wave = read_waveform(folder / "wake.txt", ["v(pd)"])
+    time = wave["time"]
+    falling = [edge for edge in find_edges(time, wave["v(pd)"]) if not edge.rising]
+    if len(falling) != 1:
+        raise PlotError(f"{folder / 'wake.txt'}: {len(falling)} falling pd edges, one expected")
+    edge = falling[0].time
+    grid = np.linspace(-50, 1000, 2101)
+    at = edge + grid * 1e-9
+
+    figure, (levels, current) = plt.subplots(2, 1, figsize=(7, 4.6), sharex=True, height_ratios=(1.4, 1))
+    levels.plot(grid, np.interp(at, time, wave["v(pd)"]), color="0.6", linewidth=1, label="pd")
+    for case, level in ((1, 0.4), (2, 1.0), (3, 1.6)):
+        hold = wave[f"v(hold{case})"]
+        settled, _ = settling_time(time, hold, edge, time[-1], WAKE_BAND)
+        levels.plot(grid, np.interp(at, time, hold), linewidth=1,
+                    label=f"in = {level} V, {settled * 1e9:.0f} ns")
+        current.plot(grid, -np.interp(at, time, wave[f"i(vdd{case})"]) * 1e6, linewidth=1)
+    levels.set_xlim(-50, 1000)
+    levels.set_ylabel("V", fontsize=8)
+    levels.legend(fontsize=7, loc="center right")
+    current.set_ylabel("vdd current (uA)", fontsize=8)
+    current.set_xlabel("ns after pd falls", fontsize=8)
+    for axis in (levels, current):
+        axis.tick_params(labelsize=7)
+        axis.grid(True, linewidth=0.3)
+    figure.suptitle(title(f"Wake-up onto 4 pF from the other end, within 0.59 mV in {worst_ns:.0f} ns",
+                          WAKE_CORNER, command), fontsize=9)
+    save(figure, f"wake_{WAKE_CORNER}.png")
+
+
+PLOTS = {"acquire": acquisition, "settle": settling, "loop": loop_gain, "noise": noise, "wake": wake_up}
+
+
+def main(names):
+    unknown = [name for name in names if name not in PLOTS]
+    if unknown:
+        print(f"plots.py: no plot {', '.join(unknown)} (choose from {', '.join(PLOTS)})", file=sys.stderr)
+        return 1
     try:
-        acquisition()
-        settling()
-        loop_gain()
-        noise()
+        for name in names or PLOTS:
+            PLOTS[name]()
     except (PlotError, WaveformError, SettlingError) as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1
@@ -243,4 +288,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

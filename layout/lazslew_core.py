@@ -32,6 +32,11 @@ SIZES = {
     "M28":  ("pmosHV",   2.0, 0.5,   1, 1),
     "M35":  ("pmosHV",   2.0, 1.0,   1, 1),
     "M36":  ("pmosHV",   2.0, 1.0,   1, 1),
+    "M37":  ("pmosHV",   2.0, 0.5,   1, 1),
+    "M43":  ("pmosHV",   1.0, 0.5,   1, 1),
+    "M44":  ("pmosHV",   1.0, 0.5,   1, 1),
+    "M45":  ("pmosHV",   1.0, 0.5,   1, 1),
+    "MI1":  ("pmosHV",   1.0, 0.5,   1, 1),
     "M9":   ("nmosHV",  22.0, 1.0,   4, 2),
     "M12":  ("nmosHV",  22.0, 1.0,   4, 2),
     "M9C":  ("nmosHV",  22.0, 1.0,   4, 2),
@@ -55,6 +60,7 @@ SIZES = {
     "M40":  ("nmosHV",   2.0, 1.0,   1, 1),
     "M41":  ("nmosHV",   4.0, 1.0,   1, 1),
     "M42":  ("nmosHV",   4.0, 1.0,   1, 1),
+    "MI2":  ("nmosHV",   1.0, 0.5,   1, 1),
     "R1":   ("rppd",     2.0, 114.0, 1, 6),
     "R2":   ("rppd",     2.0, 114.0, 1, 6),
     "CC":   ("cmim",    44.7, 56.6,  1, 1),
@@ -228,8 +234,11 @@ def tie_strip(kind, x0, x1, y, parts, net):
 # Activ bottom of each row; channels of tracks lie between them
 BASE = {"R1": 82.8, "R2": 67.45, "R3": 55.2, "R4": 44.15, "R5": 32.8, "R6": 0.0}
 
-# PMOS shunts, folds and output mirror, nwell on vdd
-pmos = row(BASE["R1"], -7.0, [
+# PMOS shunts, folds, output mirror and power-down pulls, nwell on vdd
+pmos = row(BASE["R1"], -12.6, [
+    ("MI1",  "vdd", "pdb",  "pd"),
+    ("M43",  "vdd", "gp",   "pdb"),
+]) + row(BASE["R1"], -7.0, [
     ("M27",  "vdd", "vr",   "diode"),
     ("M28",  "vr",  "vcl",  "diode"),
     ("M25",  "vss", "gp",   "vcl"),
@@ -246,6 +255,9 @@ pmos = row(BASE["R1"], -7.0, [
     ("M26",  "vss", "gm",   "vcl"),
     ("M35",  "vdd", "pr",   "diode"),
     ("M36",  "vdd", "ncas", "pr"),
+    ("M44",  "vdd", "gm",   "pdb"),
+    ("M45",  "vdd", "vcl",  "pdb"),
+    ("M37",  "vdd", "d",    "pdb"),
 ])
 
 # input pair and followers, nwell on s
@@ -278,8 +290,10 @@ cascode = row(BASE["R4"], 26.2, [
     ("M12C", "n12", "out",  "ncas"),
 ])
 
-# folds, sinks and cascode level
-folds = row(BASE["R5"], 6.0, [
+# power-down inverter, folds, sinks and cascode level
+folds = row(BASE["R5"], 3.2, [
+    ("MI2",  "vss", "pdb",  "pd"),
+]) + row(BASE["R5"], 6.0, [
     ("M13",  "vss", "xp",   "diode"),
     ("M15",  "vss", "fp",   "xp"),
     ("M23",  "vss", "lp",   "xm"),
@@ -446,20 +460,24 @@ for name, kind, net in [("R1", "ntap1", "vdd"), ("R2", "ntap1", "s"), ("R3", "pt
 # and out in C1 and of a in C6 stop short of them, a and b take the outer
 # tracks of C2, and C4 and C6 keep d apart from out and a apart from b.
 TRACKS = {
-    "C0": {"vr": 90.5, "vss": 91.1},
+    "C0": {"vr": 90.5, "vss": 91.1, "d": 91.7},
     "C1": {"s": 74.9, "vr": 75.5, "fp": 76.1, "vcl": 76.7, "pr": 77.3, "ncas": 77.9,
-           "gp": 78.5, "gm": 79.1, "out": 79.7, "fm": 80.3, "d": 80.9},
+           "gp": 78.5, "gm": 79.1, "out": 79.7, "fm": 80.3, "d": 80.9, "pd": 81.5, "pdb": 82.1},
     "C2": {"a": 62.9, "xm": 63.5, "xp": 64.1, "inp": 64.7, "inm": 65.3, "b": 65.9},
     "C3": {"n9": 51.8, "n12": 52.4, "a": 53.0, "b": 53.6},
     "C4": {"lp": 39.0, "q1": 39.6, "q2": 40.2, "lm": 40.8, "d": 41.4, "ncas": 42.0, "out": 42.6},
     "C5": {"xp": 21.3, "fp": 21.9, "lp": 22.5, "gp": 23.1, "nbias": 23.7, "vcl": 24.3, "ncas": 24.9,
            "pr": 25.5, "q1": 26.1, "b": 26.7, "a": 27.3, "q2": 27.9, "gm": 28.5, "lm": 29.1,
-           "xm": 29.7, "fm": 30.3},
+           "xm": 29.7, "fm": 30.3, "pd": 30.9, "pdb": 31.5},
     "C6": {"a": -2.3, "b": -3.5, "vss": -4.1, "c": -4.7},
 }
 BELOW = {"R1": "C1", "R2": "C2", "R3": "C3", "R4": "C4", "R5": "C5", "R6": "C6"}
 ABOVE = {"R1": "C0", "R2": "C1", "R3": "C2", "R4": "C3", "R5": "C4", "R6": "C5"}
 TIED  = {"R1": "vdd", "R2": "s", "R3": "vss", "R4": None, "R5": "vss", "R6": "vss"}
+
+# M37 takes its drain up to a d track in C0. Along C1 the d track would run
+# beside fm and face gm across empty tracks, about 2.5 fF in all.
+RAISED = {"M37": "C0"}
 
 landing = {channel: {net: [] for net in tracks} for channel, tracks in TRACKS.items()}
 
@@ -476,7 +494,10 @@ def drop(channel, net, x, y):
 for name, parts in ROWS.items():
     for part in parts:
         for net, x, y in part.terminals():
-            drop(BELOW[name], net, x, y)
+            channel = BELOW[name]
+            if net == part.down:
+                channel = RAISED.get(part.name, channel)
+            drop(channel, net, x, y)
         if part.up != TIED[name]:
             drop(ABOVE[name], part.up, part.x + 0.15, part.source_bar.center().y)
 
@@ -501,6 +522,7 @@ landing["C1"]["s"].append(HOLD_TAB)
 # Metal4 trunks join the tracks of one net across rows, and reach the tie strips
 # and capacitor tabs of their net.
 TRUNKS = {
+    "pdb": -17.2, "pd":  -16.0,
     "xp":  8.2,  "vr":  11.0, "fp":  14.0, "lp": 15.2, "gp": 18.5, "vcl": 25.0,
     "vss": 34.0, "ncas": 36.0, "a":  40.0, "d":  41.8, "b":  45.0, "q1": 46.2,
     "out": 47.5, "q2":  55.0, "pr":  60.0, "vdd": VDD_X, "fm": 70.0, "lm": 71.0,
@@ -535,7 +557,7 @@ for net, x in TRUNKS.items():
 # ------------------------------------------------------------------------------
 
 LABELS = {
-    "C1": ["s", "d", "out", "gp", "gm", "ncas", "fp", "fm", "pr", "vcl", "vr"],
+    "C1": ["s", "d", "out", "gp", "gm", "ncas", "fp", "fm", "pr", "vcl", "vr", "pd", "pdb"],
     "C2": ["inp", "inm", "a", "b", "xp", "xm"],
     "C3": ["n9", "n12"],
     "C4": ["lp", "lm", "q1", "q2"],

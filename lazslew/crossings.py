@@ -23,6 +23,11 @@ DOC      = Path("doc/crossings.rst")
 SIGNOFF  = "signoff"
 
 BENCHES  = ["fvf", "loop", "iq", "settle_skew", "thd", "noise"]
+
+# Start-up and wake-up where the folds are likeliest to latch, strong NMOS
+# sinks against weak PMOS push mirrors or the reverse, on 3.0 V
+START_BENCHES   = ["powerup", "wake", "latch"]
+START_CROSSINGS = ["sf_cold", "sf_hot", "fs_cold", "fs_hot"]
 WORKERS  = 4
 ATTEMPTS = 2            # runs that print no bench line at all
 CAP_S    = 45 * 60      # above signoff's own 30 minutes a bench
@@ -366,12 +371,18 @@ def document(runs, corners, elapsed):
                  "and failed when the simulation or its output could not be read. Rows with a corners list "
                  "judge nothing at a crossing, and their figure is marked as not judged. Mismatch rows "
                  "(samples) do not apply to a nominal run. Stretch rows are shown apart and gate nothing.\n")
-    parts.append("The outcome of each bench at each crossing is given in the table below.\n")
+    parts.append("The outcome of each bench at each crossing is given in the table below. The power-up, "
+                 "wake-up and latched-state benches (" + ", ".join(START_BENCHES) + ") run at the sf and fs "
+                 "crossings only, where the cross-coupled NMOS sinks and the PMOS push mirrors of the folds "
+                 "are furthest apart in strength.\n")
     names = [crossing[0] for crossing in CROSSINGS]
     grid = []
-    for bench in BENCHES:
-        grid.append([bench] + [run_status(run) for name in names for run in runs
-                               if run.bench == bench and run.corner == name])
+    for bench in BENCHES + START_BENCHES:
+        cells = []
+        for name in names:
+            found = [run_status(run) for run in runs if run.bench == bench and run.corner == name]
+            cells.append(found[0] if found else "not run")
+        grid.append([bench] + cells)
     parts.append(list_table(["Bench"] + names, grid, [10] + [9] * len(names)))
 
     problems = [run for run in runs if run_status(run) not in ("met", "not judged")]
@@ -443,7 +454,8 @@ def main():
     names = {corner["name"] for corner in config["corners"]}
     missing = [crossing[0] for crossing in CROSSINGS if crossing[0] not in names]
     benches = {bench["name"] for bench in config["benches"]}
-    missing += [bench for bench in BENCHES if bench not in benches]
+    missing += [bench for bench in BENCHES + START_BENCHES if bench not in benches]
+    missing += [name for name in START_CROSSINGS if name not in names]
     if missing:
         print(f"crossings: {', '.join(missing)} missing from {COPY}", file=sys.stderr)
         return 1
@@ -451,12 +463,12 @@ def main():
     # runs, at most four at once
     RUNS.mkdir(parents=True, exist_ok=True)
     runs = []
-    for bench in BENCHES:
-        for crossing in CROSSINGS:
-            folder = RUNS / f"{bench}_{crossing[0]}"
-            command = [SIGNOFF, "sim", str(COPY), bench, "--corner", crossing[0], "--samples", "0",
-                       "--out", str(folder)]
-            runs.append(Run(bench, crossing[0], command, folder))
+    plan = [(bench, crossing[0]) for bench in BENCHES for crossing in CROSSINGS]
+    plan += [(bench, name) for bench in START_BENCHES for name in START_CROSSINGS]
+    for bench, corner in plan:
+        folder = RUNS / f"{bench}_{corner}"
+        command = [SIGNOFF, "sim", str(COPY), bench, "--corner", corner, "--samples", "0", "--out", str(folder)]
+        runs.append(Run(bench, corner, command, folder))
     started = _clock()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for run in pool.map(lambda run: simulate(run, config["specs"]), runs):

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# post.py : post scripts of the settle, acquire and thd benches
+# post.py : post scripts of the waveform benches
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from lazslew.settling import (SettlingError, Window, crossing, edge_windows, find_edges, minimum_windows,
-                              ns, settle_windows, slew_rate, step_charges)
+from lazslew.settling import (Settling, SettlingError, Window, crossing, edge_windows, final_value, find_edges,
+                              minimum_windows, ns, settle_windows, settling_time, slew_rate, step_charges)
 from lazslew.spectrum import SpectrumError, last_cycles, thd_dbc, us
 from lazslew.waveform import WaveformError, read_waveform
 
@@ -18,6 +18,8 @@ SETTLE_BAND  = 0.18e-3      # V
 ACQUIRE_BAND = 0.59e-3      # V
 KICK_REACH   = 1e-3         # V, short of the source level that counts as reached
 SOURCE_OHM   = 10e3         # the benches' source resistor
+WAKE_IDD_AT  = 10e-6        # s after pd falls, start of the supply reading
+WAKE_IDD_FOR = 0.5e-6       # s, length of the supply reading
 
 
 class PostError(ValueError):
@@ -211,10 +213,71 @@ def thd(options):
 
 
 # ------------------------------------------------------------------------------
+# wake
+# ------------------------------------------------------------------------------
+
+def wake_cases(waveform):
+    """(case, pd, hold, supply current) for hold1, hold2 and so on, with pd of their own or shared."""
+    cases = []
+    while f"v(hold{len(cases) + 1})" in waveform:
+        case = len(cases) + 1
+        pd = waveform.get(f"v(pd{case})", waveform.get("v(pd)"))
+        if pd is None:
+            raise PostError(f"case {case} has neither v(pd{case}) nor a shared v(pd)")
+        if f"i(vdd{case})" not in waveform:
+            raise PostError(f"case {case} has no i(vdd{case})")
+        cases.append((case, pd, waveform[f"v(hold{case})"], waveform[f"i(vdd{case})"]))
+    if not cases:
+        raise PostError("the record holds no v(hold1)")
+    return cases
+
+
+def wake_case(time, pd, hold, supply):
+    """(wake edge, settling, supply current) after the last falling edge of pd."""
+    edges = find_edges(time, pd)
+    if not edges or edges[-1].rising or not edges[0].rising:
+        raise PostError("pd must rise first and fall last")
+    edge = edges[-1]
+
+    end = float(time[-1])
+    needed = WAKE_IDD_AT + WAKE_IDD_FOR
+    if end - edge.time < needed:
+        raise PostError(f"record cut short, it ends {ns(end - edge.time)} after pd falls at {ns(edge.time)}, "
+                        f"at least {ns(needed)} needed")
+    duration, final = settling_time(time, hold, edge.time, end, ACQUIRE_BAND)
+
+    # ngspice gives the current into the source's positive pin, so the supply draws its negative
+    start = edge.time + WAKE_IDD_AT
+    current = final_value(time, -supply, start, start + WAKE_IDD_FOR)
+    return edge, Settling(Window(edge, end), final, duration), current
+
+
+def wake(options):
+    waveform = read_waveform(waveform_path(options.record), ["v(hold1)"])
+    time = waveform["time"]
+
+    results = []
+    for case, pd, hold, supply in wake_cases(waveform):
+        try:
+            edge, settled, current = wake_case(time, pd, hold, supply)
+        except (PostError, SettlingError) as error:
+            raise PostError(f"case {case}: {error}") from None
+        print(f"wake: case {case}, pd falls at {ns(edge.time)}, hold settles at {settled.final:.4f} V "
+              f"in {ns(settled.time)}, supply {current * 1e6:.2f} uA after {WAKE_IDD_AT * 1e6:g} us")
+        results.append((case, settled.time, current))
+
+    slowest = max(results, key=lambda result: result[1])
+    hungriest = max(results, key=lambda result: result[2])
+    print(f"wake: slowest is case {slowest[0]}, largest supply is case {hungriest[0]}")
+    print(f"time_ns = {slowest[1] * 1e9:.4f}")
+    print(f"idd_ua = {hungriest[2] * 1e6:.4f}")
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
-BENCHES = {"settle": settle, "acquire": acquire, "thd": thd}
+BENCHES = {"settle": settle, "acquire": acquire, "thd": thd, "wake": wake}
 
 
 def parse(argv):
@@ -228,6 +291,7 @@ def parse(argv):
     parser.add_argument("--kick", action="store_true", help="acquire: also print the input kick, needs v(in)")
     parser.add_argument("--min-open-ns", type=float, help="acquire: shortest open window accepted")
     parser.add_argument("--min-closed-ns", type=float, help="acquire: shortest closed window accepted")
+    parser.add_argument("--record", default="wake.txt", help="wake: waveform file with v(holdN), i(vddN) and v(pdN) or v(pd)")
     return parser.parse_args(argv)
 
 

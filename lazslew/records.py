@@ -178,8 +178,8 @@ def fit_model(corner, folder, commands=None):
     for path in (header, model, init):
         if not path.is_file():
             raise RecordError(f"the model fit at {corner} left no {path}")
-    if not re.search(r"(?m)^\.subckt\s+lazslew_model\s+vdd\s+vss\s+ibias\s+in\s+out\s*$", model.read_text()):
-        raise RecordError(f"{model} holds no subcircuit lazslew_model (vdd vss ibias in out)")
+    if not re.search(r"(?m)^\.subckt\s+lazslew_model\s+vdd\s+vss\s+ibias\s+pd\s+in\s+out\s*$", model.read_text()):
+        raise RecordError(f"{model} holds no subcircuit lazslew_model (vdd vss ibias pd in out)")
     cells = spec / "cells.spice"
     return Fit(corner, command, figures, header.resolve(), model.resolve(), init, cell_view(cells),
                netlist_view(cells))
@@ -233,7 +233,7 @@ iref   vref  ibias  5u
 vsrc   src   0      {source}
 rsrc   src   in     10k  noisy=0
 
-xdut   vdd 0 ibias in out            lazslew_model
+xdut   vdd 0 ibias 0 in out          lazslew_model
 
 * switch held closed
 xsw    vdd 0 vdd out hold            sample_switch

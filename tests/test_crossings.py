@@ -160,3 +160,21 @@ def test_other_corner_line_is_not_taken(specs):
     figures, reason = crossings.check_run("thd", "tt_wcs", "thd tt: thd_dbc=-72.5\n", specs)
     assert figures == []
     assert "no line" in reason
+
+
+def test_start_benches_only_at_sf_and_fs():
+    runs = []
+    names = [crossing[0] for crossing in crossings.CROSSINGS]
+    for bench in crossings.BENCHES:
+        runs += [crossings.Run(bench, name, ["signoff"], crossings.RUNS / bench, netlist="extracted")
+                 for name in names]
+    for bench in crossings.START_BENCHES:
+        runs += [crossings.Run(bench, name, ["signoff"], crossings.RUNS / bench, netlist="extracted")
+                 for name in crossings.START_CROSSINGS]
+    text = crossings.document(runs, [], 60.0)
+
+    grid = text.split("2. Summary")[1].split("3. Figures")[0]
+    wake = grid.split("   * - wake\n")[1].split("   * -")[0]
+    cells = [line.strip()[2:] for line in wake.splitlines() if line.strip().startswith("- ")]
+    expected = ["not judged" if name in crossings.START_CROSSINGS else "not run" for name in names]
+    assert cells == expected

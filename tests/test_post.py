@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_post.py : post scripts of the settle, acquire and thd benches
+# test_post.py : post scripts of the waveform benches
 # ------------------------------------------------------------------------------
 
 import math
@@ -9,6 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from conftest import PostRun, figures, settled_after
@@ -243,3 +244,105 @@ def test_acquire_kick_needs_the_input_node(run_post):
 def test_acquire_kick_source_never_reached_fails(run_post):
     message = one_line_error(run_post("acquire", "sar_kick_short.txt", "--kick"))
     assert "never reaches the source level" in message
+
+
+# ------------------------------------------------------------------------------
+# wake
+# ------------------------------------------------------------------------------
+
+WAKE_BAND = 0.59e-3
+PD_FALL   = 20e-6
+
+
+def pd_wave(time, rise, fall, edge=5e-9):
+    up = np.clip((time - rise) / edge, 0, 1)
+    down = np.clip((time - fall) / edge, 0, 1)
+    return 3.3 * (up - down)
+
+
+def wake_record(path, cases, end=PD_FALL + 11e-6, shared=True):
+    """Waveform file with one hold and supply per case, each (start, final, tau, current, pd fall)."""
+    grid = np.concatenate((np.linspace(0, end, 20001), np.linspace(PD_FALL, PD_FALL + 2e-6, 4001)))
+    time = np.unique(np.round(grid, 12))
+    columns = {"time": time}
+    if shared:
+        columns["v(pd)"] = pd_wave(time, 2e-6, PD_FALL)
+    for number, (start, final, tau, current, fall) in enumerate(cases, 1):
+        if not shared:
+            columns[f"v(pd{number})"] = pd_wave(time, 2e-6, fall)
+        since = np.clip(time - fall, 0, None)
+        columns[f"v(hold{number})"] = final + (start - final) * np.exp(-since / tau)
+        columns[f"i(vdd{number})"] = np.where(time > fall, -current, -1e-9)
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows)
+                    + "\n")
+
+
+def run_wake(tmp_path, monkeypatch, capsys, cases, **options):
+    wake_record(tmp_path / "wake.txt", cases, **options)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = post.main(["wake", "--record", "wake.txt"])
+    stdout, stderr = capsys.readouterr()
+    return PostRun(code, stdout, stderr)
+
+
+def test_wake_shared_pd(tmp_path, monkeypatch, capsys):
+    cases = [(1.6, 0.4, 40e-9, 70e-6, PD_FALL), (0.4, 1.6, 60e-9, 75e-6, PD_FALL)]
+    found = only_figures(run_wake(tmp_path, monkeypatch, capsys, cases), ["time_ns", "idd_ua"])
+
+    # pd crosses its midpoint 2.5 ns after the fall starts
+    expected = settled_after(60e-9, 1.2, WAKE_BAND) - 2.5e-9
+    assert found["time_ns"] == pytest.approx(expected * 1e9, rel=0.02)
+    assert found["idd_ua"] == pytest.approx(75, rel=1e-6)
+
+
+def test_wake_own_pd_each_case(tmp_path, monkeypatch, capsys):
+    cases = [(1.6, 0.4, 40e-9, 70e-6, PD_FALL), (1.0, 1.6, 30e-9, 72e-6, PD_FALL - 10e-6)]
+    run = run_wake(tmp_path, monkeypatch, capsys, cases, shared=False)
+    found = only_figures(run, ["time_ns", "idd_ua"])
+
+    assert found["time_ns"] == pytest.approx((settled_after(40e-9, 1.2, WAKE_BAND) - 2.5e-9) * 1e9, rel=0.02)
+    assert found["idd_ua"] == pytest.approx(72, rel=1e-6)
+    assert "case 2, pd falls at 10002.5 ns" in run.stdout
+
+
+def test_wake_measures_against_its_own_final_value(tmp_path, monkeypatch, capsys):
+    # settles 3 mV away from the source level, which the time must not see
+    cases = [(1.6, 0.403, 40e-9, 70e-6, PD_FALL)]
+    found = only_figures(run_wake(tmp_path, monkeypatch, capsys, cases), ["time_ns", "idd_ua"])
+    assert found["time_ns"] == pytest.approx((settled_after(40e-9, 1.197, WAKE_BAND) - 2.5e-9) * 1e9, rel=0.02)
+
+
+def test_wake_record_cut_short(tmp_path, monkeypatch, capsys):
+    cases = [(1.6, 0.4, 40e-9, 70e-6, PD_FALL)]
+    message = one_line_error(run_wake(tmp_path, monkeypatch, capsys, cases, end=PD_FALL + 5e-6))
+    assert "record cut short" in message
+
+
+def test_wake_needs_a_falling_pd(tmp_path, monkeypatch, capsys):
+    cases = [(1.6, 0.4, 40e-9, 70e-6, PD_FALL + 20e-6)]
+    message = one_line_error(run_wake(tmp_path, monkeypatch, capsys, cases, end=PD_FALL + 15e-6, shared=False))
+    assert "pd must rise first and fall last" in message
+
+
+def test_wake_slow_case_is_the_figure(tmp_path, monkeypatch, capsys):
+    # 3 us of time constant leaves the band near the end of the record, far beyond any limit
+    cases = [(1.6, 0.4, 40e-9, 70e-6, PD_FALL), (1.6, 0.4, 3e-6, 70e-6, PD_FALL)]
+    run = run_wake(tmp_path, monkeypatch, capsys, cases)
+    found = only_figures(run, ["time_ns", "idd_ua"])
+    assert found["time_ns"] > 10000
+    assert "slowest is case 2" in run.stdout
+
+
+def test_wake_needs_each_supply(tmp_path, monkeypatch, capsys):
+    path = tmp_path / "wake.txt"
+    wake_record(path, [(1.6, 0.4, 40e-9, 70e-6, PD_FALL)])
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    keep = [index for index, name in enumerate(header) if name != "i(vdd1)"]
+    path.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = post.main(["wake", "--record", "wake.txt"])
+    stdout, stderr = capsys.readouterr()
+    assert "no i(vdd1)" in one_line_error(PostRun(code, stdout, stderr))

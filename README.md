@@ -10,15 +10,16 @@ NMOS diode and a mirror pair, so the followers stay saturated over the input ran
 supply. Two rppd resistors between the load nodes give local common-mode feedback, which multiplies
 the differential load current into the output mirrors. All devices are sg13_hv MOS.
 
-This is the third release. The core lazslew_core is drawn by a klayout.db script and every row
+This is the fourth release. The core lazslew_core is drawn by a klayout.db script and every row
 runs on its extracted netlist, with lazslew_bias simulated from its schematic. A Verilog-A model of
 the OTA, fitted to the transistors at each corner, runs the long records (a 16384-point FFT and an
-INL ramp). The datasheet is doc/datasheet.rst.
+INL ramp). A power-down input pd turns the buffer off between conversions at a few nA, and its
+wake-up returns the buffer to its normal operating point. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
 ```
-                 ibias (5 uA, bench)
+                 ibias (5 uA, bench)   pd (to bias and core)
                    |
              +-------------+ nbias
              | lazslew_bias|-----------------+
@@ -35,16 +36,19 @@ INL ramp). The datasheet is doc/datasheet.rst.
 The blocks and their ports are listed in the table below. lazslew_core and lazslew are netlists of
 the leaves and are included by the benches. lazslew_mirror takes nbias for its cascode gate, whose
 level rises with the branch current: small replicas of M9 and M12, each capped near 20 uA by a sink
-from nbias, add to 1.25 uA from nbias in a diode.
+from nbias, add to 1.25 uA from nbias in a diode. pd (active high) powers the buffer down: the
+pull-downs of lazslew_bias hold ibias and nbias at vss, and inside the core an inverter drives the
+PMOS pull-ups of both G nodes, of the clamp level vcl and of the mirror gate d to vdd. The owner of
+the reference switches it off with pd.
 
 | Subcircuit     | Ports                          | Contents |
 |----------------|--------------------------------|----------|
-| lazslew        | vdd vss ibias in out           | bias and core, inm tied to out |
-| lazslew_core   | vdd vss inp inm out nbias      | WTA stage, load, output mirrors |
-| lazslew_bias   | vdd vss ibias nbias            | reference diode, sink gate line |
-| lazslew_wta    | vdd vss inp inm nbias a b      | pair M1 M2, followers M3 M4, shunts M5 M6, both folds, G clamp |
+| lazslew        | vdd vss ibias pd in out        | bias and core, inm tied to out |
+| lazslew_core   | vdd vss inp inm out nbias pd   | WTA stage, load, output mirrors, pd inverter MI1 MI2 |
+| lazslew_bias   | vdd vss ibias pd nbias         | reference diode, sink gate line, pull-downs XMB6 XMB7 |
+| lazslew_wta    | vdd vss inp inm nbias pdb a b  | pair M1 M2, followers M3 M4, shunts M5 M6, both folds, G clamp, pull-ups M43 to M45 |
 | lazslew_load   | vss a b                        | M10 M11 with gates at the midpoint of R1 and R2 |
-| lazslew_mirror | vdd vss a b out nbias          | M9 M12 with cascodes, M7 M8, adaptive cascode gate, Cc of 3.8 pF |
+| lazslew_mirror | vdd vss a b out nbias pdb      | M9 M12 with cascodes, M7 M8, adaptive cascode gate, Cc of 3.8 pF, pull-up M37 |
 
 ## 2. Results
 
@@ -57,25 +61,40 @@ high R, low C).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | View |
 |---|---|---|---|---|---|---|
-| Acquisition to 0.59 mV (ns) | 500 | 99.8 | 100.3 | 127.6 | 77.8 | extracted |
-| Open-switch settling to 0.59 mV (ns) | 500 | 79.8 | 97.5 | 104.1 | 113.3 | extracted |
-| Settling to 0.18 mV (ns) | 500 | 135.4 | 123.9 | 171.1 | 117.8 | extracted |
-| Settling to 0.18 mV, 12 mV pair skew (ns) | 500 | 138.8 | 142.0 | 172.0 | 135.5 | extracted |
+| Acquisition to 0.59 mV (ns) | 500 | 100.6 | 100.8 | 130.0 | 77.9 | extracted |
+| Open-switch settling to 0.59 mV (ns) | 500 | 80.3 | 98.3 | 104.6 | 115.7 | extracted |
+| Settling to 0.18 mV (ns) | 500 | 133.4 | 123.6 | 180.5 | 117.8 | extracted |
+| Settling to 0.18 mV, 12 mV pair skew (ns) | 500 | 138.7 | 141.7 | 176.2 | 136.0 | extracted |
 | THD, 1.0 Vpp 50 kHz (dBc) | -70 | -82.0 | -80.5 | -78.8 | -83.3 | extracted |
-| Output noise, 1 kHz to 100 MHz (uVrms) | 80 | 67.5 | 58.3 | 67.5 | 65.6 | extracted |
-| Phase margin, switch closed (deg) | 60 | 78.5 | 78.1 | 82.1 | 74.2 | extracted |
-| Phase margin, switch open (deg) | 45 | 67.1 | 66.3 | 73.8 | 59.6 | extracted |
-| FVF loop margin (deg) | 45 | 95.3 | 92.1 | 93.3 | 93.6 | extracted |
+| Output noise, 1 kHz to 100 MHz (uVrms) | 80 | 67.5 | 58.3 | 67.5 | 65.7 | extracted |
+| Phase margin, switch closed (deg) | 60 | 78.4 | 78.0 | 82.0 | 74.1 | extracted |
+| Phase margin, switch open (deg) | 45 | 66.9 | 66.1 | 73.7 | 59.4 | extracted |
+| FVF loop margin (deg) | 45 | 95.4 | 92.2 | 93.4 | 93.7 | extracted |
 | Overshoot of a 20 mV step (%) | 10 | 0.0 | 0.0 | 0.0 | 0.0 | extracted |
-| Supply current, reference excluded (uA) | 90 | 70.0 | | | | extracted |
+| Supply current, reference excluded (uA) | 90 | 70.0 |  |  |  | extracted |
 | Supply current after power-up from 0 V (uA) | 90 | 69.0 | 61.8 | 71.8 | 63.6 | extracted |
 | Switch on-resistance (Ohm) | 300 | 46.0 | 76.2 | 105.9 | 24.1 | bench switch |
-| Slew rate, lesser edge, 20 to 80 % (V/us) | 60 | 60.7 | 74.1 | **44.9** | 84.6 | extracted |
-| Input kick beyond the source level (mV) | 250 | 157.9 | 174.9 | 133.5 | 196.5 | extracted |
-| Charge of that kick into the source (pC) | | 0.043 | 0.178 | 0.037 | 0.185 | extracted |
-| Output noise at 85 C, 3.0 V (uVrms) | 80 | 72.5 | 70.7 | 67.5 | 78.8 | extracted |
-| Supply charge per full-range step above rest (pC) | | 30.9 | 33.5 | 32.8 | 30.4 | extracted |
-| Model settling against the transistors (%) | 15 | 0.0 | 3.5 | 5.6 | 12.5 | model against extracted |
+| Slew rate, lesser edge, 20 to 80 % (V/us) | 60 | 60.4 | 73.7 | **44.7** | 84.2 | extracted |
+| Input kick beyond the source level (mV) | 250 | 157.7 | 173.4 | 135.1 | 194.8 | extracted |
+| Charge of that kick into the source (pC) | | 0.043 | 0.177 | 0.041 | 0.184 | extracted |
+| Output noise at 85 C, 3.0 V (uVrms) | 80 | 72.6 | 70.8 | 67.5 | 78.9 | extracted |
+| Supply charge per full-range step above rest (pC) | | 31.0 | 33.6 | 32.9 | 30.5 | extracted |
+| Model settling against the transistors (%) | 15 | 1.3 | 3.5 | 0.0 | 13.0 | model against extracted |
+| Supply current in power-down, 10 us and 1 ms after entry (nA) | 1000 | 3.5 | 2.7 | 4.7 | 2.6 | extracted |
+| Wake-up onto 4 pF from the other end, to 0.59 mV (ns) | 1000 | 259.4 | 252.0 | 315.6 | 206.7 | extracted |
+| Supply current 10 us after wake-up (uA) | 90 | 70.0 | 62.7 | 73.1 | 64.5 | extracted |
+| Wake-up after pd in a step or a 100 ns pd pulse (ns) | 1000 | 249.0 | 247.6 | 305.4 | 205.3 | extracted |
+| Supply current 10 us after those wake-ups (uA) | 90 | 70.0 | 62.7 | 73.1 | 64.5 | extracted |
+| Supply current from the latched state of the folds (uA) | 90 | 69.0 | 61.8 | 71.8 | 63.6 | extracted |
+
+The power-down rows are project rows. The power-down current is the larger of the readings 10 us
+and 1 ms after pd rises from normal operation, at the worst of in = 0.4, 1.0 and 1.6 V. The
+wake-up starts from 1 ms of power-down with the switch closed onto 4 pF that holds the other end of
+the range, and is measured from pd falling to the capacitor within 0.59 mV of its own final value,
+at the worst of the same three levels. The mode changes are pd asserted in the middle of a rising
+and a falling full step, and a 100 ns pd pulse at rest and in a step. latch_release starts the
+buffer from the second stable state of the folds (both shunts on), by a nodeset and by a transient
+from that state. doc/datasheet.rst, section 7, gives the details and the wake-up plot.
 
 The slew rate misses at ss_hot on the falling edge and stands in signoff/pending. Near the end of
 that edge M12 and M12C are both in triode with the output below 0.7 V, and more current for the
@@ -90,10 +109,10 @@ The mismatch rows run 30 fixed-seed samples at tt, in the same run. Every sample
 
 | Figure | Limit | Result | View |
 |---|---|---|---|
-| Input offset sigma (mV) | 4 | 1.66 | extracted |
+| Input offset sigma (mV) | 4 | 2.01 | extracted |
 | Input offset sigma (mV) | 4 | 2.86 | schematic |
-| Settling to 0.18 mV, every sample (ns) | 500 | 104.5 to 160.4 | extracted |
-| THD, every sample (dBc) | -70 | -84.9 to -77.2 | extracted |
+| Settling to 0.18 mV, every sample (ns) | 500 | 108.6 to 171.1 | extracted |
+| THD, every sample (dBc) | -70 | -84.0 to -76.3 | extracted |
 
 The schematic offset is from `signoff sim signoff/lazslew.toml offset --corner tt --schematic`.
 The kit's w and l mismatch terms are drawn once for each instance, whatever its size, and the
@@ -111,17 +130,19 @@ layout/lazslew_core.py draws lazslew_core as one cell with the kit's PCells, in 
 floor plan: PMOS shunts and mirror (M7 and M8 on one centroid), the input array (M1 and M2
 common-centroid, M3 and M4 interleaved, dummies at both ends, one nwell tied to S), the NMOS mirrors
 and folds, the load with R1 and R2 as interdigitated rppd segments, and the capacitors. Every NMOS
-row has its substrate ties, and the ports and the nets s, a, b, c, d, gp, gm, xp, xm, n9, n12 and
-ncas are labelled on metal. `signoff run signoff/lazslew_core.toml` runs the kit's DRC (no
+row has its substrate ties, and the ports and the nets s, a, b, c, d, gp, gm, xp, xm, n9, n12, ncas
+and pdb are labelled on metal. The power-down inverter and pull-ups sit at the ends of the PMOS and
+folds rows, so the matched arrays did not move when they were added. `signoff run signoff/lazslew_core.toml` runs the kit's DRC (no
 violation), LVS (match) and extraction, and holds the open-switch phase margin of the core alone
-with nbias from a kit NMOS diode at 5 uA: 67.7 deg at tt, 74.1 deg at ss_hot and 60.7 deg at
-ff_cold on the extracted core, against 45. Its planted fault, tests/faults/layout_m24_gate.patch,
+with nbias from a kit NMOS diode at 5 uA, on the extracted core, against 45 deg (SIGNOFF PASS in
+this release). Its planted fault, tests/faults/layout_m24_gate.patch,
 puts the gate of the cross-coupled sink M24 on xm instead of xp, and LVS catches it. The planted
 circuit faults of signoff/lazslew.toml are tests/faults/narrow_sink_diode.patch, which sizes the
 diode of the sink gate line in lazslew_bias 0.5u wide instead of 2u and is caught by
 supply_current, and tests/faults/small_cc.patch, which enters Cc with a length of 5.66 um instead of
 56.6 um in the schematic and the layout script alike and is caught by phase_margin_open. The second
-moves the model: fitted at tt, cout falls from 3.90 to 0.47 pF.
+moves the model: fitted at tt, cout falls from 3.90 to 0.47 pF. tests/faults/no_vcl_pullup.patch
+leaves out the pull-up of vcl in both and is caught by power_down_current (22.4 uA at ss_cold).
 
 ![Layout of lazslew_core](doc/layout.png)
 
@@ -133,17 +154,17 @@ input row, which the floor plan does not allow.
 
 | Net | Total (fF) | To vdd and vss (fF) | Budget (fF) |
 |---|---|---|---|
-| s | 45.5 | 11.4 | 30 |
+| s | 45.7 | 11.4 | 30 |
 | a | 32.7 | 12.0 | 10 |
 | b | 32.0 | 12.0 | 10 |
 | c | 44.2 | 38.0 | 10 |
-| d | 51.2 | 39.3 | 10 |
-| out | 41.5 | 18.7 | 20 |
-| gp | 20.0 | 11.5 | 5 |
-| gm | 20.6 | 10.9 | 5 |
+| d | 64.2 | 49.2 | 10 |
+| out | 41.7 | 18.7 | 20 |
+| gp | 21.4 | 11.9 | 5 |
+| gm | 22.1 | 11.3 | 5 |
 
-The extraction moved the loop figures little. Against `signoff sim ... --schematic` of the same
-circuit, the open-switch margin fell by 1.3 deg at tt, 1.5 deg at ss_cold, 1.0 deg at ss_hot and
+The extraction moved the loop figures little. In the second release, against `signoff sim ...
+--schematic` of the same circuit, the open-switch margin fell by 1.3 deg at tt, 1.5 deg at ss_cold, 1.0 deg at ss_hot and
 1.6 deg at ff_cold (61.2 to 59.6 deg). The overshoot of the 20 mV step stayed at 0 % at every
 corner, and the output noise moved by 0.2 uVrms at most (65.4 to 65.6 uVrms at ff_cold).
 
@@ -157,9 +178,11 @@ checks. The item stays in signoff/pending under kit_rules with this reason.
 `make crossings` runs fvf, loop, iq, settle_skew, thd and noise once at each crossing of the
 ranges (ff at 85 C and 3.0 V, ss at -40 C with both passives at bcs, tt with both passives at each
 extreme, and sf and fs at -40 C and 85 C on 3.0 V) on the extracted core, and writes every figure
-with its run into doc/crossings.rst. In the run of this release (48 runs in 5.6 minutes) every
-judged figure holds its limit at every crossing. The closest is the output noise at ff, 3.0 V,
-85 C, 78.8 uVrms against 80. It missed at 83.3 uVrms before Cc went from 3 pF to 3.8 pF
+with its run into doc/crossings.rst. At the sf and fs crossings it also runs the powerup, wake and
+latch benches. In the run of this release (60 runs in 4.9 minutes) every judged figure holds its
+limit at every crossing, and no crossing latches (wake-up 223.7 to 279.7 ns, supply afterwards
+62.8 to 74.9 uA). The closest is the output noise at ff, 3.0 V, 85 C, 78.9 uVrms against 80. It
+missed at 83.3 uVrms before Cc went from 3 pF to 3.8 pF
 (doc/failures.rst, failure 16), and the project row noise_hot_low now holds the noise at 85 C on
 3.0 V at every corner of the lock, which covers that crossing. The supply current is printed but
 not judged at a crossing, since its row holds at tt only, and ranges from 62.7 to 74.9 uA.
@@ -170,8 +193,8 @@ model/lazslew.va is a Verilog-A model of the OTA without events, compiled by Ope
 bench (benches/model.py) fits it at each corner to block benches of the transistors (class AB
 sweeps at three levels, ac runs of the transconductance and output admittance, a large input step
 with out held, and the offset, noise and supply of the buffer), then runs the settle stimulus on
-both. Its settling lies within 12.5 % of the transistors' at every corner (table above). The model
-and its fit are described in doc/datasheet.rst, section 9, and the attempts that led to it in
+both. Its settling lies within 13.0 % of the transistors' at every corner (table above). The model
+and its fit are described in doc/datasheet.rst, section 10, and the attempts that led to it in
 doc/attempts.rst, section 4.
 
 `make fft` and `make inl` fit the model again at tt, ss_hot and ff_cold and run a coherent record
@@ -196,7 +219,7 @@ the last `signoff run`, `make layout` builds build/gds/lazslew_core.gds from lay
 crossings into doc/crossings.rst, `make budget` prints the error budget and the sizing targets,
 `make tolerance` reruns settle, acquire and thd at ten times tighter tolerances and writes
 doc/tolerance.rst, and `make plots` redraws the datasheet's plots of settling, loop gain, noise,
-acquisition and layout. `make test` builds the layout and the model first, since
+acquisition, wake-up and layout. `make test` builds the layout and the model first, since
 signoff/lazslew_core.toml and the extracted rows need the GDS and the model bench needs the model.
 
 The CI job (.ci/run) builds the drawn core from its script and runs `make test`, which also
@@ -248,10 +271,11 @@ circuit.
 ## 6. Status
 
 Every locked row is met at all four corners on the extracted core, model_agreement included. Of the
-project rows, slew_rate misses at ss_hot and stands in signoff/pending as out of reach, after the
-attempts of doc/attempts.rst. signoff/pending also lists the kit-rule script (with its reason), the
-power-down mode, which is later work, and one sizing target of the plan: at in = 0.4 V the FVF
-follower has only 0.047 V over its saturation voltage at ss_hot (a hand run of the operating
-point on the extracted core). doc/datasheet.rst is the
-datasheet. doc/design_review.rst keeps the review findings and the run that covers each,
+project rows, slew_rate misses at ss_hot (44.7 V/us) and stands in signoff/pending as out of reach,
+after the attempts of doc/attempts.rst. The power-down rows (power_down_current, wake_time,
+wake_current, wake_time_mode_change, wake_current_mode_change and latch_release) are met at every
+corner. signoff/pending also lists the kit-rule script (with its reason) and one sizing target of
+the plan: at in = 0.4 V the FVF follower has only 0.047 V over its saturation voltage at ss_hot (a
+hand run of the operating point on the extracted core of the third release). doc/datasheet.rst is
+the datasheet. doc/design_review.rst keeps the review findings and the run that covers each,
 doc/failures.rst the design failures met so far, and doc/attempts.rst the attempts on missed rows.
