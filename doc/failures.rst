@@ -378,6 +378,29 @@ Cause
    circuit had come to rest.
 Fix
    Each reading averages over 1 us and the maximum step is 0.1 us. At ss_cold the run then gave
-   2.9 nA at 10 us and 32 pA at 1 ms on the schematic.
+   2.9 nA at 10 us and 32 pA at 1 ms on the schematic. Failure 26 replaced both readings.
 Run
    ``signoff sim signoff/lazslew.toml pdown --corner ss_cold --schematic``.
+
+26. Power-down benches slow on the extracted core
+-------------------------------------------------
+
+Symptom
+   The first sign-off run with the power-down rows took 23 minutes. pdown took 310 to 465 s a
+   corner and wake 167 to 207 s, against 38 s and 21 s on the schematic, and the vcl fault ran
+   pdown once more at every corner.
+Cause
+   Both decks spent 1 ms in power-down at a maximum step of 0.1 us and 0.2 us, with the tight
+   tolerances of the settle bench, and a time point of the extracted core costs several times one
+   of the schematic.
+Fix
+   The pd source has a corner at each reading, so that a time point falls on it, and pdown reads
+   the supply there with ngspice's default tolerances and a maximum step of 5 us (8.7 s at ss_cold,
+   2.7 nA at 10 us). wake and pdmodes keep the tight tolerances with a maximum step of 5 us and
+   2 us, and their step control still resolves the wake-up: at ss_hot the wake-up times came out
+   as 313.1, 306.7 and 315.6 ns against 313.1, 306.7 and 315.7 ns before. The release run then
+   took 7.5 minutes.
+Run
+   ``signoff run signoff/lazslew.toml``, then ``signoff sim signoff/lazslew.toml pdown --corner
+   ss_cold``, ``wake --corner ss_hot`` and ``pdmodes --corner ss_hot`` on the extracted core, and
+   ``signoff run signoff/lazslew.toml --release``.
