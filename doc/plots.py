@@ -17,8 +17,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from lazslew import post  # noqa: E402
 from lazslew.settling import (SettlingError, edge_windows, find_edges, minimum_windows,  # noqa: E402
-                              settle_windows, settling_time)
+                              settle_windows)
 from lazslew.waveform import WaveformError, read_waveform  # noqa: E402
 
 CONFIG      = "signoff/lazslew.toml"
@@ -28,7 +29,6 @@ DPI         = 80
 SETTLE_BAND = 0.18e-3       # V
 ERROR_FLOOR = 1e-3          # mV, bottom of the log axis
 WAKE_CORNER = "ss_hot"      # slowest wake-up of the release run
-WAKE_BAND   = 0.59e-3       # V
 
 
 class PlotError(RuntimeError):
@@ -242,21 +242,18 @@ def wake_up():
     worst_ns = figure_of(figures, "time_ns", "wake", WAKE_CORNER)
     wave = read_waveform(folder / "wake.txt", ["v(pd)"])
     time = wave["time"]
-    falling = [edge for edge in find_edges(time, wave["v(pd)"]) if not edge.rising]
-    if len(falling) != 1:
-        raise PlotError(f"{folder / 'wake.txt'}: {len(falling)} falling pd edges, one expected")
-    edge = falling[0].time
+    cases = post.wake_cases(wave)
+    edge = post.wake_case(time, *cases[0][1:])[0].time
     grid = np.linspace(-50, 1000, 2101)
     at = edge + grid * 1e-9
 
     figure, (levels, current) = plt.subplots(2, 1, figsize=(7, 4.6), sharex=True, height_ratios=(1.4, 1))
     levels.plot(grid, np.interp(at, time, wave["v(pd)"]), color="0.6", linewidth=1, label="pd")
-    for case, level in ((1, 0.4), (2, 1.0), (3, 1.6)):
-        hold = wave[f"v(hold{case})"]
-        settled, _ = settling_time(time, hold, edge, time[-1], WAKE_BAND)
+    for (case, pd, hold, supply), level in zip(cases, (0.4, 1.0, 1.6)):
+        settled = post.wake_case(time, pd, hold, supply)[1].time
         levels.plot(grid, np.interp(at, time, hold), linewidth=1,
                     label=f"in = {level} V, {settled * 1e9:.0f} ns")
-        current.plot(grid, -np.interp(at, time, wave[f"i(vdd{case})"]) * 1e6, linewidth=1)
+        current.plot(grid, -np.interp(at, time, supply) * 1e6, linewidth=1)
     levels.set_xlim(-50, 1000)
     levels.set_ylabel("V", fontsize=8)
     levels.legend(fontsize=7, loc="center right")
@@ -281,7 +278,7 @@ def main(names):
     try:
         for name in names or PLOTS:
             PLOTS[name]()
-    except (PlotError, WaveformError, SettlingError) as error:
+    except (PlotError, post.PostError, WaveformError, SettlingError) as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1
     return 0
