@@ -63,8 +63,11 @@ signoff: setup layout model
 
 layout: build/gds/lazslew_core.gds
 
+# The kit's PCell library writes preprocessed modules under the temporary directory by fixed
+# names, so two drawings at once (the planted faults) get a temporary directory of their own.
 build/gds/lazslew_core.gds: layout/lazslew_core.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r layout/lazslew_core.py
+	mkdir -p build/tmp
+	TMPDIR=$(abspath build/tmp) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r layout/lazslew_core.py
 
 # ------------------------------------------------------------------------------
 # Design studies

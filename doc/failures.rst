@@ -404,3 +404,19 @@ Run
    ``signoff run signoff/lazslew.toml``, then ``signoff sim signoff/lazslew.toml pdown --corner
    ss_cold``, ``wake --corner ss_hot`` and ``pdmodes --corner ss_hot`` on the extracted core, and
    ``signoff run signoff/lazslew.toml --release``.
+
+27. Two drawings of the core at once
+------------------------------------
+
+Symptom
+   In one CI run the faults check ended in ERROR. The build of no_vcl_pullup.patch stopped in the
+   kit's PCell library with "No such file or directory: '/tmp/bondpad_code_pre.py'".
+Cause
+   The kit's PCell library writes each preprocessed module to the temporary directory under a fixed
+   name and removes it after loading. signoff builds the two layout faults at the same time, and one
+   drawing removed the file that the other was loading.
+Fix
+   make layout gives klayout a temporary directory of its own under build/ (TMPDIR), so each copy of
+   the project draws with its own files.
+Run
+   ``.ci/run`` on a clean clone.
