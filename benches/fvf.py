@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -20,9 +21,17 @@ SHUNT_MODEL = "sg13_hv_pmos"
 SHUNT_NETS  = {"drain": "s", "source": "vdd"}
 PROBE_NET   = "fvf_shunt"
 
-# differential input of each state; 0 is balanced, the others let one side lead
-STATES = {"balanced": 0.0, "inp_leading": 0.01, "inm_leading": -0.01}
-COMMON_MODE = 1.0
+# followers and shunts whose headroom is printed
+WINDOW_DEVICES = {
+    "follower": [{"gate": "inp", "drain": "xp", "source": "s"}, {"gate": "inm", "drain": "xm", "source": "s"}],
+    "shunt":    [{"gate": "gp", "drain": "s", "source": "vdd"}, {"gate": "gm", "drain": "s", "source": "vdd"}],
+}
+WINDOW_AT = {"follower": 0.4, "shunt": 1.6}     # V, input level where each is tightest
+
+# Levels and differential inputs (inp - inm). At the ends of the range the
+# pair stays inside it, so 0.4 V is the lower gate and 1.6 V the upper one.
+LEVELS        = (0.4, 1.0, 1.6)
+DIFFERENTIALS = (0.0, 0.1, -0.1, 0.3, -0.3)
 
 
 class CutError(RuntimeError):
@@ -66,7 +75,24 @@ def probed(text, circuits=netlist.CIRCUITS):
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(header, probed_path, differential, path, net):
+def gates(level, differential):
+    """(inp, inm) of a state, kept inside 0.4 to 1.6 V at the ends of the range."""
+    spread = abs(differential)
+    if level <= min(LEVELS):
+        low, high = level, level + spread
+    elif level >= max(LEVELS):
+        low, high = level - spread, level
+    else:
+        low, high = level - spread / 2, level + spread / 2
+    return (high, low) if differential >= 0 else (low, high)
+
+
+def state_name(level, differential):
+    return f"in{level:.1f}_d{differential:+.1f}".replace(".", "p").replace("+", "plus").replace("-", "minus")
+
+
+def deck(header, probed_path, level, differential, path, net, operating=""):
+    inp, inm = gates(level, differential)
     return f"""fvf loop gain at S
 .include {header}
 .include {probed_path}
@@ -76,8 +102,8 @@ def deck(header, probed_path, differential, path, net):
 vdd    vdd   0      {{vdd}}
 vref   vref  0      {{vdd}}
 iref   vref  ibias  5u
-vinp   inp   0      {COMMON_MODE + differential / 2}
-vinm   inm   0      {COMMON_MODE - differential / 2}
+vinp   inp   0      {inp:.4f}
+vinm   inm   0      {inm:.4f}
 xbias  vdd 0 ibias 0 nbias           lazslew_bias
 xcore  vdd 0 inp inm out nbias 0     lazslew_core
 xsw    vdd 0 vdd out hold            sample_switch
@@ -86,7 +112,7 @@ xcs    hold  0      cap_cmim  w=51.6u  l=51.6u
 .control
 set wr_singlescale
 set wr_vecnames
-ac dec 40 1k 10g
+{operating}ac dec 40 1k 10g
 let probe_v = v({path}.{net})
 let probe_i = i(v.{path}.vfvfprobe)
 wrdata voltage_run.txt real(probe_v) imag(probe_v) real(probe_i) imag(probe_i)
@@ -140,6 +166,40 @@ def phase_margin(frequency, loop):
 
 
 # ------------------------------------------------------------------------------
+# Headroom
+# ------------------------------------------------------------------------------
+
+def window_pieces(text, circuits=netlist.CIRCUITS):
+    """{kind: [device paths below xcore]} of the followers and shunts, held to the schematic's widths."""
+    whole = netlist.read(text + "\n" + netlist.completed(text, [netlist.CORE], circuits))
+    pieces = {}
+    for kind, devices in WINDOW_DEVICES.items():
+        pieces[kind] = []
+        for labels in devices:
+            reference = netlist.schematic_reference(SHUNT_MODEL, labels, circuits)
+            for piece in netlist.located(whole, SHUNT_MODEL, labels, reference):
+                pieces[kind].append(".".join(("xcore",) + piece.path))
+    return pieces
+
+
+def operating_lines(paths):
+    """Drain-source voltage over its saturation value for each piece, echoed for window()."""
+    lines = ["op"]
+    for index, path in enumerate(paths):
+        device = f"@n.{path}.n{SHUNT_MODEL}"
+        lines.append(f"let window_{index} = {device}[vds] - {device}[vdss]")
+        lines.append(f"echo window_piece {index} $&window_{index}")
+    return "\n".join(lines) + "\n"
+
+
+def window(log, count):
+    read = {int(index): float(value) for index, value in re.findall(r"(?m)^window_piece (\d+) (\S+)", log)}
+    if sorted(read) != list(range(count)):
+        raise CutError(f"the operating point gave the window of {len(read)} of {count} pieces")
+    return min(read.values())
+
+
+# ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
 
@@ -147,10 +207,11 @@ def simulate(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "fvf.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "fvf.sp"], cwd=folder, capture_output=True, text=True, timeout=1200)
-    (folder / "fvf.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or netlist.NGSPICE_ERROR.search(done.stdout + done.stderr):
+    log = done.stdout + done.stderr
+    (folder / "fvf.log").write_text(log)
+    if done.returncode != 0 or netlist.NGSPICE_ERROR.search(log):
         raise CutError(f"ngspice failed in {folder}, see fvf.log")
-    return read_run(folder / "voltage_run.txt"), read_run(folder / "current_run.txt")
+    return read_run(folder / "voltage_run.txt"), read_run(folder / "current_run.txt"), log
 
 
 def main():
@@ -159,18 +220,49 @@ def main():
         raise CutError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
     folder = Path(folder)
 
-    text, path, net, found = probed(Path(netlist_path).read_text())
+    source = Path(netlist_path).read_text()
+    text, path, net, found = probed(source)
     (folder / "probed.spice").write_text(text)
     print(f"fvf: cut {len(found)} shunt device{'s' * (len(found) != 1)} in {found[0].subcircuit}, "
           f"{netlist.width(found) * 1e6:.4g} um in all, from {net}")
+    pieces = window_pieces(source)
 
-    worst = None
-    for state, differential in STATES.items():
-        runs = simulate(folder / state, deck(header, folder / "probed.spice", differential, path, net))
-        margin, crossing = phase_margin(*return_ratio(*runs))
-        print(f"{state}: {margin:.2f} deg at {crossing / 1e6:.2f} MHz")
-        worst = margin if worst is None else min(worst, margin)
-    print(f"pm_deg = {worst:.3f}")
+    margins, windows = [], {}
+    for level in LEVELS:
+        for differential in DIFFERENTIALS:
+            kinds = [kind for kind, at in WINDOW_AT.items() if at == level and differential == 0]
+            paths = [one for kind in kinds for one in pieces[kind]]
+            operating = operating_lines(paths) if paths else ""
+            name = state_name(level, differential)
+            *runs, log = simulate(folder / name, deck(header, folder / "probed.spice", level, differential,
+                                                      path, net, operating))
+            margin, crossing = phase_margin(*return_ratio(*runs))
+            inp, inm = gates(level, differential)
+            print(f"fvf: inp {inp:.2f} V, inm {inm:.2f} V: {margin:.2f} deg at {crossing / 1e6:.2f} MHz")
+            margins.append((margin, inp, inm))
+            for kind in kinds:
+                start = sum(len(pieces[other]) for other in kinds[:kinds.index(kind)])
+                own = log_slice(log, start, len(pieces[kind]))
+                windows[kind] = window(own, len(pieces[kind]))
+
+    if sorted(windows) != sorted(WINDOW_AT):
+        raise CutError(f"windows read for {' '.join(sorted(windows))} only")
+    margin, inp, inm = min(margins)
+    print(f"fvf: least margin with inp {inp:.2f} V and inm {inm:.2f} V")
+    for kind, value in windows.items():
+        print(f"fvf: {kind} drain-source voltage over saturation at in = {WINDOW_AT[kind]:.1f} V: {value:.3f} V")
+    print(f"pm_deg = {margin:.3f}")
+    print(f"window_v = {windows['follower']:.4f}")
+    print(f"shunt_window_v = {windows['shunt']:.4f}")
+
+
+def log_slice(log, start, count):
+    """The window lines of pieces start to start + count, renumbered from 0."""
+    lines = []
+    for index, value in re.findall(r"(?m)^window_piece (\d+) (\S+)", log):
+        if start <= int(index) < start + count:
+            lines.append(f"window_piece {int(index) - start} {value}")
+    return "\n".join(lines)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from lazslew.settling import (Settling, SettlingError, Window, crossing, edge_windows, final_value, find_edges,
-                              minimum_windows, ns, settle_windows, settling_time, slew_rate, step_charges)
+                              minimum_windows, ns, overshoot, settle_windows, settling_time, slew_rate, step_charges)
 from lazslew.spectrum import SpectrumError, last_cycles, thd_dbc, us
 from lazslew.waveform import WaveformError, read_waveform
 
@@ -47,6 +47,11 @@ def worst(results):
 # settle
 # ------------------------------------------------------------------------------
 
+def largest_overshoot(time, signal, windows):
+    """(fraction of the step, edge) of the window that overshoots most."""
+    return max(((overshoot(time, signal, window), window.edge) for window in windows), key=lambda pair: pair[0])
+
+
 def settle_record(name, min_window_ns, charge=False):
     waveform = read_waveform(waveform_path(name), ["v(src)", "v(hold)"] + (["i(vdd)"] if charge else []))
     time = waveform["time"]
@@ -55,12 +60,13 @@ def settle_record(name, min_window_ns, charge=False):
     minimum = minimum_windows(windows, seconds(min_window_ns))
     results = settle_windows(time, waveform["v(hold)"], windows, SETTLE_BAND, minimum)
     slews = [(slew_rate(time, waveform["v(hold)"], window), window.edge) for window in windows]
+    overshoots = largest_overshoot(time, waveform["v(hold)"], windows)
     if not charge:
-        return worst(results), len(windows), min(slews, key=lambda slew: slew[0])
+        return worst(results), len(windows), min(slews, key=lambda slew: slew[0]), overshoots
 
     # ngspice gives the current into the source's positive pin, so the supply draws its negative
     at_rest, charges = step_charges(time, -waveform["i(vdd)"], windows)
-    return (worst(results), len(windows), min(slews, key=lambda slew: slew[0]),
+    return (worst(results), len(windows), min(slews, key=lambda slew: slew[0]), overshoots,
             (at_rest, max(zip(charges, windows), key=lambda pair: pair[0])))
 
 
@@ -80,8 +86,14 @@ def settle(options):
         print(f"settle: slowest 20 to 80 % slew in {slowest} is the {edge.direction} edge at {ns(edge.time)}")
         print(f"slew_vus = {rate * 1e-6:.4f}")
 
+    if options.overshoot:
+        largest = max(results, key=lambda key: results[key][3][0])
+        fraction, edge = results[largest][3]
+        print(f"settle: largest overshoot in {largest} is on the {edge.direction} edge at {ns(edge.time)}")
+        print(f"overshoot_pct = {fraction * 100:.4f}")
+
     if options.charge:
-        at_rest, (charge, window) = results[name][3]
+        at_rest, (charge, window) = results[name][4]
         print(f"settle: most supply charge in {name} on the {window.edge.direction} edge at {ns(window.edge.time)}")
         print(f"idle_ua = {at_rest * 1e6:.4f}")
         print(f"step_charge_pc = {charge * 1e12:.4f}")
@@ -151,12 +163,21 @@ def acquire(options):
     if options.kick:
         worst_kick = kick(read_waveform(waveform_path("acquire.txt"), ["v(src)", "v(in)"]), source_edges)
 
+    open_overshoot = None
+    if options.overshoot:
+        open_overshoot = largest_overshoot(time, waveform["v(out)"], open_windows)
+
     step = open_worst.window.edge
     print(f"acquire: {len(cycles)} cycles, worst open settling after the {step.direction} step at {ns(step.time)}")
     print(f"acquire: worst closed settling after the {closed_step.direction} step, "
           f"closing edge at {ns(closed_worst.window.edge.time)}")
     print(f"open_time_ns = {open_worst.time * 1e9:.4f}")
     print(f"time_ns = {closed_worst.time * 1e9:.4f}")
+
+    if open_overshoot is not None:
+        fraction, edge = open_overshoot
+        print(f"acquire: largest open overshoot after the {edge.direction} step at {ns(edge.time)}")
+        print(f"open_overshoot_pct = {fraction * 100:.4f}")
 
     if worst_kick is not None:
         excursion, charge, edge = worst_kick
@@ -288,6 +309,7 @@ def parse(argv):
     parser.add_argument("--records", nargs="+", help="settle: waveform files, the worst of them is printed")
     parser.add_argument("--slew", action="store_true", help="settle: also print the slowest slew from 20 to 80 percent of the step")
     parser.add_argument("--charge", action="store_true", help="settle: also print the supply charge of the larger step, needs i(vdd)")
+    parser.add_argument("--overshoot", action="store_true", help="settle and acquire: also print the largest overshoot of a step, in percent of it")
     parser.add_argument("--kick", action="store_true", help="acquire: also print the input kick, needs v(in)")
     parser.add_argument("--min-open-ns", type=float, help="acquire: shortest open window accepted")
     parser.add_argument("--min-closed-ns", type=float, help="acquire: shortest closed window accepted")

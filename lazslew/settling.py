@@ -204,9 +204,27 @@ def slew_rate(time, signal, window, low=0.2, high=0.8):
     return abs(step) * (high - low) / (times[1] - times[0])
 
 
-
 # ------------------------------------------------------------------------------
-# Supply charge per step
+# Overshoot
+# ------------------------------------------------------------------------------
+
+def overshoot(time, signal, window):
+    """Largest excursion beyond the final value in the direction of the step, as a fraction of the step."""
+    edge = window.edge
+    before = float(np.interp(edge.departure, time, signal))
+    after = final_value(time, signal, max(edge.time, window.end - FINAL_SPAN), window.end)
+    step = after - before
+    if (step > 0) != edge.rising or step == 0:
+        raise SettlingError(f"the {edge.direction} edge at {ns(edge.time)} moves the signal the wrong way, "
+                            f"from {before:.4f} V to {after:.4f} V")
+
+    inside = (time >= edge.departure) & (time <= window.end)
+    if np.count_nonzero(inside) < 2:
+        raise SettlingError(f"the window from {ns(edge.departure)} to {ns(window.end)} holds fewer than two samples")
+    beyond = (signal[inside] - after) if edge.rising else (after - signal[inside])
+    return max(0.0, float(np.max(beyond))) / abs(step)
+
+
 # ------------------------------------------------------------------------------
 
 REST_SPAN = 100e-9      # s before the first edge, where the supply is read at rest

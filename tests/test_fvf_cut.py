@@ -85,3 +85,48 @@ def test_flat_core_unlabelled_fails(fvf, case):
 def test_flat_core_extra_shunt_fails(fvf, case):
     with pytest.raises(NetlistError, match=r"4 of sg13_hv_pmos .* 85 um wide in all, the schematic has 80 um"):
         fvf.probed(case("core_flat_extra_shunt.spice").read_text())
+
+
+# ------------------------------------------------------------------------------
+# States and headroom
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("level, differential, expected", [
+    (0.4,  0.3, (0.7, 0.4)),
+    (0.4, -0.3, (0.4, 0.7)),
+    (1.6,  0.3, (1.6, 1.3)),
+    (1.6, -0.1, (1.5, 1.6)),
+    (1.0, -0.1, (0.95, 1.05)),
+    (1.0,  0.0, (1.0, 1.0)),
+])
+def test_states_stay_in_the_range(fvf, level, differential, expected):
+    assert fvf.gates(level, differential) == pytest.approx(expected)
+
+
+def test_every_state_has_its_own_folder(fvf):
+    names = {fvf.state_name(level, differential) for level in fvf.LEVELS for differential in fvf.DIFFERENTIALS}
+    assert len(names) == len(fvf.LEVELS) * len(fvf.DIFFERENTIALS)
+
+
+def test_window_pieces_of_the_schematic(fvf):
+    pieces = fvf.window_pieces(cells(*LEAVES))
+    assert pieces == {"follower": ["xcore.xwta.xm3", "xcore.xwta.xm4"], "shunt": ["xcore.xwta.xm5", "xcore.xwta.xm6"]}
+
+
+def test_window_pieces_of_the_flat_core(fvf, case):
+    pieces = fvf.window_pieces(case("core_flat.spice").read_text())
+    assert pieces == {"follower": ["xcore.x3", "xcore.x12", "xcore.x6", "xcore.x9"],
+                      "shunt": ["xcore.x14", "xcore.x15", "xcore.x16"]}
+    lines = fvf.operating_lines(pieces["follower"])
+    assert "let window_1 = @n.xcore.x12.nsg13_hv_pmos[vds] - @n.xcore.x12.nsg13_hv_pmos[vdss]" in lines
+
+
+@pytest.mark.parametrize("log", ["window_piece 0 0.30\nwindow_piece 1 0.12\n",
+                                 "window_piece 1 0.12\nwindow_piece 0 0.30\n"])
+def test_window_is_the_least_piece(fvf, log):
+    assert fvf.window(log, 2) == pytest.approx(0.12)
+
+
+def test_window_with_a_piece_missing_fails(fvf):
+    with pytest.raises(fvf.CutError, match="1 of 2 pieces"):
+        fvf.window("window_piece 0 0.30\n", 2)

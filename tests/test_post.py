@@ -247,6 +247,70 @@ def test_acquire_kick_source_never_reached_fails(run_post):
 
 
 # ------------------------------------------------------------------------------
+# overshoot of the full-range steps
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, edge", [("ring_rise.txt", "rising edge at 20.5 ns"),
+                                        ("ring_fall.txt", "falling edge at 1020.5 ns")])
+def test_settle_overshoot_picks_the_larger_edge(generator, run_post, name, edge):
+    run = run_post("settle", name, "--overshoot")
+    found = only_figures(run, ["time_ns", "overshoot_pct"])
+    rings = generator.RISE_RINGS if name == "ring_rise.txt" else generator.FALL_RINGS
+    assert found["overshoot_pct"] == pytest.approx(max(rings) * 100, rel=0.01)
+    assert f"largest overshoot in settle.txt is on the {edge}" in run.stdout
+
+
+@pytest.mark.parametrize("order", [("ring_rise.txt", "ring_fall.txt"), ("ring_fall.txt", "ring_rise.txt")])
+def test_settle_overshoot_over_records(generator, case, tmp_path, monkeypatch, capsys, order):
+    for name in order:
+        shutil.copy(case(name), tmp_path / name)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = post.main(["settle", "--overshoot", "--records", *order])
+    stdout, stderr = capsys.readouterr()
+
+    found = only_figures(PostRun(code, stdout, stderr), ["time_ns", "overshoot_pct"])
+    assert found["overshoot_pct"] == pytest.approx(max(generator.RISE_RINGS + generator.FALL_RINGS) * 100, rel=0.01)
+    assert "largest overshoot in ring_rise.txt is on the rising edge" in stdout
+
+
+def test_settle_overshoot_of_an_exponential_is_zero(run_post):
+    found = only_figures(run_post("settle", "fall_slow.txt", "--overshoot"), ["time_ns", "overshoot_pct"])
+    assert found["overshoot_pct"] == 0.0
+
+
+def test_settle_overshoot_of_an_inverted_response_fails(case, tmp_path, monkeypatch, capsys):
+    rows = case("ring_rise.txt").read_text().splitlines()
+    header = rows[1].split()
+    column = header.index("v(hold)")
+    flipped = [" ".join(f"{2.0 - float(value):.8e}" if index == column else value
+                        for index, value in enumerate(row.split())) for row in rows[2:]]
+    (tmp_path / "settle.txt").write_text("\n".join(rows[:2] + flipped) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = post.main(["settle", "--overshoot"])
+    stdout, stderr = capsys.readouterr()
+
+    message = one_line_error(PostRun(code, stdout, stderr))
+    assert "wrong way" in message
+
+
+def test_acquire_open_overshoot(generator, run_post):
+    run = run_post("acquire", "sar_ring.txt", "--overshoot")
+    found = only_figures(run, ["open_time_ns", "time_ns", "open_overshoot_pct"])
+    assert found["open_overshoot_pct"] == pytest.approx(max(generator.SAR_RINGS) * 100, rel=0.01)
+    assert "largest open overshoot after the falling step" in run.stdout
+
+
+def test_acquire_open_overshoot_of_an_exponential_is_zero(run_post):
+    found = only_figures(run_post("acquire", "sar.txt", "--overshoot"), ["open_time_ns", "time_ns", "open_overshoot_pct"])
+    assert found["open_overshoot_pct"] == 0.0
+
+
+def test_acquire_overshoot_cut_short_fails(run_post):
+    message = one_line_error(run_post("acquire", "sar_cut.txt", "--overshoot"))
+    assert "cut short" in message
+
+
+# ------------------------------------------------------------------------------
 # wake
 # ------------------------------------------------------------------------------
 

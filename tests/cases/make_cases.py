@@ -59,6 +59,12 @@ INPUT_KICK_AT  = 30e-9                         # after the source step
 INPUT_KICK_SPAN = 10e-9                        # half width of the triangle
 INPUT_SHORT    = 0.99                          # scale that keeps a rising v(in) short of the source
 
+# ringing steps, one overshoot per edge
+RING_FREQUENCY = 20e6           # Hz, natural frequency
+RISE_RINGS     = [0.12, 0.04]       # fraction of the step, the rising edge rings most
+FALL_RINGS     = [0.03, 0.09]       # the falling edge rings most
+SAR_RINGS      = [0.02, 0.07, 0.025, 0.06]      # open phase of the SAR sequence
+
 # coherent record, as lazslew/records.py samples it
 COHERENT_LEAD  = 100e-6         # s
 COHERENT_RATE  = 1e6            # S/s
@@ -132,6 +138,21 @@ def settling_response(time, edges, levels, taus):
     return response
 
 
+def ringing_response(time, edges, levels, overshoots):
+    # second-order step from the midpoint of each source ramp, with the given peak overshoot
+    response = np.full_like(time, levels[0])
+    omega = 2 * math.pi * RING_FREQUENCY
+    for edge, before, after, peak in zip(edges, levels, levels[1:], overshoots):
+        damping = -math.log(peak) / math.sqrt(math.pi ** 2 + math.log(peak) ** 2)
+        ringing = omega * math.sqrt(1 - damping ** 2)
+        start = edge + RAMP / 2
+        elapsed = np.clip(time - start, 0.0, None)
+        shape = np.exp(-damping * omega * elapsed) * (np.cos(ringing * elapsed)
+                                                      + damping / math.sqrt(1 - damping ** 2) * np.sin(ringing * elapsed))
+        response = np.where(time >= start, after + (before - after) * shape, response)
+    return response
+
+
 def alternating(count):
     return [LOW if index % 2 == 0 else HIGH for index in range(count + 1)]
 
@@ -146,6 +167,29 @@ def step_case(edges, taus, stop, rng):
     source = step_source(time, edges, levels)
     hold = settling_response(time, edges, levels, taus)
     return {"time": time, "v(src)": source, "v(hold)": hold}
+
+
+def ringing_case(edges, overshoots, stop, rng):
+    time = simulator_grid(stop, [mark for edge in edges for mark in (edge, edge + RAMP, edge + RAMP / 2)], rng,
+                          longest=1e-9)
+    levels = alternating(len(edges))
+    return {"time": time, "v(src)": step_source(time, edges, levels),
+            "v(hold)": ringing_response(time, edges, levels, overshoots)}
+
+
+def sar_ringing_case(stop, rng):
+    # the SAR sequence with a ringing open phase on v(out)
+    waveform = sar_case(stop, rng)
+    _, steps, closings = sar_timing(len(SAR_RINGS))
+    fine = np.concatenate([np.arange(step, closing, 1e-9) for step, closing in zip(steps, closings)])
+    time = np.unique(np.round(np.union1d(waveform["time"], fine), 14))
+    columns = {name: np.interp(time, waveform["time"], values) for name, values in waveform.items() if name != "time"}
+    levels = alternating(len(steps))
+    ringing = ringing_response(time, steps, levels, SAR_RINGS)
+    for index, step in enumerate(steps):
+        open_phase = (time >= step) & (time < closings[index])
+        columns["v(out)"] = np.where(open_phase, ringing, columns["v(out)"])
+    return {"time": time, **columns}
 
 
 def sine_case(harmonic, level_dbc, rng):
@@ -303,6 +347,15 @@ def write_cases(folder=HERE):
     }
     texts.update({name: banner(name) + wrdata_text(columns) for name, columns in records.items()})
     ramp_rows = texts["ramp_bump.txt"].splitlines(keepends=True)
+
+    # ringing steps, from a generator of their own
+    rng = np.random.default_rng(SEED + 2)
+    ringing = {
+        "ring_rise.txt": ringing_case(PAIR_EDGES[:2], RISE_RINGS, PAIR_EDGES[2], rng),
+        "ring_fall.txt": ringing_case(PAIR_EDGES[:2], FALL_RINGS, PAIR_EDGES[2], rng),
+        "sar_ring.txt":  sar_ringing_case(sar_stop(SAR_PERIOD - SAR_STEP_DELAY - SAR_OPEN_SPAN - RAMP / 2), rng),
+    }
+    texts.update({name: banner(name) + wrdata_text(columns) for name, columns in ringing.items()})
     texts["ramp_cut.txt"] = banner("ramp_cut.txt") + "".join(ramp_rows[1:-1]) + ramp_rows[-1][:30]
 
     for name, text in texts.items():
