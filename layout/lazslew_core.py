@@ -43,6 +43,8 @@ SIZES = {
     "M12C": ("nmosHV",  88.0, 1.0,  16, 2),
     "M10":  ("nmosHV",  44.0, 2.0,   4, 2),
     "M11":  ("nmosHV",  44.0, 2.0,   4, 2),
+    "MDN":  ("nmosHV",   5.5, 1.0,   1, 1),
+    "MDL":  ("nmosHV",  11.0, 2.0,   1, 1),
     "M13":  ("nmosHV",   2.0, 1.0,   1, 1),
     "M14":  ("nmosHV",   2.0, 1.0,   1, 1),
     "M15":  ("nmosHV",   1.0, 1.0,   1, 1),
@@ -275,19 +277,23 @@ pair = row(BASE["R2"], 20.5, [
 ])
 
 # output mirrors, M9 and M12 in a common centroid
-mirror = row(BASE["R3"], 34.5, [
+mirror = row(BASE["R3"], 31.22, [
+    ("MDN",  "vss", "vss",  "dummy"),
     ("M9",   "vss", "n9",   "b"),
     ("M12",  "vss", "n12",  "a"),
     ("M12",  "vss", "n12",  "a"),
     ("M9",   "vss", "n9",   "b"),
+    ("MDN",  "vss", "vss",  "dummy"),
 ])
 
 # cascodes
-cascode = row(BASE["R4"], 26.2, [
+cascode = row(BASE["R4"], 22.92, [
+    ("MDN",  "vss", "vss",  "dummy"),
     ("M12C", "n12", "out",  "ncas"),
     ("M9C",  "n9",  "d",    "ncas"),
     ("M9C",  "n9",  "d",    "ncas"),
     ("M12C", "n12", "out",  "ncas"),
+    ("MDN",  "vss", "vss",  "dummy"),
 ])
 
 # power-down inverter, folds, sinks and cascode level
@@ -314,11 +320,13 @@ folds = row(BASE["R5"], 3.2, [
 ])
 
 # load pair
-load = row(BASE["R6"], 9.0, [
+load = row(BASE["R6"], 0.4, [
+    ("MDL",  "vss", "vss",  "dummy"),
     ("M10",  "vss", "a",    "c"),
     ("M11",  "vss", "b",    "c"),
     ("M11",  "vss", "b",    "c"),
     ("M10",  "vss", "a",    "c"),
+    ("MDL",  "vss", "vss",  "dummy"),
 ])
 
 ROWS = {"R1": pmos, "R2": pair, "R3": mirror, "R4": cascode, "R5": folds, "R6": load}
@@ -327,10 +335,10 @@ ROWS = {"R1": pmos, "R2": pair, "R3": mirror, "R4": cascode, "R5": folds, "R6": 
 # Resistors and capacitors
 # ------------------------------------------------------------------------------
 
-# R1 and R2 alternate, a dummy at each end
+# R1 and R2 in ABBA order about one centroid, a dummy at each end
 SEGMENT_X    = 40.0
 SEGMENT_STEP = 3.0
-SEGMENTS     = ["dummy", "R1", "R2", "R1", "R2", "R1", "R2", "R1", "R2", "R1", "R2", "R1", "R2", "dummy"]
+SEGMENTS     = ["dummy", "R1", "R2", "R2", "R1", "R1", "R2", "R2", "R1", "R1", "R2", "R2", "R1", "dummy"]
 
 _, width, length, _, parts = SIZES["R1"]
 segment_cell = pcell("rppd", w=um(width), l=um(length / parts), b=0)
@@ -363,9 +371,9 @@ def chain(first, second, end, net):
             stack(x, y, 1, 3, net)
         hwire("m3", y, x0, x1, net)
 
-for first, second, end in [(1, 3, "top"), (3, 5, "bottom"), (5, 7, "top"), (7, 9, "bottom"), (9, 11, "top")]:
+for first, second, end in [(1, 4, "top"), (4, 5, "bottom"), (5, 8, "top"), (8, 9, "bottom"), (9, 12, "top")]:
     chain(first, second, end, f"r1_{first}")
-for first, second, end in [(2, 4, "top"), (4, 6, "bottom"), (6, 8, "top"), (8, 10, "bottom"), (10, 12, "top")]:
+for first, second, end in [(2, 3, "top"), (3, 6, "bottom"), (6, 7, "top"), (7, 10, "bottom"), (10, 11, "top")]:
     chain(first, second, end, f"r2_{first}")
 
 # Cc on vss, the G caps on vdd. Tabs bring each bottom plate out on Metal5 and
@@ -473,7 +481,7 @@ TRACKS = {
 }
 BELOW = {"R1": "C1", "R2": "C2", "R3": "C3", "R4": "C4", "R5": "C5", "R6": "C6"}
 ABOVE = {"R1": "C0", "R2": "C1", "R3": "C2", "R4": "C3", "R5": "C4", "R6": "C5"}
-TIED  = {"R1": "vdd", "R2": "s", "R3": "vss", "R4": None, "R5": "vss", "R6": "vss"}
+TIED  = {"R1": "vdd", "R2": "s", "R3": "vss", "R4": "vss", "R5": "vss", "R6": "vss"}
 
 # M37 takes its drain up to a d track in C0. Along C1 the d track would run
 # beside fm and face gm across empty tracks, about 2.5 fF in all.
