@@ -45,6 +45,13 @@ xdut3  vdd3 0 ibias3 pd in3 out3     lazslew
 xsw3   vdds 0 ctl out3 hold3         sample_switch
 xcs3   hold3 0      cap_cmim  w=51.6u  l=51.6u
 
+* Time points near entry: the corners of this pulse train, every 2 ns for the
+* first 200 ns after pd rises (entry takes 40 to 65 ns at the corners), hold
+* the simulator's step there at 2 ns or less, so that entry_ns is resolved to
+* well under a ns, while the rest of the run keeps its coarse step.
+vtick  tick  0      pulse(0 1 2u 2n 2n 2n 8n 25)
+rtick  tick  0      1k
+
 * Readings at rest before entry, and 10 us and 1 ms after pd rises, where
 * the pd source has a corner of its own, so that a time point falls on each
 .control
@@ -71,7 +78,18 @@ let run_ua = -1e6 * idd_run
 let out_low_v = out1_late
 let out_mid_v = out2_late
 let out_high_v = out3_late
-print idd_ua idd_10us_ua idd_1ms_ua run_ua out_low_v out_mid_v out_high_v
+
+* entry: pd rising through half its swing to the supply falling under 1 uA for
+* the last time, the slowest of the three levels
+let pd_half = v(pd) / v(vdds)
+meas tran pd_rise when pd_half=0.5 rise=1
+meas tran off1 when i(vdd1)=-1u rise=last
+meas tran off2 when i(vdd2)=-1u rise=last
+meas tran off3 when i(vdd3)=-1u rise=last
+let off = max(off1, off2)
+let off = max(off, off3)
+let entry_ns = 1e9 * (off - pd_rise)
+print idd_ua idd_10us_ua idd_1ms_ua run_ua out_low_v out_mid_v out_high_v entry_ns
 .endc
 
 .end

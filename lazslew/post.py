@@ -5,11 +5,12 @@
 import argparse
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from lazslew.settling import (Settling, SettlingError, Window, crossing, edge_windows, final_value, find_edges,
+from lazslew.settling import (Edge, Settling, SettlingError, Window, crossing, edge_windows, final_value, find_edges,
                               minimum_windows, ns, settle_windows, settling_time, slew_rate, step_charges)
 from lazslew.spectrum import SpectrumError, last_cycles, thd_dbc, us
 from lazslew.waveform import WaveformError, read_waveform
@@ -274,17 +275,124 @@ def wake(options):
 
 
 # ------------------------------------------------------------------------------
+# overload
+# ------------------------------------------------------------------------------
+
+# The input range is 0.4 to 1.6 V, so a source held below 0.2 V or above 2.0 V holds the input beyond it.
+OVERLOAD_BELOW = 0.2        # V
+OVERLOAD_ABOVE = 2.0        # V
+PLATEAU_TOLERANCE = 1e-4    # V, a source level within this of where it began is flat
+PLATEAU_SPAN   = 50e-9      # s, the shortest flat stretch that counts as a level
+HOLD_LATE      = 0.5e-6     # s, at the end of each hold, where the supply is averaged
+
+
+@dataclass(frozen=True)
+class Plateau:
+    level: float
+    start: float        # first sample at the level
+    end: float          # last sample at the level
+
+    @property
+    def side(self):
+        return "low" if self.level < OVERLOAD_BELOW else "high" if self.level > OVERLOAD_ABOVE else None
+
+
+def plateaus(time, source):
+    """Flat stretches of the source of at least PLATEAU_SPAN, in their order."""
+    found = []
+    index, count = 0, len(time)
+    while index < count:
+        stop = index
+        while stop + 1 < count and abs(source[stop + 1] - source[index]) <= PLATEAU_TOLERANCE:
+            stop += 1
+        if time[stop] - time[index] >= PLATEAU_SPAN:
+            found.append(Plateau(float(np.median(source[index:stop + 1])), float(time[index]), float(time[stop])))
+        index = stop + 1
+    return found
+
+
+def overload_returns(time, source):
+    """(hold, return window) for each level held beyond the range, with the window on the level after it."""
+    levels = plateaus(time, source)
+    returns = []
+    for index, hold in enumerate(levels):
+        if hold.side is None:
+            continue
+        where = f"the {hold.side} hold at {hold.level:.4f} V from {ns(hold.start)}"
+        if index + 1 == len(levels):
+            raise PostError(f"record cut short, {where} lasts to the end of the record with no return")
+        after = levels[index + 1]
+        if after.side is not None:
+            raise PostError(f"{where} is followed by another level beyond the range, {after.level:.4f} V")
+        if hold.end - hold.start < 2 * HOLD_LATE:
+            raise PostError(f"{where} lasts {ns(hold.end - hold.start)}, at least {ns(2 * HOLD_LATE)} needed")
+
+        rising = after.level > hold.level
+        middle = crossing(time, source, hold.end, after.start, (hold.level + after.level) / 2, rising)
+        edge = Edge(middle, rising, hold.end)
+        returns.append((hold, Window(edge, after.end)))
+
+    sides = [hold.side for hold, _ in returns]
+    for side, beyond in (("low", f"below {OVERLOAD_BELOW} V"), ("high", f"above {OVERLOAD_ABOVE} V")):
+        if sides.count(side) != 1:
+            raise PostError(f"the source is held {beyond} {sides.count(side)} times, exactly once expected "
+                            f"(record cut short or not the overload stimulus)")
+    return returns
+
+
+def overload(options):
+    columns = ["v(src)", "v(in)", "v(hold)", "i(vdd)"]
+    waveform = read_waveform(waveform_path("overload.txt"), columns)
+    time, source, node = waveform["time"], waveform["v(src)"], waveform["v(in)"]
+
+    returns = overload_returns(time, source)
+    windows = [window for _, window in returns]
+    settled = settle_windows(time, waveform["v(hold)"], windows, ACQUIRE_BAND,
+                             minimum_windows(windows, seconds(options.min_window_ns)))
+
+    figures = {}
+    for (hold, window), result in zip(returns, settled):
+        # input kick after the return, by the acquire post's rule, on the record up to the end of the window
+        last = int(np.searchsorted(time, window.end, side="right"))
+        part = {"time": time[:last], "v(src)": source[:last], "v(in)": node[:last]}
+        try:
+            excursion = kick(part, [window.edge])[0]
+        except (PostError, SettlingError) as error:
+            raise PostError(f"{hold.side} hold: {error}") from None
+
+        # ngspice gives the current into the source's positive pin, so the supply draws its negative
+        current = final_value(time, -waveform["i(vdd)"], hold.end - HOLD_LATE, hold.end)
+        held = (time >= hold.start) & (time <= hold.end)
+        extreme = float(np.min(node[held]) if hold.side == "low" else np.max(node[held]))
+
+        print(f"overload: {hold.side} hold at {hold.level:.4f} V from {ns(hold.start)} to {ns(hold.end)}, "
+              f"v(in) reaches {extreme:.4f} V, supply {current * 1e6:.2f} uA late in the hold")
+        print(f"overload: return to {float(np.interp(window.end, time, source)):.4f} V at {ns(window.edge.time)}, "
+              f"hold settles at {result.final:.4f} V in {ns(result.time)}, input kick {excursion * 1e3:.1f} mV")
+        figures[hold.side] = (result, excursion, current, extreme)
+
+    slower = max(figures, key=lambda side: figures[side][0].time)
+    print(f"overload: slower return is from the {slower} hold, at {ns(figures[slower][0].window.edge.time)}")
+    print(f"time_ns = {figures[slower][0].time * 1e9:.4f}")
+    print(f"kick_mv = {max(figures['low'][1], figures['high'][1]) * 1e3:.4f}")
+    print(f"idd_low_ua = {figures['low'][2] * 1e6:.4f}")
+    print(f"idd_high_ua = {figures['high'][2] * 1e6:.4f}")
+    print(f"in_min_v = {figures['low'][3]:.4f}")
+    print(f"in_max_v = {figures['high'][3]:.4f}")
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
-BENCHES = {"settle": settle, "acquire": acquire, "thd": thd, "wake": wake}
+BENCHES = {"settle": settle, "acquire": acquire, "thd": thd, "wake": wake, "overload": overload}
 
 
 def parse(argv):
     parser = Parser(prog="python -m lazslew.post")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--cycles", type=int, default=2, help="thd: whole cycles in the window")
-    parser.add_argument("--min-window-ns", type=float, help="settle: shortest window accepted")
+    parser.add_argument("--min-window-ns", type=float, help="settle and overload: shortest window accepted")
     parser.add_argument("--records", nargs="+", help="settle: waveform files, the worst of them is printed")
     parser.add_argument("--slew", action="store_true", help="settle: also print the slowest slew from 20 to 80 percent of the step")
     parser.add_argument("--charge", action="store_true", help="settle: also print the supply charge of the larger step, needs i(vdd)")

@@ -346,3 +346,80 @@ def test_wake_needs_each_supply(tmp_path, monkeypatch, capsys):
     code = post.main(["wake", "--record", "wake.txt"])
     stdout, stderr = capsys.readouterr()
     assert "no i(vdd1)" in one_line_error(PostRun(code, stdout, stderr))
+
+
+# ------------------------------------------------------------------------------
+# overload
+# ------------------------------------------------------------------------------
+
+OVERLOAD_FIGURES = ["time_ns", "kick_mv", "idd_low_ua", "idd_high_ua", "in_min_v", "in_max_v"]
+
+
+def overload_settled(generator, side, tau):
+    # from the level held on the capacitor to its own final value, off the source by OVERLOAD_FINAL
+    final = generator.OVERLOAD_LEVELS[side][1] + generator.OVERLOAD_FINAL[side]
+    return settled_after(tau, generator.OVERLOAD_OUT[side] - final, generator.ACQUIRE_BAND)
+
+
+@pytest.mark.parametrize("name", ["overload_lh_first.txt", "overload_lh_second.txt",
+                                  "overload_hl_first.txt", "overload_hl_second.txt"])
+def test_overload_picks_the_slower_return(generator, run_post, name):
+    order, taus = generator.OVERLOAD_TAUS[name]
+    run = run_post("overload", name)
+    found = only_figures(run, OVERLOAD_FIGURES)
+
+    slower = max(taus, key=taus.get)
+    expected = overload_settled(generator, slower, taus[slower])
+    assert found["time_ns"] == pytest.approx(expected * 1e9, rel=0.02)
+    assert f"slower return is from the {slower} hold" in run.stdout
+
+    # the faster return is printed too, at its own time
+    faster = min(taus, key=taus.get)
+    time = overload_settled(generator, faster, taus[faster]) * 1e9
+    line = next(line for line in run.stdout.splitlines()
+                if line.startswith("overload: return to") and f"{generator.OVERLOAD_LEVELS[faster][1]:.4f} V" in line)
+    assert float(line.split(" in ")[1].split(" ns")[0]) == pytest.approx(time, rel=0.02)
+
+
+def test_overload_slower_return_is_not_the_order(generator):
+    # the cases hold the slower return first and second in both orders of the holds
+    seen = set()
+    for order, taus in generator.OVERLOAD_TAUS.values():
+        slower = max(taus, key=taus.get)
+        seen.add((order, order.index(slower)))
+    assert seen == {(("low", "high"), 0), (("low", "high"), 1), (("high", "low"), 0), (("high", "low"), 1)}
+
+
+def test_overload_kick_supply_and_extremes(generator, run_post):
+    found = only_figures(run_post("overload", "overload_hl_first.txt"), OVERLOAD_FIGURES)
+
+    worst = max(abs(kick) for kick in generator.OVERLOAD_KICKS.values())
+    assert found["kick_mv"] == pytest.approx(worst * 1e3, rel=1e-3)
+    assert found["idd_low_ua"] == pytest.approx(generator.OVERLOAD_IDD["low"] * 1e6, rel=1e-3)
+    assert found["idd_high_ua"] == pytest.approx(generator.OVERLOAD_IDD["high"] * 1e6, rel=1e-3)
+    assert found["in_min_v"] == pytest.approx(generator.OVERLOAD_DIP["low"], abs=1e-4)
+    assert found["in_max_v"] == pytest.approx(generator.VDD + generator.OVERLOAD_DIP["high"], abs=1e-4)
+
+
+def test_overload_kick_of_each_return(generator, run_post):
+    run = run_post("overload", "overload_lh_first.txt")
+    kicks = [float(line.split("input kick ")[1].split(" mV")[0]) for line in run.stdout.splitlines()
+             if "input kick" in line]
+    assert kicks == pytest.approx([abs(generator.OVERLOAD_KICKS[side]) * 1e3 for side in ("low", "high")], rel=1e-3)
+
+
+def test_overload_cut_in_the_last_window_fails(generator, run_post):
+    message = one_line_error(run_post("overload", "overload_cut.txt"))
+    assert message.startswith("lazslew.post overload: ")
+    assert "record cut short" in message and f"{generator.OVERLOAD_CUT_WINDOW * 1e9:.1f} ns" in message
+
+
+def test_overload_cut_while_held_fails(run_post):
+    message = one_line_error(run_post("overload", "overload_cut_hold.txt"))
+    assert "record cut short" in message and "high hold" in message and "no return" in message
+
+
+def test_overload_missing_column_fails(run_post):
+    message = one_line_error(run_post("overload", "overload_no_supply.txt"))
+    assert "no column i(vdd)" in message
+

@@ -81,6 +81,28 @@ RAMP_BUMP_CODE = 700
 RAMP_BUMP_WIDTH = 20            # codes, standard deviation
 RAMP_SHORT_STOP = 1.5           # V, where the short ramp ends
 
+# input held beyond the range, then back to the other end of it; shorter than the bench's
+OVERLOAD_LEAD  = 100e-9         # s, at rest before the first hold
+OVERLOAD_HOLD  = 1.2e-6         # s
+OVERLOAD_WINDOW = 600e-9        # s, after each return
+OVERLOAD_LEVELS = {"low": (0.0, HIGH), "high": (VDD, LOW)}      # held level, level returned to
+OVERLOAD_OUT   = {"low": 0.08, "high": 2.8}                      # V, on hold while held
+OVERLOAD_FINAL = {"low": 2e-3, "high": -1.5e-3}                 # V, hold settles this far off the source
+OVERLOAD_ENTRY_TAU = 20e-9      # s, hold towards its level while held
+OVERLOAD_IDD   = {"rest": 70e-6, "low": 110e-6, "high": 12e-6}  # A, supply
+OVERLOAD_IDD_TAU = 100e-9       # s
+OVERLOAD_DIP   = {"low": -0.12, "high": 0.03}                   # V, v(in) beyond the held level
+OVERLOAD_KICKS = {"low": 0.09, "high": -0.14}                   # V, v(in) from the new level after the return
+OVERLOAD_KICK_AT = 60e-9        # s after the edge, once v(in) has reached the source
+OVERLOAD_CUT_WINDOW = 250e-9    # s of the second window left in the cut record
+OVERLOAD_CUT_HOLD = 600e-9      # s of the second hold left in the record cut while held
+OVERLOAD_TAUS  = {              # return time constants, by order of the holds and the slower return
+    "overload_lh_first.txt":  (("low", "high"), {"low": 40e-9, "high": 25e-9}),
+    "overload_lh_second.txt": (("low", "high"), {"low": 25e-9, "high": 40e-9}),
+    "overload_hl_first.txt":  (("high", "low"), {"high": 45e-9, "low": 30e-9}),
+    "overload_hl_second.txt": (("high", "low"), {"high": 30e-9, "low": 45e-9}),
+}
+
 
 # ------------------------------------------------------------------------------
 # Time grids and sources
@@ -239,6 +261,42 @@ def ramp_case(stop_level, rng, falls=False):
     return {"time": time, "v(src)": source, "v(hold)": hold}
 
 
+def overload_edges():
+    """Edges of the source: into the first hold, back, into the second hold, back."""
+    first = OVERLOAD_LEAD
+    return [first, first + OVERLOAD_HOLD, first + OVERLOAD_HOLD + OVERLOAD_WINDOW,
+            first + 2 * OVERLOAD_HOLD + OVERLOAD_WINDOW]
+
+
+def overload_case(order, taus, rng, stop=None):
+    edges = overload_edges()
+    stop = edges[-1] + OVERLOAD_WINDOW if stop is None else stop
+    kicks = [edge + OVERLOAD_KICK_AT + offset for edge in edges for offset in (-INPUT_KICK_SPAN, 0.0, INPUT_KICK_SPAN)]
+    time = simulator_grid(stop, [mark for edge in edges for mark in (edge, edge + RAMP / 2, edge + RAMP)] + kicks, rng)
+
+    first, second = order
+    held = {side: OVERLOAD_LEVELS[side][0] for side in order}
+    back = {side: OVERLOAD_LEVELS[side][1] for side in order}
+    source = step_source(time, edges, [back[first], held[first], back[first], held[second], back[second]])
+
+    out_levels = [back[first], OVERLOAD_OUT[first], back[first] + OVERLOAD_FINAL[first],
+                  OVERLOAD_OUT[second], back[second] + OVERLOAD_FINAL[second]]
+    hold = settling_response(time, edges, out_levels,
+                             [OVERLOAD_ENTRY_TAU, taus[first], OVERLOAD_ENTRY_TAU, taus[second]])
+
+    node = settling_response(time, edges, [back[first], held[first], back[first], held[second], back[second]],
+                             [INPUT_TAU] * len(edges))
+    planted = [OVERLOAD_DIP[first], OVERLOAD_KICKS[first], OVERLOAD_DIP[second], OVERLOAD_KICKS[second]]
+    for edge, kick in zip(edges, planted):
+        distance = np.abs(time - (edge + OVERLOAD_KICK_AT)) / INPUT_KICK_SPAN
+        node = node + kick * np.clip(1.0 - distance, 0.0, None)
+
+    idd = OVERLOAD_IDD
+    supply = -settling_response(time, edges, [idd["rest"], idd[first], idd["rest"], idd[second], idd["rest"]],
+                                [OVERLOAD_IDD_TAU] * len(edges))
+    return {"time": time, "v(src)": source, "v(in)": node, "v(hold)": hold, "i(vdd)": supply}
+
+
 def sar_stop(closed_time):
     _, _, closings = sar_timing(len(SAR_OPEN_TAUS))
     return closings[-1] + RAMP / 2 + closed_time
@@ -304,6 +362,17 @@ def write_cases(folder=HERE):
     texts.update({name: banner(name) + wrdata_text(columns) for name, columns in records.items()})
     ramp_rows = texts["ramp_bump.txt"].splitlines(keepends=True)
     texts["ramp_cut.txt"] = banner("ramp_cut.txt") + "".join(ramp_rows[1:-1]) + ramp_rows[-1][:30]
+
+    # overload records, from a generator of their own as well
+    rng = np.random.default_rng(SEED + 2)
+    overloads = {name: overload_case(order, taus, rng) for name, (order, taus) in OVERLOAD_TAUS.items()}
+    order, taus = OVERLOAD_TAUS["overload_lh_first.txt"]
+    edges = overload_edges()
+    overloads["overload_cut.txt"] = overload_case(order, taus, rng, edges[-1] + RAMP / 2 + OVERLOAD_CUT_WINDOW)
+    overloads["overload_cut_hold.txt"] = overload_case(order, taus, rng, edges[2] + OVERLOAD_CUT_HOLD)
+    overloads["overload_no_supply.txt"] = {name: values for name, values in overloads["overload_lh_first.txt"].items()
+                                           if name != "i(vdd)"}
+    texts.update({name: banner(name) + wrdata_text(columns) for name, columns in overloads.items()})
 
     for name, text in texts.items():
         (folder / name).write_text(text)
