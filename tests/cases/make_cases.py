@@ -417,7 +417,7 @@ def write_cases(folder=HERE):
     texts["ramp_cut.txt"] = banner("ramp_cut.txt") + "".join(ramp_rows[1:-1]) + ramp_rows[-1][:30]
 
     # overload records, from a generator of their own as well
-    rng = np.random.default_rng(SEED + 2)
+    rng = np.random.default_rng(SEED + 3)
     overloads = {name: overload_case(order, taus, rng) for name, (order, taus) in OVERLOAD_TAUS.items()}
     order, taus = OVERLOAD_TAUS["overload_lh_first.txt"]
     edges = overload_edges()
