@@ -95,6 +95,13 @@ wiring: setup layout
 	$(SIGNOFF) extract signoff/lazslew_core.toml lazslew_core
 	$(PYTHON) layout/wiring.py
 
+# Input-stage well capacitance added on S, outside CI
+.PHONY: wellcap
+
+wellcap: setup layout model
+	$(SIGNOFF) extract signoff/lazslew_core.toml lazslew_core
+	$(or $(PYTHON_EXE),python3) layout/well_cap.py
+
 # Short benches at the crossings, outside CI
 .PHONY: crossings
 

@@ -281,7 +281,7 @@ def fit(folder, includes):
 
 
 def settling(folder, record):
-    result, _, _ = post.settle_record(str(folder / record), None)
+    result = post.settle_record(str(folder / record), None)[0]
     return result.time
 
 

@@ -25,26 +25,28 @@ XM6   s   gm   vdd  vdd  sg13_hv_pmos  w=40u  l=0.5u  ng=8   ; matches XM5
 * ------------------------------------------------------------------------------
 
 * inp side
-XM13  xp  xp   vss  vss  sg13_hv_nmos  w=2u   l=1u    ng=1   ; X one VGS above vss, 0.8 V at tt, inside the follower's window at in = 0.4 V
-XM15  fp  xp   vss  vss  sg13_hv_nmos  w=1u   l=1u    ng=1   ; half of the follower current by size
-XM17  fp  fp   vdd  vdd  sg13_hv_pmos  w=2u   l=1u    ng=1   ; 1u lengths keep the fold poles near 100 MHz, 2u left 44 deg of FVF margin
-XM19  gp  fp   vdd  vdd  sg13_hv_pmos  w=2u   l=1u    ng=1   ; 1:1 from XM17, so G is pushed by half the follower current
+XM13  xp  xp   vss  vss  sg13_hv_nmos  w=1u   l=0.5u  ng=1   ; X one VGS above vss, 0.8 V at tt, inside the follower's window at in = 0.4 V
+XM15  fp  xp   vss  vss  sg13_hv_nmos  w=0.5u l=0.5u  ng=1   ; half of the follower current by size
+XM17  fp  fp   vdd  vdd  sg13_hv_pmos  w=1u   l=0.5u  ng=1   ; 0.5u fold lengths keep the x and f poles above 200 MHz with their wiring, 1u left 23 deg of FVF margin in the class AB state
+XM19  gp  fp   vdd  vdd  sg13_hv_pmos  w=1u   l=0.5u  ng=1   ; 1:1 from XM17, so G is pushed by half the follower current
 XM21  gp  nbias vss vss  sg13_hv_nmos  w=1u   l=4u    ng=1   ; fixed sink, I_B / 4 from the 1.25 uA sink line
 XM23  lp  xm   vss  vss  sg13_hv_nmos  w=0.5u l=1u    ng=1   ; a quarter of the other follower's current, pulls G down when that side swings
-XM39  gp  nbias lp  vss  sg13_hv_nmos  w=2u   l=1u    ng=1   ; caps that pull near 10 uA, so S is not driven past its follower level
+XM39  gp  nbias lp  vss  sg13_hv_nmos  w=3u   l=1u    ng=1   ; caps that pull near 15 uA, enough for an idle G to take over the end of a step, not so much that S is driven past its follower level
 XM25  gp  vcl  vss  vdd  sg13_hv_pmos  w=2u   l=0.5u  ng=1   ; clamp, copy of XM28
 XC5   gp  vdd  cap_cmim  w=5.8u  l=5.8u                      ; 50 fF, FVF crossover near 20 MHz
+XC7   gp  xp   cap_cmim  w=2.6u  l=2.6u                      ; 10 fF lead past the fold poles, which a larger C5 would buy by slowing G
 
 * inm side
-XM14  xm  xm   vss  vss  sg13_hv_nmos  w=2u   l=1u    ng=1   ; matches XM13
-XM16  fm  xm   vss  vss  sg13_hv_nmos  w=1u   l=1u    ng=1   ; matches XM15
-XM18  fm  fm   vdd  vdd  sg13_hv_pmos  w=2u   l=1u    ng=1   ; matches XM17
-XM20  gm  fm   vdd  vdd  sg13_hv_pmos  w=2u   l=1u    ng=1   ; matches XM19
+XM14  xm  xm   vss  vss  sg13_hv_nmos  w=1u   l=0.5u  ng=1   ; matches XM13
+XM16  fm  xm   vss  vss  sg13_hv_nmos  w=0.5u l=0.5u  ng=1   ; matches XM15
+XM18  fm  fm   vdd  vdd  sg13_hv_pmos  w=1u   l=0.5u  ng=1   ; matches XM17
+XM20  gm  fm   vdd  vdd  sg13_hv_pmos  w=1u   l=0.5u  ng=1   ; matches XM19
 XM22  gm  nbias vss vss  sg13_hv_nmos  w=1u   l=4u    ng=1   ; matches XM21
 XM24  lm  xp   vss  vss  sg13_hv_nmos  w=0.5u l=1u    ng=1   ; matches XM23
-XM40  gm  nbias lm  vss  sg13_hv_nmos  w=2u   l=1u    ng=1   ; matches XM39
+XM40  gm  nbias lm  vss  sg13_hv_nmos  w=3u   l=1u    ng=1   ; matches XM39
 XM26  gm  vcl  vss  vdd  sg13_hv_pmos  w=2u   l=0.5u  ng=1   ; matches XM25
 XC6   gm  vdd  cap_cmim  w=5.8u  l=5.8u                      ; matches XC5
+XC8   gm  xm   cap_cmim  w=2.6u  l=2.6u                      ; matches XC7
 
 * ------------------------------------------------------------------------------
 * Clamp level
@@ -64,7 +66,7 @@ XM29  vcl nbias vss vss  sg13_hv_nmos  w=1u   l=4u    ng=1   ; 1.25 uA
 * G at vdd turns the shunts off. vcl goes to vdd with it: left to rise through
 * XM27 and XM28 in subthreshold, it would keep the clamps on from the G pulls
 * with over 1.2 V of gate drive for milliseconds at the cold corners.
-XM43  gp  pdb  vdd  vdd  sg13_hv_pmos  w=1u   l=0.5u  ng=1   ; against the 10 uA cap of XM39, small for the load on G
+XM43  gp  pdb  vdd  vdd  sg13_hv_pmos  w=1u   l=0.5u  ng=1   ; against the 15 uA cap of XM39, small for the load on G
 XM44  gm  pdb  vdd  vdd  sg13_hv_pmos  w=1u   l=0.5u  ng=1   ; matches XM43
 XM45  vcl pdb  vdd  vdd  sg13_hv_pmos  w=1u   l=0.5u  ng=1   ; against 1.25 uA of XM29 while nbias falls
 

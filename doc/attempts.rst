@@ -228,3 +228,163 @@ ff_cold keeps the least margin. With the transistors' own input waveform in plac
 attempt 3 gave 102.9 ns against 117.8 ns, so the rest of the difference at that corner lies in
 the recovery after the overshoot. 10 ns after the peak the transistors are still 50.6 mV above the
 final value and the model 8.6 mV. The cause of the slower recovery was not isolated.
+
+5. FVF margin in the class AB state (fvf_stability)
+---------------------------------------------------
+
+The locked row asks for 45 deg on each FVF loop. Since the fvf bench opens the loops at 0.1 and
+0.3 V of differential input as well as at balance, the fourth release misses it at ff_cold
+(failure 28). Each attempt ran ``signoff sim`` of fvf at ff_cold, and of settle and acquire at
+ss_hot, on a scratch copy of signoff/lazslew.toml whose lazslew_core is the extracted netlist of
+the fourth release with the change edited in, unless it says drawn. The margin is the least of
+the states with 0.3 V of differential input. Settling is the settle row at ss_hot, 180.5 ns
+before any change, and acquisition the function row at ss_hot, 130.0 ns before any change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 46 14 17 17
+
+   * - No.
+     - Change
+     - Margin (deg)
+     - Settling (ns)
+     - Acquisition (ns)
+   * - 0
+     - None (fourth release).
+     - 10.8
+     - 180.5
+     - 130.0
+   * - 1
+     - 10 kOhm in series with C5 and C6, for a zero near the crossover.
+     - 14.8
+     - not run
+     - not run
+   * - 2
+     - 50 fF from S to each G.
+     - 57.2
+     - 215.4
+     - 161.0
+   * - 3
+     - 50 fF from each X node to its G.
+     - 53.0
+     - 202.7
+     - 155.8
+   * - 4
+     - Fold devices M13 to M20 at 0.5u lengths, same W/L.
+     - 40.7
+     - 178.8
+     - 139.4
+   * - 5
+     - Attempt 4 with 10 fF from each X node to its G.
+     - 53.1
+     - 184.7
+     - 136.2
+   * - 6
+     - Attempt 5 drawn (C7 and C8 between the X and G trunks) and extracted.
+     - 52.3
+     - 186.2
+     - 135.8
+   * - 7
+     - Attempt 6 with the cross-coupled sink caps M39 and M40 at 3u (section 6, attempt 2). Kept.
+     - 52.0
+     - 184.8
+     - 139.0
+
+Attempt 7 is the circuit of this release. Its figures at every corner, from the release run, are
+in the datasheet. The settling row at ss_hot moved from 180.5 to 184.8 ns, which the low-power
+mode will have to absorb, and the closed-switch full-step overshoot at ff_cold fell from 13.6 to
+7.9 %.
+
+6. Full-step overshoot, switch open (open_step_overshoot)
+---------------------------------------------------------
+
+The project row holds the overshoot of the full-range steps of the acquire bench, with Cc alone on
+the output, to 10 % of the step at every corner. Failure 31 gives the cause. Each attempt ran
+``signoff sim`` of settle, acquire and iq on a scratch copy of signoff/lazslew.toml whose
+lazslew_core is the extracted netlist of section 5, attempt 6, with the change edited in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 12 12 18
+
+   * - No.
+     - Change
+     - ff_cold (%)
+     - ss_hot (%)
+     - tt (%)
+     - Other effect
+   * - 0
+     - Fourth release, before the FVF repair.
+     - 14.8
+     - 9.3
+     - not run
+     - FVF margin 10.8 deg
+   * - 1
+     - Section 5, attempt 6, without the X to G capacitors.
+     - 18.7
+     - 11.2
+     - 10.6
+     - FVF margin 40.7 deg before drawing
+   * - 2
+     - Cross-coupled sink caps M39 and M40 at 3u, near 15 uA, so that the idle G falls faster.
+       Kept.
+     - 17.1
+     - 11.3
+     - 11.8
+     - closed-switch overshoot 7.9 % at ff_cold
+   * - 3
+     - Sink caps at 4u, near 20 uA.
+     - 14.5
+     - 12.1
+     - not run
+     - acquisition at ss_hot 140.6 ns
+   * - 4
+     - Clamp reference M28 at 1u, so that the idle shunt keeps about 20 uA.
+     - 22.3
+     - 10.0
+     - 11.9
+     - supply 85.8 uA at tt
+
+No change brings every corner under 10 %. A stronger pull on the idle G shortens the flat top at
+ff_cold but lets ss_hot ring more, and a lower clamp level takes the supply to the edge of its row.
+Attempts 2, 3 and 4 are written out in doc/attempts/, and the row names them under out_of_reach.
+
+7. Follower window (fvf_window)
+-------------------------------
+
+The plan's sizing target asks for 0.25 V between the drain-source voltage of the follower M3 and
+its saturation voltage at in = 0.4 V, at every corner. The fvf bench prints it as fvf.window_v
+from the operating point of the balanced state at in = 0.4 V, and a project row holds it. ss_hot
+is the corner that misses. Attempts 1 to 3 ran ``signoff sim ... fvf --schematic`` at ss_hot and
+ff_cold on a scratch copy of the circuits of section 5, attempt 6, with the change made there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 46 16 32
+
+   * - No.
+     - Change
+     - Window at ss_hot (V)
+     - FVF margin at ff_cold, schematic (deg)
+   * - 0
+     - Section 5, attempt 6 (fold devices at 0.5u).
+     - 0.038
+     - 69.9
+   * - 1
+     - X diodes M13 and M14 twice as wide, with M15, M16, M23 and M24, which mirror them.
+     - 0.112
+     - 71.7
+   * - 2
+     - Four times as wide.
+     - 0.161
+     - 53.8
+   * - 3
+     - Eight times as wide.
+     - 0.198
+     - 51.5
+
+Even eight times the width leaves the window short of 0.25 V, and on the extracted core the
+margin would fall by the 18 to 22 deg that the wiring of the fold nodes costs. Failure 10 also
+showed the folds latching once the diodes and their cross-coupled sinks grew tenfold. The attempts
+are written out in doc/attempts/, and the row names them under out_of_reach. The window at each
+corner is in the datasheet.

@@ -420,3 +420,79 @@ Fix
    the project draws with its own files.
 Run
    ``.ci/run`` on a clean clone.
+
+28. FVF loops ring in the class AB state
+----------------------------------------
+
+Symptom
+   With the fvf bench opened at 0.1 and 0.3 V of differential input, the least FVF margin on the
+   extracted core of the fourth release was 10.8 deg at ff_cold (inp 0.7 V, inm 0.4 V) and 22.0
+   deg at in = 1.0 V, against 93.7 deg in the balanced state that the bench measured before.
+   Full-range steps overshot by 13.6 % with the switch closed at ff_cold.
+Cause
+   Once the winning G leaves its clamp, G is a high-impedance node and the loop gain is 45 to 48
+   dB, so the loop crosses near 110 MHz. The poles of the fold nodes xp and fp sit close to that.
+   The wiring of xp (28.8 fF, much of it beside inp and xm) and of fp (11.5 fF) on top of the 2u/1u
+   fold devices cost 22 deg against the schematic, and the schematic itself had 32.6 deg.
+Fix
+   The fold devices (M13 to M20) went to 0.5u lengths at the same W/L, which raised both fold poles,
+   and a 10 fF cap_cmim from each X node to its G (C7, C8) leads the fold at high frequency. The
+   cross-coupled sink caps M39 and M40 went from 2u to 3u. The least margin over the fifteen states
+   is 52.0 deg at ff_cold on the new extraction.
+Run
+   ``signoff sim signoff/lazslew.toml fvf --corner ff_cold`` on the extracted core before and after,
+   with the intermediate steps on scratch copies of the extracted netlist (doc/attempts.rst, section 5).
+
+29. Feed-forward from S to G slowed the step
+--------------------------------------------
+
+Symptom
+   A 50 fF capacitor from S to each G gave 57 to 61 deg of FVF margin at ff_cold, but settling at
+   ss_hot went from 180.5 to 215.4 ns and the slew rate from 44.7 to 41.2 V/us. A 50 fF capacitor
+   from each X node to its G instead gave 53 to 55 deg and 202.7 ns.
+Cause
+   S swings by the full step. A capacitor from S drags the winning G up while it must fall, and the
+   end of each step overshoots by twice as much into the slow tail of the main loop (22.5 against
+   11.4 mV at ss_hot, 60 ns after the rising edge).
+Fix
+   The lead capacitor was moved to the X node, which swings less and in the helping direction at the
+   start of a step, and cut to 10 fF. The rest of the margin came from the shorter fold devices.
+Run
+   ``signoff sim`` of settle and acquire at ss_hot and ff_cold on scratch copies of
+   signoff/lazslew.toml whose lazslew_core is the extracted netlist with the capacitors added.
+
+30. Metal3 area on a short track
+--------------------------------
+
+Symptom
+   After the fold devices were shortened, the kit's DRC reported M3.d (Metal3 area of 0.144 um2 or
+   more) at (45.085, 26.7) um.
+Cause
+   The devices of the folds row moved left, and the one drop of b onto its C5 track then landed next
+   to the b trunk, which left a Metal3 track only a few tens of nm long.
+Fix
+   layout/lazslew_core.py draws every track at least 0.5 um long.
+Run
+   ``signoff run signoff/lazslew_core.toml --only drc,lvs``.
+
+31. Full-step overshoot with the switch open
+--------------------------------------------
+
+Symptom
+   The full-range steps of the acquire bench overshoot by 14.8 % with the switch open at ff_cold on
+   the fourth release, and by 17.1 % after the FVF repair, although the FVF loops now hold more
+   than 52 deg in every state. The output passes the target by about 0.25 V and stays there for
+   about 12 ns before it falls back.
+Cause
+   This is no ringing of the FVF. With Cc alone on the output, the class AB current reaches 2.3 mA
+   at ff_cold and the output moves at about 0.16 V/ns when it crosses the target. Sourcing stops
+   within 3 ns, but sinking needs the idle FVF to take S over: its G must fall from the clamp level
+   by about 0.4 V on the sink and cross-coupled currents, which takes about 15 ns, and the output
+   holds its overshoot until then.
+Fix
+   None found within this release. The attempts of doc/attempts.rst, section 6, trade this row
+   against the input kick, the supply current or the other corners. The row open_step_overshoot
+   stays in signoff/pending as out of reach with those records.
+Run
+   A transient of the acquire bench at ff_cold on the extracted core with S, both G, a, b, d, xp, xm
+   and the supply current saved, and the runs of doc/attempts.rst, section 6.

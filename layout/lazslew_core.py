@@ -22,10 +22,10 @@ SIZES = {
     "M6":   ("pmosHV",  40.0, 0.5,   8, 1),
     "M7":   ("pmosHV",  80.0, 1.0,  16, 2),
     "M8":   ("pmosHV",  80.0, 1.0,  16, 2),
-    "M17":  ("pmosHV",   2.0, 1.0,   1, 1),
-    "M18":  ("pmosHV",   2.0, 1.0,   1, 1),
-    "M19":  ("pmosHV",   2.0, 1.0,   1, 1),
-    "M20":  ("pmosHV",   2.0, 1.0,   1, 1),
+    "M17":  ("pmosHV",   1.0, 0.5,   1, 1),
+    "M18":  ("pmosHV",   1.0, 0.5,   1, 1),
+    "M19":  ("pmosHV",   1.0, 0.5,   1, 1),
+    "M20":  ("pmosHV",   1.0, 0.5,   1, 1),
     "M25":  ("pmosHV",   2.0, 0.5,   1, 1),
     "M26":  ("pmosHV",   2.0, 0.5,   1, 1),
     "M27":  ("pmosHV",   5.0, 0.5,   1, 1),
@@ -45,10 +45,10 @@ SIZES = {
     "M11":  ("nmosHV",  44.0, 2.0,   4, 2),
     "MDN":  ("nmosHV",   5.5, 1.0,   1, 1),
     "MDL":  ("nmosHV",  11.0, 2.0,   1, 1),
-    "M13":  ("nmosHV",   2.0, 1.0,   1, 1),
-    "M14":  ("nmosHV",   2.0, 1.0,   1, 1),
-    "M15":  ("nmosHV",   1.0, 1.0,   1, 1),
-    "M16":  ("nmosHV",   1.0, 1.0,   1, 1),
+    "M13":  ("nmosHV",   1.0, 0.5,   1, 1),
+    "M14":  ("nmosHV",   1.0, 0.5,   1, 1),
+    "M15":  ("nmosHV",   0.5, 0.5,   1, 1),
+    "M16":  ("nmosHV",   0.5, 0.5,   1, 1),
     "M21":  ("nmosHV",   1.0, 4.0,   1, 1),
     "M22":  ("nmosHV",   1.0, 4.0,   1, 1),
     "M23":  ("nmosHV",   0.5, 1.0,   1, 1),
@@ -58,8 +58,8 @@ SIZES = {
     "M32":  ("nmosHV",   1.0, 4.0,   1, 1),
     "M33":  ("nmosHV",   1.0, 4.0,   1, 1),
     "M34":  ("nmosHV",   1.0, 4.0,   1, 1),
-    "M39":  ("nmosHV",   2.0, 1.0,   1, 1),
-    "M40":  ("nmosHV",   2.0, 1.0,   1, 1),
+    "M39":  ("nmosHV",   3.0, 1.0,   1, 1),
+    "M40":  ("nmosHV",   3.0, 1.0,   1, 1),
     "M41":  ("nmosHV",   4.0, 1.0,   1, 1),
     "M42":  ("nmosHV",   4.0, 1.0,   1, 1),
     "MI2":  ("nmosHV",   1.0, 0.5,   1, 1),
@@ -69,6 +69,8 @@ SIZES = {
     "CS":   ("cmim",    18.3, 18.3,  1, 1),
     "C5":   ("cmim",     5.8, 5.8,   1, 1),
     "C6":   ("cmim",     5.8, 5.8,   1, 1),
+    "C7":   ("cmim",     2.6, 2.6,   1, 1),
+    "C8":   ("cmim",     2.6, 2.6,   1, 1),
 }
 
 # ------------------------------------------------------------------------------
@@ -439,6 +441,38 @@ hold_strap = y + length / 2
 box("m5", VDD_X - 0.5, hold_strap - 0.5, HOLD_X, hold_strap + 0.5, "vdd")
 cut("via4", VDD_X, hold_strap, "vdd")
 
+# Lead capacitors beside the X and G trunks, where both run. The bottom plate
+# reaches the X trunk on Metal5, and a TopMetal1 arm above the plate takes the
+# top plate to the G trunk.
+LEAD_Y = 45.0
+
+# name  mim x   top   top trunk  bottom  bottom trunk
+LEADS = [
+    ("C7",  11.5, "gp",  18.5,      "xp",   8.2),
+    ("C8",  76.0, "gm",  72.0,      "xm",   74.0),
+]
+
+for name, x, plate, plate_x, bottom, bottom_x in LEADS:
+    _, width, length, _, _ = SIZES[name]
+    cell = pcell("cmim", w=um(width), l=um(length))
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, LEAD_Y)))
+    metal_top = LEAD_Y + length + 0.6
+    middle = x + width / 2
+
+    box("tm1", middle - 1.0, LEAD_Y + length - 1.4, middle + 1.0, metal_top + 3.1, plate)
+    box("tm1", min(middle, plate_x) - 1.0, metal_top + 1.0, max(middle, plate_x) + 1.0, metal_top + 3.1, plate)
+    box("m5", plate_x - 0.6, metal_top + 1.0, plate_x + 0.6, metal_top + 3.0, plate)
+    square("topvia1", plate_x, metal_top + 2.4, 0.42, plate)
+    cut("via4", plate_x, metal_top + 1.4, plate)
+    square("m4", plate_x, metal_top + 1.4, 0.5, plate)
+    cap_ends.append((plate, plate_x, metal_top + 1.4))
+
+    edge = x - 0.6 if bottom_x < x else x + width + 0.6
+    box("m5", min(edge, bottom_x - 0.5), LEAD_Y + 0.2, max(edge, bottom_x + 0.5), LEAD_Y + 1.2, bottom)
+    cut("via4", bottom_x, LEAD_Y + 0.7, bottom)
+    square("m4", bottom_x, LEAD_Y + 0.7, 0.5, bottom)
+    cap_ends.append((bottom, bottom_x, LEAD_Y + 0.7))
+
 # ------------------------------------------------------------------------------
 # Wells and ties
 # ------------------------------------------------------------------------------
@@ -537,6 +571,9 @@ TRUNKS = {
     "gm":  72.0, "xm":  74.0,
 }
 WIDE = {"vss": POWER, "vdd": POWER}
+
+# shortest track, for the Metal3 area rule (M3.d, 0.144 um2)
+SHORT_TRACK = 0.5
 TIE_TRUNK = {"R1": "vdd", "R3": "vss", "R4": "vss", "R5": "vss", "R6": "vss"}
 
 reach = {net: [] for net in TRUNKS}
@@ -547,7 +584,10 @@ for channel, tracks in TRACKS.items():
             xs = xs + [TRUNKS[net]]
             reach[net].append(y)
             cut("via3", TRUNKS[net], y, net)
-        hwire("m3", y, min(xs), max(xs), net)
+        left, right = min(xs), max(xs)
+        if right - left < SHORT_TRACK:
+            right = left + SHORT_TRACK
+        hwire("m3", y, left, right, net)
 
 for name, net in TIE_TRUNK.items():
     y = ties[name].center().y
