@@ -4,6 +4,7 @@
 
 import csv
 import json
+import re
 import sys
 import tomllib
 from datetime import datetime, timezone
@@ -19,6 +20,22 @@ VIEWS = {
     "lazslew_core": "extracted core, kit diode for nbias",
 }
 MODEL_ROWS = {"model_agreement": "model against extracted core, schematic bias"}
+
+# figures that benches print without a row, in the release run of lazslew.toml
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+LOGS    = ("run.log", "post.log", "command.log")
+PRINTED = [
+    ("fvf",       "window_v",       "V",  "Follower drain-source voltage over saturation, in = 0.4 V"),
+    ("fvf",       "shunt_window_v", "V",  "Shunt drain-source voltage over saturation, in = 1.6 V"),
+    ("reference", "idd_ua",         "uA", "Supply at rest with ibias at 6 uA"),
+    ("overload",  "in_min_v",       "V",  "Input pin with the source at 0 V"),
+    ("overload",  "in_max_v",       "V",  "Input pin with the source at vdd"),
+    ("overload",  "kick_mv",        "mV", "Input kick on the return into the range"),
+    ("overload",  "idd_low_ua",     "uA", "Supply with the input at 0 V"),
+    ("overload",  "idd_high_ua",    "uA", "Supply with the input at vdd"),
+    ("pdown",     "entry_ns",       "ns", "pd rising to a supply under 1 uA"),
+]
+NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class TableError(RuntimeError):
@@ -62,6 +79,22 @@ def run_name(config):
     stamp = datetime.fromtimestamp(path.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     flag = " --release" if report.get("release") else ""
     return f"``signoff run signoff/{config}.toml{flag}``, {stamp}, verdict {report.get('verdict', 'unknown')}"
+
+
+def printed(text):
+    """{name: value} of the name = number lines of a bench log, the last one of each name."""
+    return {name: float(value) for name, value in re.findall(rf"(?m)^(\w+)\s*=\s*({NUMBER})\s*$", text)}
+
+
+def printed_figure(config, bench, corner, name):
+    folder = ROOT / "build" / "signoff" / config / "spec" / bench / corner
+    found = {}
+    for log in LOGS:
+        if (folder / log).is_file():
+            found.update(printed((folder / log).read_text()))
+    if name not in found:
+        raise TableError(f"{folder.relative_to(ROOT)} holds no figure {name}, run `signoff run signoff/{config}.toml` first")
+    return found[name]
 
 
 # ------------------------------------------------------------------------------
@@ -137,6 +170,21 @@ def document():
                 f"     - {view}",
             ]
         lines.append("")
+
+    lines += [
+        "Figures printed without a row, from the same run of lazslew.toml:",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "   :widths: 40 8 " + " ".join("13" for _ in CORNERS),
+        "",
+        "   * - Figure",
+        "     - Unit",
+    ] + [f"     - {corner}" for corner in CORNERS]
+    for bench, name, unit, label in PRINTED:
+        lines += [f"   * - {label} ({bench}.{name})", f"     - {unit}"]
+        lines += [f"     - {printed_figure('lazslew', bench, corner, name):.4g}" for corner in CORNERS]
+    lines.append("")
     return "\n".join(lines)
 
 

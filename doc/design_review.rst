@@ -243,3 +243,99 @@ release, on the extracted core.
        draws from vdd without bias in power-down.
      - ``signoff run signoff/lazslew_core.toml`` (DRC clean, LVS match, SIGNOFF PASS), every row
        of the release run on the new extraction, and power_down_current.
+
+Review of the fourth release and of the later plan
+--------------------------------------------------
+
+The built fourth release was read as a designer would, with short runs at one corner on scratch
+copies of the extracted core (R19 to R22). The plan for the repairs, the whole cell drawn and the
+low-power mode was then given, with the specification and the rest of the plan, to one reviewer
+who had no part in it and worked by reading (R23 to R27). All findings were adopted. "Release
+run" is ``signoff run signoff/lazslew.toml`` of the fifth release, on the extracted core with
+lazslew_bias from its schematic. R23 to R26 concern the low-power mode and the drawn bias block,
+which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The fvf bench opened the loops only at balance and at 10 mV, where both G clamps conduct.
+       With 0.3 V of differential input the clamp of the winning G lets go, the loop gain is 40 to
+       47 dB and the margin is 10.8 deg at ff_cold on the extracted core (inp 0.7 V, inm 0.4 V).
+       A full-range step overshoots by 13.6 % on the closed switch and 14.8 % on the open one.
+     - major
+     - The fvf bench takes the least margin of fifteen states (0, plus and minus 0.1 V and 0.3 V
+       at in = 0.4, 1.0 and 1.6 V). The fold devices are 0.5u long, a 10 fF capacitor leads each
+       fold from X to G, and the cross-coupled sink caps pull near 15 uA (failures 28 and 29,
+       doc/attempts.rst section 5).
+     - fvf_stability in the release run, least 52.0 deg at ff_cold. full_step_overshoot, 7.9 %
+       at worst (ff_cold). open_step_overshoot is missed (17.1 % at ff_cold) and stands as out
+       of reach with the records of doc/attempts.rst section 6, because its cause is the takeover
+       of the idle FVF and not the FVF margin (failure 31).
+   * - R20
+     - A multiplexer channel at 0 V or vdd pushes the input pin beyond the rails through the
+       source, the return from vdd kicks the input node by up to 0.53 V, and the supply rises to
+       124 uA while the input sits at 0 V. No row holds the recovery.
+     - moderate
+     - The overload bench holds the input at 0 V and at vdd for 2 us each and returns it to the
+       other end of the range, and prints the kick, the input extremes and the supply at either
+       rail. The datasheet states this behaviour in its operating conditions.
+     - overload_recovery, 156.9 ns at worst (ss_hot) against 500 ns, and the overload cases of
+       tests/test_post.py.
+   * - R21
+     - The extracted netlist holds no capacitance of the nwell on S (442 um2, 122 um of edge),
+       because the kit's Magic extraction does not extract it.
+     - minor
+     - A pending row whose reason starts with 'tool:', and ``make wellcap``, which adds the kit's
+       nwell junction (ddnwpsub) on S in a scratch copy of the extracted core.
+     - doc/well_cap.rst (fvf, settle and acquire at ff_cold and ss_hot, with and without the
+       well), quoted in the datasheet.
+   * - R22
+     - R1 and R2 alternate without a common centroid, and the matched NMOS rows end without
+       dummies.
+     - minor
+     - R1 and R2 are drawn as ABBA segments on one centroid, and a vss dummy ends each of the rows
+       of M9 and M12, of their cascodes and of M10 and M11.
+     - offset in the release run, 1.51 mV sigma over 30 samples on the extracted core (2.01 mV in
+       the fourth release), and DRC and LVS in ``signoff run signoff/lazslew_core.toml``.
+   * - R23
+     - In a low-power mode that halves every bias current, gm1 gm9 R falls to about 0.36, so
+       settling at ss_hot comes near 500 ns and THD near -70 dBc, and the FVF repair may cost no
+       settling time.
+     - blocker
+     - The second diode keeps about 0.6 of every current. The FVF repair took the route that
+       costs least settling (4.3 ns at ss_hot, doc/attempts.rst section 5, attempt 7) instead of
+       a larger C5 and C6.
+     - Not built yet. The low-power release covers it with the rows of its Table 7.
+   * - R24
+     - Once lazslew_bias is drawn, a fault that edits only its schematic no longer reaches the
+       simulation, so narrow_sink_diode.patch would stop failing.
+     - major
+     - A fault on a drawn block edits its schematic and its layout script alike, with
+       build = "make layout".
+     - Not built yet. lazslew_bias is still a schematic, so narrow_sink_diode.patch is caught by
+       supply_current in the release run. The release that draws the bias block covers it.
+   * - R25
+     - A change of mode moves the offset by about 0.56 mV sigma, which the mode-change row does
+       not see.
+     - moderate
+     - The offset bench runs with lp high on the same seeds and prints the shift.
+     - Not built yet. The low-power release covers it.
+   * - R26
+     - No row checks that the second diode carries its share in low-power mode.
+     - minor
+     - A second row of the bias block's configuration with lp high.
+     - Not built yet. The low-power release covers it.
+   * - R27
+     - One bench cannot print the larger of the closed-switch and open-switch overshoot, since
+       benches share no results.
+     - minor
+     - Two figures, settle.overshoot_pct and acquire.open_overshoot_pct, each with its row.
+     - full_step_overshoot and open_step_overshoot in the release run, and the overshoot cases of
+       tests/test_post.py.

@@ -19,6 +19,7 @@ SCRATCH   = Path("build/well_cap")
 DOC       = ROOT / "doc" / "well_cap.rst"
 
 NWELL    = (31, 0)
+JUNCTION_MODEL = "doutcaparea_mod"    # area and edge capacitance of ddnwpsub
 S_NET    = "xwta_s"
 BENCHES  = ["fvf", "settle", "acquire"]
 CORNERS  = ["ff_cold", "ss_hot"]
@@ -52,13 +53,36 @@ def s_well(path):
     return well.area() * layout.dbu ** 2, well.perimeter() * layout.dbu
 
 
-def diode_size(area, perimeter):
-    """w and l of a rectangle with the well's area and perimeter, as the kit's ddnwpsub takes them."""
-    half = perimeter / 2
-    root = half * half - 4 * area
-    if root < 0:
-        sys.exit(f"no rectangle has {area:.1f} um2 inside {perimeter:.1f} um")
-    return (half + math.sqrt(root)) / 2, (half - math.sqrt(root)) / 2
+def junction_card(path, model=JUNCTION_MODEL):
+    """The kit's nwell to substrate capacitance model as a card of its own, at a well with no spacing (xds = 0).
+
+    The kit keeps the model inside its ddnwpsub subcircuit, which a cell netlist cannot place, so its
+    parameters are read from the library and evaluated here.
+    """
+    if not path.is_file():
+        sys.exit(f"{path} is missing; PDK_ROOT must hold the ihp-sg13g2 kit")
+    text = path.read_text()
+    match = re.search(rf"(?ims)^\.model\s+{model}\s+d\b(.*?)(?=^\s*\.|\Z)", text)
+    if not match:
+        sys.exit(f"{path.name} has no model {model}")
+    values = {}
+    for key, value in re.findall(r"(\w+)\s*=\s*('[^']*'|\S+)", match[1]):
+        expression = value.strip("'").replace("**", "^").replace("^", "**")
+        try:
+            values[key.lower()] = float(eval(expression, {"__builtins__": {}}, {"xds": 0.0, "sqrt": math.sqrt}))
+        except (SyntaxError, NameError, TypeError, ZeroDivisionError):
+            sys.exit(f"can't read {key} = {value} of {model} in {path.name}")
+    missing = [key for key in ("cj", "mj", "vj", "cjsw", "mjsw", "php") if key not in values]
+    if missing:
+        sys.exit(f"{model} in {path.name} lacks {' '.join(missing)}")
+    card = " ".join(f"{key}={values[key]:.6g}" for key in ("cj", "mj", "vj", "cjsw", "mjsw", "php"))
+    return f".model nwell_junction d is=1e-25 {card}"
+
+
+def junction_zero_bias(card, area, perimeter):
+    """Capacitance of the card at zero bias in fF, for the report."""
+    values = dict((key, float(value)) for key, value in re.findall(rf"(\w+)=({NUMBER})", card))
+    return (values["cj"] * area + values["cjsw"] * perimeter) * 1e15
 
 
 # ------------------------------------------------------------------------------
@@ -97,7 +121,8 @@ def run(name, config):
             figures[(bench, corner, key)] = float(value)
     missing = [(bench, corner, key) for bench, key, _ in FIGURES for corner in CORNERS
                if (bench, corner, key) not in figures]
-    if done.returncode != 0 or missing:
+    # a row may miss, which sets the exit code, but no run may fail to give its figures
+    if missing or re.search(r"(?mi)^\s*error\b", done.stdout + done.stderr) or "Not a sign-off" not in done.stdout:
         sys.exit(f"signoff sim of {name} failed or printed no {missing[:1]}, see {SCRATCH / (name + '.log')}")
     return figures
 
@@ -110,8 +135,10 @@ def main():
     os.chdir(ROOT)
     SCRATCH.mkdir(parents=True, exist_ok=True)
     area, perimeter = s_well(GDS)
-    width, length = diode_size(area, perimeter)
-    diode = f"XNWELL {S_NET} vss ddnwpsub w={width:.3f}u l={length:.3f}u\n"
+    card = junction_card(Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+                         / "models" / "diodes.lib")
+    zero_bias = junction_zero_bias(card, area, perimeter)
+    diode = f"{card}\nDNWELL vss {S_NET} nwell_junction area={area:.2f} pj={perimeter:.2f}\n"
 
     plain = run("plain", scratch("plain", ""))
     well = run("well", scratch("well", diode))
@@ -127,8 +154,9 @@ Well capacitance of S
 
 The extracted netlist holds no capacitance of the input-stage nwell, which is the node S. The
 well measures {area:.1f} um2 with {perimeter:.1f} um of edge in build/gds/lazslew_core.gds. The
-run adds the kit's nwell to substrate junction (ddnwpsub, w = {width:.3f} um and l = {length:.3f} um)
-from S to vss in a scratch copy of the extracted core, and runs the benches on both copies.
+run adds a junction diode from vss to S with the area and edge capacitance of the kit's nwell to
+substrate junction (the {JUNCTION_MODEL} card of ddnwpsub, read from the kit at run time, {zero_bias:.1f} fF
+at zero bias) in a scratch copy of the extracted core, and runs the benches on both copies.
 Both columns are extracted, with lazslew_bias from its schematic.
 
 {rule}

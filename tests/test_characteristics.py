@@ -44,3 +44,22 @@ def test_missing_run_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(characteristics, "ROOT", tmp_path)
     with pytest.raises(characteristics.TableError, match="is missing"):
         characteristics.values("lazslew")
+
+
+def test_printed_figures_of_a_deck_and_a_post_script():
+    text = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+            "idd_run             =  -6.798348e-05\n"
+            "entry_ns = 51.37\n"
+            "fvf: follower drain-source voltage over saturation at in = 0.4 V: 0.115 V\n"
+            "entry_ns = 52.5\n")
+    assert characteristics.printed(text) == {"idd_run": -6.798348e-05, "entry_ns": 52.5}
+
+
+def test_printed_figure_missing_fails(tmp_path, monkeypatch):
+    folder = tmp_path / "build" / "signoff" / "lazslew" / "spec" / "pdown" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("idd_ua = 0.0035\nentry_ns = n/a\n")
+    monkeypatch.setattr(characteristics, "ROOT", tmp_path)
+    assert characteristics.printed_figure("lazslew", "pdown", "tt", "idd_ua") == pytest.approx(0.0035)
+    with pytest.raises(characteristics.TableError, match="no figure entry_ns"):
+        characteristics.printed_figure("lazslew", "pdown", "tt", "entry_ns")
