@@ -12,7 +12,9 @@ the ADC through a transmission-gate switch. A full-range step settles to half an
 class AB input stage. Two flipped voltage followers (FVF) hold the common source S of the PMOS input
 pair at the larger input plus a fixed shift, so the device with the lower gate takes the whole step
 current. Each FVF is folded through an NMOS diode and a mirror pair, which keeps the followers
-saturated over the input range on a 3.0 V supply. Two rppd resistors between the load nodes give
+saturated over the input range on a 3.0 V supply. A 10 fF capacitor from each fold's input X to
+its shunt gate G leads the fold at high frequency, so each FVF loop stays stable in the class AB
+state, where the clamp of the winning G lets go and the loop gain rises to about 45 dB. Two rppd resistors between the load nodes give
 local common-mode feedback, so a differential load current is multiplied into the output mirrors.
 The output mirrors carry a cascode whose gate rises with the branch current, and Cc of 3.8 pF at the
 output sets the dominant pole. The bias comes from a 5 uA reference. The buffer has no self-biased
@@ -112,6 +114,20 @@ Every figure of section 4 holds under the conditions below.
      -
      - 300
 
+A multiplexer channel may hold the input at 0 V or at vdd before a conversion. Nothing latches,
+and the return into the range is held by the overload_recovery row. While the input sits at a
+rail, the input pair pushes the pin beyond that rail through the source resistance, and with the
+input at 0 V the supply current rises above its figure at rest (at some corners above 90 uA).
+With the input at vdd the supply falls to about 11 uA, because the shunts and the pair are cut
+off. On the return into the range the input node is kicked beyond the new source level by more
+than the input_kick row allows inside the range. The pin levels, the supply at either rail and
+the kick at each corner are given in the per-corner table of section 4.
+
+The 5 uA reference must be within 20 % of its value. With 4 uA the settling stays within the
+settling_reference_low row, and with 6 uA the supply at rest rises as given in the per-corner
+table of section 4. Ripple on vdd reaches the capacitor attenuated as the rows psrr_10khz and
+psrr_1mhz give, with the ripple on the buffer's supply alone.
+
 Four corners are judged, each with the kit's corner libraries. tt is typical at 3.3 V and 27 C.
 ss_cold is slow at 3.0 V and -40 C with rppd and cap_cmim at wcs. ss_hot is slow at 3.0 V and 85 C
 with rppd at bcs and cap_cmim at wcs. ff_cold is fast at 3.6 V and -40 C with rppd at wcs and
@@ -129,7 +145,7 @@ one cell of the configuration is still a schematic. Rows marked stretch gate not
 .. include:: characteristics.rst
 
 The input offset row is judged on the extracted core with 30 fixed-seed mismatch samples at tt.
-On the schematic the same run gives a sigma of 2.86 mV
+On the schematic the same run gives a sigma of 2.84 mV
 (``signoff sim signoff/lazslew.toml offset --corner tt --schematic``), also within 4 mV. The kit
 draws its w and l mismatch terms once for each instance, and the extraction writes every finger
 as an instance of its own, so these terms average out on the extracted core and not on the
@@ -138,6 +154,21 @@ schematic.
 The slew rate misses its limit of 60 V/us at ss_hot on the falling edge. Near the end of that edge
 M12 and M12C are both in triode with the output below 0.7 V. The ten attempts on it are recorded in
 doc/attempts.rst, section 1, and the row stands in signoff/pending.
+
+The fvf bench opens both FVF loops with a probe at S in fifteen states: balanced, and with 0.1 V
+and 0.3 V of differential input either way, at in = 0.4, 1.0 and 1.6 V, with the pair kept inside
+the input range. The least margin is judged by fvf_stability. The same bench reads the follower's
+drain-source voltage over its saturation voltage at in = 0.4 V (fvf_window), which misses the
+plan's 0.25 V at every corner and stands as out of reach (doc/attempts.rst, section 7).
+
+The overshoot of the full-range steps is held to 10 % of the step with the switch closed
+(full_step_overshoot) and with the switch open (open_step_overshoot). With the switch open, Cc
+alone loads the output. The class AB current then carries the output about 0.25 V past its target
+at ff_cold, and the output holds there until the idle FVF takes S over and the sink current
+starts. open_step_overshoot is missed at every corner and stands as out of reach
+(doc/attempts.rst, section 6, and doc/failures.rst, failure 31). In the SAR sequence this
+overshoot happens while the switch is open, and acquisition after the switch closes stays within
+its row.
 
 The settling of a full step on the capacitor at ss_hot, its slowest corner, is shown below
 (``signoff sim signoff/lazslew.toml settle --corner ss_hot --samples 0``, extracted core).
@@ -168,65 +199,20 @@ The acquisition of a SAR cycle at tt is shown below (``signoff sim signoff/lazsl
 -------------------------------------
 
 The supply current at rest and the charge drawn from vdd above rest for a full-range step are given
-in the table below. Both come from the settle bench (``--charge`` of its post script, reading
-i(vdd) over each 1 us window), in the run of section 4, extracted core. The reference current is
-not counted. The charge is that of the larger of the two edges. The 4 pF load and the output capacitance alone
-take about 9.5 pC for 1.2 V at tt, and the rest is the class AB current of the input stage and the
-folds.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 18 18 18 18
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-   * - Supply current at rest (uA)
-     - 70.0
-     - 62.7
-     - 73.1
-     - 64.5
-   * - Charge per full-range step above rest (pC)
-     - 31.0
-     - 33.6
-     - 32.9
-     - 30.5
-   * - Settling to 0.18 mV (ns)
-     - 133.4
-     - 123.6
-     - 180.5
-     - 117.8
+in the per-corner table of section 4. Both come from the settle bench (``--charge`` of its post
+script, reading i(vdd) over each 1 us window), in the run of section 4, extracted core. The
+reference current is not counted. The charge is that of the larger of the two edges. The 4 pF load
+and the output capacitance alone take about 9.5 pC for 1.2 V at tt, and the rest is the class AB
+current of the input stage and the folds.
 
 6. Input kickback
 -----------------
 
 The input node moves away from the source level while the buffer slews, because the gates of the
-input pair are charged against S through the 10 kOhm source. The table below gives the largest
-excursion beyond the settled source level after an edge, including the switch closing onto the held
-charge, and the charge that it carries into the source, from the acquire bench in the run of
-section 4, extracted core.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 18 18 18 18
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-   * - Largest input excursion (mV)
-     - 157.7
-     - 173.4
-     - 135.1
-     - 194.8
-   * - Its charge into the source (pC)
-     - 0.043
-     - 0.177
-     - 0.041
-     - 0.184
+input pair are charged against S through the 10 kOhm source. The per-corner table of section 4
+gives the largest excursion beyond the settled source level after an edge, including the switch
+closing onto the held charge, and the charge that it carries into the source, from the acquire
+bench in the run of section 4, extracted core.
 
 7. Power-down
 -------------
@@ -241,70 +227,28 @@ a diode, and out is high impedance. vcl has its own pull-up because the clamps f
 otherwise conduct from the G pull-ups for milliseconds at the cold corners, while vcl rises through
 two diodes in subthreshold.
 
-The power-down figures are given in the table below, from the run of section 4 (``signoff run
-signoff/lazslew.toml --release``), extracted core. The supply current is read 10 us and 1 ms after
-pd rises from normal operation, with in at 0.4, 1.0 and 1.6 V and the switch opened 100 ns before,
-and the larger reading of the worst level is given. The output level is that of out 1 ms after
-entry, with the switch open. The wake-up bench starts from 1 ms of power-down with the switch
-closed onto 4 pF that holds the other end of the range (1.6 V for in = 0.4 and 1.0 V, 0.4 V for
-in = 1.6 V). It gives the time from pd falling until the capacitor stays within 0.59 mV of its own
-final value, read in the last 20 ns of a 10.5 us record, and the supply current 10 us after pd
-falls. The mode changes are pd asserted 15 ns into a rising and into a falling full step and held
-for 20 us, and a pd pulse of 100 ns at rest (in = 1.0 V) and 15 ns into a rising step.
+The power-down figures are given in the per-corner table of section 4, from its run, extracted
+core. The supply current is read 10 us and 1 ms after pd rises from normal operation, with in at
+0.4, 1.0 and 1.6 V and the switch opened 100 ns before, and the worst level is given. The output
+level is that of out 1 ms after entry, with the switch open. The entry time runs from pd crossing
+half its swing to the last time the supply falls under 1 uA. The wake-up bench starts from 1 ms of
+power-down with the switch closed onto 4 pF that holds the other end of the range (1.6 V for
+in = 0.4 and 1.0 V, 0.4 V for in = 1.6 V). It gives the time from pd falling until the capacitor
+stays within 0.59 mV of its own final value, read in the last 20 ns of a 10.5 us record, and the
+supply current 10 us after pd falls. The mode changes are pd asserted 15 ns into a rising and into
+a falling full step and held for 20 us, and a pd pulse of 100 ns at rest (in = 1.0 V) and 15 ns
+into a rising step.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 36 10 13 13 13 13
-
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-   * - Supply current in power-down (nA)
-     - 1000
-     - 3.5
-     - 2.7
-     - 4.7
-     - 2.6
-   * - out 1 ms after entry, in = 0.4, 1.0, 1.6 V (V)
-     -
-     - 0.363, 0.963, 1.563
-     - 0.375, 0.975, 1.575
-     - 0.367, 0.966, 1.565
-     - 0.381, 0.973, 1.571
-   * - Wake-up to 0.59 mV, worst level (ns)
-     - 1000
-     - 259.4
-     - 252.0
-     - 315.6
-     - 206.7
-   * - Supply current 10 us after wake-up (uA)
-     - 90
-     - 70.0
-     - 62.7
-     - 73.1
-     - 64.5
-   * - Wake-up after the mode changes, worst case (ns)
-     - 1000
-     - 249.0
-     - 247.6
-     - 305.4
-     - 205.3
-   * - Supply current 10 us after those wake-ups (uA)
-     - 90
-     - 70.0
-     - 62.7
-     - 73.1
-     - 64.5
-
-The current in power-down is leakage. It is largest 10 us after entry and falls to 35 to 191 pA
-at 1 ms. The current 10 us after wake-up equals the supply current at rest of section 5 at every
-corner, so the buffer returns to its normal operating point and not to the second stable state of
+The current in power-down is leakage, largest 10 us after entry. The current 10 us after wake-up
+equals the supply current at rest of section 5 at every corner, so the buffer returns to its normal operating point and not to the second stable state of
 the folds (both shunts on, milliamps of supply). The latch_release row starts the buffer from that
 state, by a nodeset for the operating point and by an initial condition for a 20 us transient, and
-the supply returns to 61.8 to 71.8 uA at the four corners. The wake-up at ss_hot, the slowest
+the supply returns to its figure at rest at the four corners.
+
+At reset the MCU raises vdd with pd high, switches the reference on 10 us after vdd, and lowers pd
+10 us after that. The sequence bench runs this order from 0 V on every node, and the supply 10 us
+after pd falls is held by the reset_sequence row. The buffer then sits at its normal operating
+point, as the output level in the per-corner table shows. The wake-up at ss_hot, the slowest
 corner, is shown below (``signoff sim signoff/lazslew.toml wake --corner ss_hot``, extracted core,
 doc/plots.py). The output holds for about 150 ns while the bias line, the gates and the clamp
 level come up, then slews across the range in about 30 ns.
@@ -324,10 +268,13 @@ settle_skew, thd and noise at each of them on the extracted core, and the poweru
 benches at the sf and fs crossings, where the cross-coupled NMOS sinks and the PMOS push mirrors of
 the folds are furthest apart in strength. It writes every figure with its run into
 doc/crossings.rst. In the run of this release (60 runs in 4.9 minutes) every judged figure holds
-its limit at every crossing. The closest is the output noise at ff, 3.0 V, 85 C, 78.9 uVrms
-against 80 uVrms, which the project row noise_hot_low holds at every corner of the lock. No sf or
-fs crossing latches: after power-up, after wake-up and from the latched state the supply current is 62.0 to
-74.9 uA, and the wake-up takes 223.7 to 279.7 ns.
+its limit at every crossing, except fvf_window, which misses at the corners of the lock too. The
+FVF margin is least at ff, 3.0 V, 85 C (49.6 deg), and the follower window is least at sf, 85 C,
+where the follower sits 26 mV inside triode at in = 0.4 V and the FVF still holds 51.2 deg. No sf
+or fs crossing latches: after power-up, after wake-up and from the latched state the supply
+current is 65.9 to 74.8 uA, and the wake-up takes 217.7 to 296.5 ns. The output noise at ff, 3.0 V,
+85 C is 76.2 uVrms against 80 uVrms, which the project row noise_hot_low holds at every corner of
+the lock.
 
 9. Mismatch
 -----------
@@ -554,7 +501,9 @@ share one centroid, and every NMOS row has its substrate ties. The rows of M9 an
 M12C, and M10 and M11 end in NMOS dummies of their neighbour's finger size, with gate, source and
 drain on vss. The power-down inverter and the pull-ups sit at the ends of the PMOS row
 (MI1 and M43 on the left, M44, M45 and M37 on the right) and MI2 at the left end of the folds row,
-so no device of the matched arrays moved when they were added. M37 takes d to a track above the row,
+so no device of the matched arrays moved when they were added. The lead capacitors C7 and C8
+(10 fF each) sit on TopMetal1 and Metal5 between the vertical trunks of their X node and their G,
+so that neither net gains a wire to reach them. M37 takes d to a track above the row,
 so that d does not run beside fm and gm. The ports (pd included) and the nets s, a, b, c, d, gp,
 gm, fp, fm, xp, xm, n9, n12, ncas and pdb are labelled on metal. ``signoff run signoff/lazslew_core.toml`` runs the kit's DRC (no violation) and
 LVS (match), extracts the core, and holds the open-switch phase margin of the core alone, with
@@ -565,9 +514,17 @@ layout`` and is not kept in the repository. The drawn core is shown below
 .. image:: layout.png
    :alt: Layout of lazslew_core
 
-The extracted wiring of the budgeted nets exceeds the plan's budget on every net (s 45.7 fF
-against 30, a and b about 33 fF against 10, d 64.2 fF against 10, out 41.7 fF against 20, gp and gm
-21.4 and 22.1 fF against 5), from ``make wiring``. Every row above is judged with this wiring.
+The extracted wiring of the budgeted nets exceeds the plan's budget on every net (s 45.8 fF
+against 30, a and b 33.0 and 32.2 fF against 10, d 63.7 fF against 10, out 41.6 fF against 20, gp
+and gm 23.2 and 23.9 fF against 5), from ``make wiring`` on the core of this release. Every row
+above is judged with this wiring. The capacitors C7 and C8 are not counted in it.
+
+The kit's extraction gives no capacitance to the nwell of the input stage, which is the node S.
+``make wellcap`` adds it in a scratch copy of the extracted core and runs the benches that the FVF
+loop and the steps depend on, with the result below. The item stands in signoff/pending with a
+reason that starts with 'tool:'.
+
+.. include:: well_cap.rst
 
 13. Planted faults
 ------------------
@@ -615,10 +572,10 @@ The following is not checked, for the reasons given.
   the kit's deck, which holds exactly those rules, and the project writes no check of what signoff
   checks. The item stands in signoff/pending as kit_rules.
 - lazslew_bias is not drawn. It is simulated from its schematic with estimated wire loads.
-- The plan's window of 0.25 V between the FVF follower's drain-source voltage and its saturation
-  voltage at in = 0.4 V is not reached. At ss_hot the follower has 0.047 V over its saturation
-  voltage, from a hand run of the operating point on the extracted core of the third release,
-  which has the same input stage. The item stands in signoff/pending as fvf_window.
+- The extracted netlist carries no capacitance of the nwell on S. Its effect is estimated by
+  ``make wellcap`` (section 12), outside CI.
+- The open-switch full-step overshoot and the follower window miss their project rows and stand
+  as out of reach (section 4).
 - The power-down current is not read at the crossings, and the mode changes of pd are run at the
   four corners of the lock only.
 - Noise in transient is not simulated. Every noise figure, and the noise part of the SNDR, is an
@@ -626,5 +583,5 @@ The following is not checked, for the reasons given.
 - Mismatch is run at tt only, with 30 samples.
 - The tolerance record doc/tolerance.rst is from the schematic of the first release and was not
   repeated on this circuit.
-- Supply rejection, ESD, latch-up beyond the kit's LU.b rule, ageing and the package are not
-  simulated.
+- Supply rejection is simulated with the ripple on the buffer's supply alone and the switch
+  closed. ESD, latch-up beyond the kit's LU.b rule, ageing and the package are not simulated.

@@ -63,3 +63,26 @@ def test_printed_figure_missing_fails(tmp_path, monkeypatch):
     assert characteristics.printed_figure("lazslew", "pdown", "tt", "idd_ua") == pytest.approx(0.0035)
     with pytest.raises(characteristics.TableError, match="no figure entry_ns"):
         characteristics.printed_figure("lazslew", "pdown", "tt", "entry_ns")
+
+
+@pytest.mark.parametrize("measured, corner, text", [
+    ([("tt", 110.4), ("ss_hot", 139.1)], "ss_hot", "139.1"),
+    ([("tt sample 1", 105.5), ("tt sample 2", 161.0), ("tt sample 3", 104.1)], "tt", "104.1 to 161"),
+    ([("tt, sigma of 30 samples", 1.51)], "tt", "1.51"),
+    ([("ff_cold temp=85 vdd=3.0", 76.2)], "ff_cold", "76.2"),
+    ([("tt", 68.96)], "ss_cold", ""),
+])
+def test_corner_cell(measured, corner, text):
+    assert characteristics.corner_cell(measured, corner) == text
+
+
+def test_readme_results_replaced_between_the_markers():
+    text = f"# lazslew\n\n{characteristics.BEGIN}\nold table\n{characteristics.END}\n\n## 3. Use\n"
+    new = characteristics.updated_readme(text, "new table")
+    assert "old table" not in new and "new table" in new and new.endswith("## 3. Use\n")
+
+
+@pytest.mark.parametrize("text", ["no markers at all\n", f"{characteristics.END}\n{characteristics.BEGIN}\n"])
+def test_readme_without_its_markers_fails(text):
+    with pytest.raises(characteristics.TableError, match="markers"):
+        characteristics.updated_readme(text, "table")
