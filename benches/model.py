@@ -249,10 +249,10 @@ def fit(folder, includes):
     ro, cout = model_fit.fit_output(*complex_column(folder / "admittance.txt", "y_real", "y_imag"))
     step = read_waveform(folder / "drive_step.txt", ["isource", "v(inp)", "v(source)"])
     vd = step["v(inp)"] - model_fit.MID_LEVEL
-    sr_src, sr_snk, tau_off, drive_error = model_fit.fit_drive(step["time"], vd, step["isource"],
-                                                               gm, source, sink, fp2, fp3)
+    sr_src, sr_snk, tau_off, i3, drive_error = model_fit.fit_drive(step["time"], vd, step["isource"],
+                                                                   gm, source, sink, fp2, fp3)
     steps, _, drive = model_fit.drive_response(step["time"], vd, gm, source, sink, fp2, fp3,
-                                               sr_src, sr_snk, tau_off)
+                                               sr_src, sr_snk, tau_off, i3)
     cin, cgs = model_fit.fit_input(steps, np.interp(steps, step["time"], step["v(inp)"]),
                                    np.interp(steps, step["time"], step["v(source)"]),
                                    model_fit.MID_LEVEL, drive)
@@ -275,7 +275,7 @@ def fit(folder, includes):
         lim_src_1=source_level[0], lim_src_2=source_level[1],
         lim_snk_1=sink_level[0], lim_snk_2=sink_level[1],
         sr_src=sr_src, sr_snk=sr_snk, tau_off=tau_off, cin=cin, cgs=cgs,
-        fp2=fp2, fp3=fp3, ro=ro, cout=cout,
+        fp2=fp2, fp3=fp3, i3=i3, ro=ro, cout=cout,
         iq=at_rest, kdd_src=per_sourced, kdd_snk=per_sunk)
     return parameters, class_ab_error, drive_error
 
@@ -318,7 +318,8 @@ def main():
           f"(relative to the current plus {model_fit.CURRENT_FLOOR * 1e6:g} uA), "
           f"drive step within {drive_error * 1e6:.1f} uA rms")
     for name, value, scale in (("gm_us", parameters.gm, 1e6), ("fp2_mhz", parameters.fp2, 1e-6),
-                               ("fp3_mhz", parameters.fp3, 1e-6), ("ro_mohm", parameters.ro, 1e-6),
+                               ("fp3_mhz", parameters.fp3, 1e-6), ("i3_ua", parameters.i3, 1e6),
+                               ("ro_mohm", parameters.ro, 1e-6),
                                ("cout_pf", parameters.cout, 1e12), ("imax_src_ua", parameters.imax_src, 1e6),
                                ("imax_snk_ua", parameters.imax_snk, 1e6), ("sr_src_vus", parameters.sr_src, 1e-6),
                                ("sr_snk_vus", parameters.sr_snk, 1e-6), ("tau_off_ns", parameters.tau_off, 1e9),

@@ -63,6 +63,7 @@ class Parameters:
     cgs:       float
     fp2:       float
     fp3:       float
+    i3:        float
     ro:        float
     cout:      float
     iq:        float
@@ -160,7 +161,7 @@ def level_coefficients(levels, limits, mid=MID_LEVEL):
 
 
 # ------------------------------------------------------------------------------
-# Drive: second pole, slew limit and fall-back, as in the Verilog-A model
+# Drive: second pole, slew limit and fall-back, third pole, as in the Verilog-A model
 # ------------------------------------------------------------------------------
 
 def output_current(drive, gm, source, sink):
@@ -168,12 +169,11 @@ def output_current(drive, gm, source, sink):
     return np.where(drive >= 0, class_ab(magnitude, gm, source), -class_ab(magnitude, gm, sink))
 
 
-def drive_response(time, vd, gm, source, sink, fp2, fp3, sr_src, sr_snk, tau_off, grid=STEP_GRID):
+def drive_response(time, vd, gm, source, sink, fp2, fp3, sr_src, sr_snk, tau_off, i3, grid=STEP_GRID):
     """Output current against time for an input vd(time), out held, on a uniform grid."""
     steps = np.arange(time[0], time[-1], grid)
     inputs = np.interp(steps, time, vd)
     tau2, tau3 = 1 / (2 * np.pi * fp2), 1 / (2 * np.pi * fp3)
-    follow = 1 - math.exp(-grid / tau3)
     knee_squared = source.knee * sink.knee
 
     drive, current, out, drives = 0.0, 0.0, np.empty_like(steps), np.empty_like(steps)
@@ -186,26 +186,30 @@ def drive_response(time, vd, gm, source, sink, fp2, fp3, sr_src, sr_snk, tau_off
         drive += grid * slope
         side = source if drive >= 0 else sink
         target = math.copysign(class_ab(abs(drive), gm, side), drive)
-        current += follow * (target - current)
+        speed = math.sqrt(1 + abs(current) / i3)
+        current += (1 - math.exp(-grid * speed / tau3)) * (target - current)
         out[index] = current
         drives[index] = drive
     return steps, out, drives
 
 
 def fit_drive(time, vd, current, gm, source, sink, fp2, fp3):
-    """(sr_src, sr_snk, tau_off) from the output current of a large input step with out held."""
+    """(sr_src, sr_snk, tau_off, i3, rms error) from the output current of large input steps with out held."""
     time, current = check_sweep("drive step", time, current)
+    if np.dot(vd, current) <= 0:
+        raise FitError("drive step: the output current runs against the input, the sign is swapped")
     measured = np.interp(np.arange(time[0], time[-1], STEP_GRID), time, current)
 
     def residual(values):
         _, model, _ = drive_response(time, vd, gm, source, sink, fp2, fp3,
-                                     values[0] * 1e6, values[1] * 1e6, values[2] * 1e-9)
+                                     values[0] * 1e6, values[1] * 1e6, values[2] * 1e-9, values[3] * 1e-6)
         return (model - measured) * 1e6
 
-    result = least_squares(residual, [10, 10, 2], bounds=([0.3, 0.3, 0.3], [3000, 3000, 200]), diff_step=0.02)
-    sr_src, sr_snk, tau_off = result.x
+    result = least_squares(residual, [10, 10, 2, 100], bounds=([0.3, 0.3, 0.3, 1], [3000, 3000, 200, 1e5]),
+                           diff_step=0.02)
+    sr_src, sr_snk, tau_off, i3 = result.x
     rms = float(np.sqrt(np.mean(residual(result.x) ** 2)) * 1e-6)
-    return sr_src * 1e6, sr_snk * 1e6, tau_off * 1e-9, rms
+    return sr_src * 1e6, sr_snk * 1e6, tau_off * 1e-9, i3 * 1e-6, rms
 
 
 def smooth_min(a, b, corner=1e-3):

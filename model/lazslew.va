@@ -38,7 +38,8 @@ module lazslew_ota(vdd, vss, inp, inm, out);
 
     // poles of the transconductance, the second one slew-limited inside
     parameter real fp2       = 30e6     from (0:inf)  ;
-    parameter real fp3       = 1e9      from (0:inf)  ;
+    parameter real fp3       = 1e9      from (0:inf)  ; // at balance
+    parameter real i3        = 1e3      from (0:inf)  ; // A of output current that raises fp3 by sqrt(2)
     parameter real sr_src    = 1e7      from (0:inf)  ; // V/s, drive rising towards sourcing
     parameter real sr_snk    = 1e7      from (0:inf)  ; // V/s, drive rising towards sinking
     parameter real tau_off   = 1e-9     from (0:inf)  ; // s, drive falling back from a large swing
@@ -58,7 +59,7 @@ module lazslew_ota(vdd, vss, inp, inm, out);
 
     real level, vd, x, error, rate_on, growing, tau2, tau_back;
     real level_m, gm_level, limit_src, limit_snk, u, boost, ilin, itrans;
-    real lower, source_node, isrc, isnk, rscale;
+    real lower, source_node, isrc, isnk, rscale, speed;
 
     analog begin
         rscale = 1e3;
@@ -100,8 +101,10 @@ module lazslew_ota(vdd, vss, inp, inm, out);
             itrans = -ilin / pow(1.0 + pow(ilin / limit_snk, nl_snk), 1.0 / nl_snk);
         end
 
-        // third pole, node voltage in units of mA
-        I(pole_3) <+ V(pole_3) - rscale * itrans;
+        // Third pole, node voltage in units of mA. It quickens with the output current,
+        // as the gm of a diode-connected mirror does, so a large swing falls back fast.
+        speed = sqrt(1.0 + sqrt(V(pole_3) * V(pole_3) + 1e-12) / (rscale * i3));
+        I(pole_3) <+ (V(pole_3) - rscale * itrans) * speed;
         I(pole_3) <+ ddt(V(pole_3)) / (`M_TWO_PI * fp3);
 
         // input charge

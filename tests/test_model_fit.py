@@ -128,21 +128,47 @@ def test_supply_per_sourced_and_sunk_ampere():
 # Drive
 # ------------------------------------------------------------------------------
 
-def test_drive_fit_recovers_slew_and_fall_back():
+def drive_steps():
     time = np.arange(0, 400e-9, 0.1e-9)
     vd = np.where((time > 20e-9) & (time < 150e-9), 0.6, np.where(time > 250e-9, -0.6, 0.0))
-    _, current, _ = model_fit.drive_response(time, vd, GM, SOURCE, SINK, 40e6, 400e6, 9e6, 7e6, 1.2e-9)
-    sr_src, sr_snk, tau_off, rms = model_fit.fit_drive(time, vd, np.interp(time, time[:current.size], current),
-                                                       GM, SOURCE, SINK, 40e6, 400e6)
+    return time, vd
+
+
+@pytest.mark.parametrize("i3", [60e-6, 400e-6])
+def test_drive_fit_recovers_slew_fall_back_and_third_pole(i3):
+    time, vd = drive_steps()
+    _, current, _ = model_fit.drive_response(time, vd, GM, SOURCE, SINK, 40e6, 100e6, 9e6, 7e6, 1.2e-9, i3)
+    sr_src, sr_snk, tau_off, found, rms = model_fit.fit_drive(time, vd, np.interp(time, time[:current.size], current),
+                                                              GM, SOURCE, SINK, 40e6, 100e6)
     assert (sr_src, sr_snk) == pytest.approx((9e6, 7e6), rel=0.05)
     assert tau_off == pytest.approx(1.2e-9, rel=0.2)
+    assert found == pytest.approx(i3, rel=0.2)
     assert rms < 5e-6
+
+
+def test_third_pole_quickens_with_the_current():
+    time, vd = drive_steps()
+    fall = (time > 150e-9) & (time < 170e-9)
+    _, slow, _ = model_fit.drive_response(time, vd, GM, SOURCE, SINK, 40e6, 100e6, 9e6, 7e6, 1.2e-9, 1e3)
+    _, fast, _ = model_fit.drive_response(time, vd, GM, SOURCE, SINK, 40e6, 100e6, 9e6, 7e6, 1.2e-9, 50e-6)
+    assert np.sum(fast[fall[:fast.size]]) < 0.7 * np.sum(slow[fall[:slow.size]])
+
+
+def test_drive_fit_rejects_a_swapped_sign_or_a_garbled_record():
+    time, vd = drive_steps()
+    _, current, _ = model_fit.drive_response(time, vd, GM, SOURCE, SINK, 40e6, 100e6, 9e6, 7e6, 1.2e-9, 100e-6)
+    current = np.interp(time, time[:current.size], current)
+    with pytest.raises(FitError, match="sign is swapped"):
+        model_fit.fit_drive(time, vd, -current, GM, SOURCE, SINK, 40e6, 100e6)
+    current[300] = np.inf
+    with pytest.raises(FitError, match="not a finite number"):
+        model_fit.fit_drive(time, vd, current, GM, SOURCE, SINK, 40e6, 100e6)
 
 
 def test_drive_response_is_the_small_signal_pole_for_small_steps():
     time = np.arange(0, 200e-9, 0.1e-9)
     vd = np.where(time > 10e-9, 1e-3, 0.0)
-    _, current, _ = model_fit.drive_response(time, vd, GM, SOURCE, SINK, 40e6, 4e9, 1e6, 1e6, 1e-9)
+    _, current, _ = model_fit.drive_response(time, vd, GM, SOURCE, SINK, 40e6, 4e9, 1e6, 1e6, 1e-9, 1e3)
     tau = 1 / (2 * np.pi * 40e6)
     index = int(round((10e-9 + tau) / 0.1e-9))
     assert current[index] / current[-1] == pytest.approx(1 - np.exp(-1), abs=0.03)
