@@ -249,10 +249,10 @@ def fit(folder, includes):
     ro, cout = model_fit.fit_output(*complex_column(folder / "admittance.txt", "y_real", "y_imag"))
     step = read_waveform(folder / "drive_step.txt", ["isource", "v(inp)", "v(source)"])
     vd = step["v(inp)"] - model_fit.MID_LEVEL
-    sr_src, sr_snk, tau_off, i3, drive_error = model_fit.fit_drive(step["time"], vd, step["isource"],
-                                                                   gm, source, sink, fp2, fp3)
+    sr_src, sr_snk, tau_off, i3, ksr_src, ksr_snk, drive_error = model_fit.fit_drive(
+        step["time"], vd, step["isource"], gm, source, sink, fp2, fp3)
     steps, _, drive = model_fit.drive_response(step["time"], vd, gm, source, sink, fp2, fp3,
-                                               sr_src, sr_snk, tau_off, i3)
+                                               sr_src, sr_snk, tau_off, i3, ksr_src, ksr_snk)
     cin, cgs = model_fit.fit_input(steps, np.interp(steps, step["time"], step["v(inp)"]),
                                    np.interp(steps, step["time"], step["v(source)"]),
                                    model_fit.MID_LEVEL, drive)
@@ -274,7 +274,7 @@ def fit(folder, includes):
         va_snk=sink.knee, pw_snk=sink.power, imax_snk=sink.limit, nl_snk=sink.sharpness,
         lim_src_1=source_level[0], lim_src_2=source_level[1],
         lim_snk_1=sink_level[0], lim_snk_2=sink_level[1],
-        sr_src=sr_src, sr_snk=sr_snk, tau_off=tau_off, cin=cin, cgs=cgs,
+        sr_src=sr_src, sr_snk=sr_snk, tau_off=tau_off, ksr_src=ksr_src, ksr_snk=ksr_snk, cin=cin, cgs=cgs,
         fp2=fp2, fp3=fp3, i3=i3, ro=ro, cout=cout,
         iq=at_rest, kdd_src=per_sourced, kdd_snk=per_sunk)
     return parameters, class_ab_error, drive_error
@@ -323,6 +323,7 @@ def main():
                                ("cout_pf", parameters.cout, 1e12), ("imax_src_ua", parameters.imax_src, 1e6),
                                ("imax_snk_ua", parameters.imax_snk, 1e6), ("sr_src_vus", parameters.sr_src, 1e-6),
                                ("sr_snk_vus", parameters.sr_snk, 1e-6), ("tau_off_ns", parameters.tau_off, 1e9),
+                               ("ksr_src", parameters.ksr_src, 1), ("ksr_snk", parameters.ksr_snk, 1),
                                ("cin_ff", parameters.cin, 1e15), ("cgs_ff", parameters.cgs, 1e15), ("vos_mv", parameters.vos, 1e3),
                                ("vn_white_nv", parameters.vn_white, 1e9), ("f_corner_khz", parameters.f_corner, 1e-3),
                                ("iq_ua", parameters.iq, 1e6)):

@@ -59,6 +59,8 @@ class Parameters:
     sr_src:    float
     sr_snk:    float
     tau_off:   float
+    ksr_src:   float
+    ksr_snk:   float
     cin:       float
     cgs:       float
     fp2:       float
@@ -169,7 +171,8 @@ def output_current(drive, gm, source, sink):
     return np.where(drive >= 0, class_ab(magnitude, gm, source), -class_ab(magnitude, gm, sink))
 
 
-def drive_response(time, vd, gm, source, sink, fp2, fp3, sr_src, sr_snk, tau_off, i3, grid=STEP_GRID):
+def drive_response(time, vd, gm, source, sink, fp2, fp3, sr_src, sr_snk, tau_off, i3, ksr_src=0.0, ksr_snk=0.0,
+                   grid=STEP_GRID):
     """Output current against time for an input vd(time), out held, on a uniform grid."""
     steps = np.arange(time[0], time[-1], grid)
     inputs = np.interp(steps, time, vd)
@@ -178,8 +181,11 @@ def drive_response(time, vd, gm, source, sink, fp2, fp3, sr_src, sr_snk, tau_off
 
     drive, current, out, drives = 0.0, 0.0, np.empty_like(steps), np.empty_like(steps)
     for index, value in enumerate(inputs.tolist()):
+        side = source if drive >= 0 else sink
+        boost = 1 + (abs(drive) / side.knee) ** side.power
         error = value - drive
-        rate_on = sr_snk + (sr_src - sr_snk) * 0.5 * (1 + math.tanh(error / 1e-3))
+        towards = 0.5 * (1 + math.tanh(error / 1e-3))
+        rate_on = (sr_snk + (sr_src - sr_snk) * towards) * (1 + (ksr_snk + (ksr_src - ksr_snk) * towards) * (boost - 1))
         growing = 0.5 * (1 + math.tanh(error * drive / 1e-5))
         tau_back = tau2 + (tau_off - tau2) * drive * drive / (drive * drive + knee_squared)
         slope = growing * rate_on * math.tanh(error / (rate_on * tau2)) + (1 - growing) * error / tau_back
@@ -194,22 +200,23 @@ def drive_response(time, vd, gm, source, sink, fp2, fp3, sr_src, sr_snk, tau_off
 
 
 def fit_drive(time, vd, current, gm, source, sink, fp2, fp3):
-    """(sr_src, sr_snk, tau_off, i3, rms error) from the output current of large input steps with out held."""
+    """(sr_src, sr_snk, tau_off, i3, ksr_src, ksr_snk, rms error) from the output current of large
+    input steps with out held."""
     time, current = check_sweep("drive step", time, current)
     if np.dot(vd, current) <= 0:
         raise FitError("drive step: the output current runs against the input, the sign is swapped")
     measured = np.interp(np.arange(time[0], time[-1], STEP_GRID), time, current)
 
     def residual(values):
-        _, model, _ = drive_response(time, vd, gm, source, sink, fp2, fp3,
-                                     values[0] * 1e6, values[1] * 1e6, values[2] * 1e-9, values[3] * 1e-6)
+        _, model, _ = drive_response(time, vd, gm, source, sink, fp2, fp3, values[0] * 1e6, values[1] * 1e6,
+                                     values[2] * 1e-9, values[3] * 1e-6, values[4], values[5])
         return (model - measured) * 1e6
 
-    result = least_squares(residual, [10, 10, 2, 100], bounds=([0.3, 0.3, 0.3, 1], [3000, 3000, 200, 1e5]),
+    result = least_squares(residual, [8, 8, 1, 100, 1, 1], bounds=([0.3, 0.3, 0.3, 1, 0, 0], [3000, 3000, 200, 1e5, 1e3, 1e3]),
                            diff_step=0.02)
-    sr_src, sr_snk, tau_off, i3 = result.x
+    sr_src, sr_snk, tau_off, i3, ksr_src, ksr_snk = result.x
     rms = float(np.sqrt(np.mean(residual(result.x) ** 2)) * 1e-6)
-    return sr_src * 1e6, sr_snk * 1e6, tau_off * 1e-9, i3 * 1e-6, rms
+    return sr_src * 1e6, sr_snk * 1e6, tau_off * 1e-9, i3 * 1e-6, ksr_src, ksr_snk, rms
 
 
 def smooth_min(a, b, corner=1e-3):

@@ -43,6 +43,8 @@ module lazslew_ota(vdd, vss, inp, inm, out);
     parameter real sr_src    = 1e7      from (0:inf)  ; // V/s, drive rising towards sourcing
     parameter real sr_snk    = 1e7      from (0:inf)  ; // V/s, drive rising towards sinking
     parameter real tau_off   = 1e-9     from (0:inf)  ; // s, drive falling back from a large swing
+    parameter real ksr_src   = 0.0      from [0:inf)  ; // rise of sr_src per unit of class AB boost
+    parameter real ksr_snk   = 0.0      from [0:inf)  ;
 
     // output
     parameter real ro        = 10e6     from (0:inf)  ;
@@ -57,7 +59,7 @@ module lazslew_ota(vdd, vss, inp, inm, out);
     parameter real kdd_src   = 2.0      from [0:inf)  ; // extra supply current per A sourced
     parameter real kdd_snk   = 0.5      from [0:inf)  ; // extra supply current per A sunk
 
-    real level, vd, x, error, rate_on, growing, tau2, tau_back;
+    real level, vd, x, error, towards, rate_on, growing, tau2, tau_back;
     real level_m, gm_level, limit_src, limit_snk, u, boost, ilin, itrans;
     real lower, source_node, isrc, isnk, rscale, speed;
 
@@ -73,23 +75,12 @@ module lazslew_ota(vdd, vss, inp, inm, out);
         level = V(inp, vss) - v_mid;
         vd = V(inp, inm) + vos + level * (vos_1 + level * (vos_2 + level * vos_3)) + V(noise_in);
 
-        // Drive: the input behind the second pole, slew-limited while it grows and
-        // quicker than the pole when it falls back from beyond the class AB knee.
-        tau2     = 1.0 / (`M_TWO_PI * fp2);
-        x        = V(drive);
-        error    = vd - x;
-        rate_on  = sr_snk + (sr_src - sr_snk) * 0.5 * (1.0 + tanh(error / 1e-3));
-        growing  = 0.5 * (1.0 + tanh(error * x / 1e-5));
-        tau_back = tau2 + (tau_off - tau2) * x * x / (x * x + va_src * va_snk);
-        I(drive) <+ tau2 * ddt(V(drive));
-        I(drive) <+ -tau2 * (growing * rate_on * tanh(error / (rate_on * tau2))
-                             + (1.0 - growing) * error / tau_back);
-
         // class AB characteristic, each side its own knee, gm and limits moving with the level
         level_m   = V(inm, vss) - v_mid;
         gm_level  = gm * exp(level_m * (gm_1 + level_m * gm_2));
         limit_src = imax_src * exp(level_m * (lim_src_1 + level_m * lim_src_2));
         limit_snk = imax_snk * exp(level_m * (lim_snk_1 + level_m * lim_snk_2));
+        x = V(drive);
         u = abs(x);
         if (x >= 0) begin
             boost  = 1.0 + pow(u / va_src, pw_src);
@@ -100,6 +91,19 @@ module lazslew_ota(vdd, vss, inp, inm, out);
             ilin   = gm_level * u * boost;
             itrans = -ilin / pow(1.0 + pow(ilin / limit_snk, nl_snk), 1.0 / nl_snk);
         end
+
+        // Drive: the input behind the second pole, slew-limited while it grows and
+        // quicker than the pole when it falls back from beyond the class AB knee.
+        // The slew limit rises with the boost, as the winning shunt gate speeds up.
+        tau2     = 1.0 / (`M_TWO_PI * fp2);
+        error    = vd - x;
+        towards  = 0.5 * (1.0 + tanh(error / 1e-3));
+        rate_on  = (sr_snk + (sr_src - sr_snk) * towards) * (1.0 + (ksr_snk + (ksr_src - ksr_snk) * towards) * (boost - 1.0));
+        growing  = 0.5 * (1.0 + tanh(error * x / 1e-5));
+        tau_back = tau2 + (tau_off - tau2) * x * x / (x * x + va_src * va_snk);
+        I(drive) <+ tau2 * ddt(V(drive));
+        I(drive) <+ -tau2 * (growing * rate_on * tanh(error / (rate_on * tau2))
+                             + (1.0 - growing) * error / tau_back);
 
         // Third pole, node voltage in units of mA. It quickens with the output current,
         // as the gm of a diode-connected mirror does, so a large swing falls back fast.

@@ -134,16 +134,28 @@ def drive_steps():
     return time, vd
 
 
-@pytest.mark.parametrize("i3", [60e-6, 400e-6])
-def test_drive_fit_recovers_slew_fall_back_and_third_pole(i3):
+@pytest.mark.parametrize("i3, ksr_src, ksr_snk", [(60e-6, 0.2, 0.0), (400e-6, 0.0, 0.1)])
+def test_drive_fit_recovers_slew_fall_back_and_third_pole(i3, ksr_src, ksr_snk):
     time, vd = drive_steps()
-    _, current, _ = model_fit.drive_response(time, vd, GM, SOURCE, SINK, 40e6, 100e6, 9e6, 7e6, 1.2e-9, i3)
-    sr_src, sr_snk, tau_off, found, rms = model_fit.fit_drive(time, vd, np.interp(time, time[:current.size], current),
-                                                              GM, SOURCE, SINK, 40e6, 100e6)
-    assert (sr_src, sr_snk) == pytest.approx((9e6, 7e6), rel=0.05)
-    assert tau_off == pytest.approx(1.2e-9, rel=0.2)
-    assert found == pytest.approx(i3, rel=0.2)
+    _, current, _ = model_fit.drive_response(time, vd, GM, SOURCE, SINK, 40e6, 100e6, 9e6, 7e6, 1.2e-9, i3,
+                                             ksr_src, ksr_snk)
+    *found, rms = model_fit.fit_drive(time, vd, np.interp(time, time[:current.size], current),
+                                      GM, SOURCE, SINK, 40e6, 100e6)
+    assert found[:2] == pytest.approx((9e6, 7e6), rel=0.05)
+    assert found[2] == pytest.approx(1.2e-9, rel=0.2)
+    assert found[3] == pytest.approx(i3, rel=0.2)
+    assert found[4:] == pytest.approx((ksr_src, ksr_snk), rel=0.2, abs=0.01)
     assert rms < 5e-6
+
+
+def test_slew_limit_rises_with_the_boost():
+    time, vd = drive_steps()
+    rise = (time > 20e-9) & (time < 60e-9)
+    _, plain, _ = model_fit.drive_response(time, vd, GM, SOURCE, SINK, 40e6, 100e6, 9e6, 7e6, 1.2e-9, 1e3)
+    _, quick, _ = model_fit.drive_response(time, vd, GM, SOURCE, SINK, 40e6, 100e6, 9e6, 7e6, 1.2e-9, 1e3, 0.3, 0.0)
+    assert np.sum(quick[rise[:quick.size]]) > 1.3 * np.sum(plain[rise[:plain.size]])
+    sink = time[:quick.size] > 250e-9
+    assert np.allclose(quick[sink], plain[sink], atol=1e-6)
 
 
 def test_third_pole_quickens_with_the_current():
