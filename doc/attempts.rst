@@ -223,11 +223,69 @@ attempts are kept because the row is met only since the fourth one.
      - 3.5
      - 5.6
      - 12.5
+   * - 6
+     - Attempt 5 on the FVF repair, with the two-pole fit of the transconductance taken up to
+       100 MHz instead of 300 MHz.
+     - not run
+     - 26.5
+     - not run
+     - not run
+   * - 7
+     - As attempt 6, with the fit taken up to 150 MHz.
+     - not run
+     - 21.1
+     - not run
+     - not run
+   * - 8
+     - Attempt 5 on the FVF repair, with a third pole that quickens with the output current by
+       sqrt(1 + abs(i) / i3), i3 fitted with the slew rates and tau_off to the drive step.
+     - 4.8
+     - 1.3
+     - 10.8
+     - 14.5
+   * - 9
+     - Attempt 8 with a slew limit of the drive that rises with the class AB boost, by ksr_src or
+       ksr_snk per unit of (abs(x) / va)^pw, both fitted with the rest to the drive step. Kept.
+     - 4.8
+     - 11.1
+     - 10.6
+     - 6.8
 
-ff_cold keeps the least margin. With the transistors' own input waveform in place of the source,
-attempt 3 gave 102.9 ns against 117.8 ns, so the rest of the difference at that corner lies in
-the recovery after the overshoot. 10 ns after the peak the transistors are still 50.6 mV above the
-final value and the model 8.6 mV. The cause of the slower recovery was not isolated.
+In attempt 5, ff_cold keeps the least margin. With the transistors' own input waveform in place of
+the source,
+attempt 3 gave 102.9 ns against 117.8 ns, so the rest of the difference at that corner lies in the
+recovery after the overshoot. 10 ns after the peak the transistors are still 50.6 mV above the final
+value and the model 8.6 mV. The cause of the slower recovery was not isolated.
+
+The FVF repair (section 5, attempt 7) brought the transistors' settling at ss_cold from 123.6 to
+77.1 ns. The model of attempt 5, fitted again at each corner, then gave 5.9, 18.4, 10.8 and 6.6 %
+at tt, ss_cold, ss_hot and ff_cold. At ss_cold the transistors overshoot a rising step by 49 mV and
+decay from it without ringing, while the model overshoots by 78 mV and swings 1.3 mV below the
+final value, which it leaves about 14 ns later. A 20 mV step at 1.6 V, run by hand on both with the
+same source and load, settles alike (the two stay within 0.05 mV of each other from 30 ns on), so
+the difference lies in the large-signal path and not in the dip of the transconductance near
+70 MHz. The drive step shows it. On the return from 0.6 V the transistors' output current falls
+from 905 to 109 uA within 2 ns, where the model, through its third pole at 104 MHz, still gives
+322 uA. On the sourcing step the transistors' current rises slowly for 15 ns and then sharply,
+as the gate G of the shunt that turns on moves faster and faster, where the model's rises evenly.
+On the sinking step the transistors' current takes about 100 uA within 3 ns and then rises at an
+even pace.
+
+Attempt 9 fits the drive step within 19.8, 22.7, 18.0 and 25.9 uA rms at tt, ss_cold, ss_hot and
+ff_cold, against 26.6, 29.5, 22.6 and 33.0 uA for attempt 5. At ss_cold its rising step stays
+within 50 mV of the transistors' until it crosses the final value, but overshoots by 23 mV against
+49 mV and decays more slowly. ksr_snk comes out below 0.001 at every corner. i3 runs to the ends
+of its range (1 uA at tt, ss_cold and ff_cold, 100 mA at ss_hot), because the return in the drive
+step is as fast as its 2 ns input edge, so the drive step does not pin it down. The settling
+figure depends on it. By hand, i3 of 10 uA gives 3.7 % at ss_cold and 11.6 % at ff_cold, and
+100 uA gives 19.2 % and 8.3 %.
+
+The least margin is now at ss_cold and ss_hot. At ss_hot the model settles a rising step in
+159.7 ns, where the transistors take 184.9 ns. A run of the transistors by hand with v(in) saved
+shows their input node swinging by tens of mV about its final value (+54 mV 25 ns after the edge,
+-18 mV 45 ns after it). Their output overshoots by 22.5 mV and decays with about 27 ns, while the
+model's output approaches from below. The model's input charge follows S as the lower input plus
+the drive, which leaves out these swings.
 
 5. FVF margin in the class AB state (fvf_stability)
 ---------------------------------------------------

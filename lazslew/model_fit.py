@@ -212,8 +212,8 @@ def fit_drive(time, vd, current, gm, source, sink, fp2, fp3):
                                      values[2] * 1e-9, values[3] * 1e-6, values[4], values[5])
         return (model - measured) * 1e6
 
-    result = least_squares(residual, [8, 8, 1, 100, 1, 1], bounds=([0.3, 0.3, 0.3, 1, 0, 0], [3000, 3000, 200, 1e5, 1e3, 1e3]),
-                           diff_step=0.02)
+    result = least_squares(residual, [8, 8, 1, 100, 1, 1],
+                           bounds=([0.3, 0.3, 0.3, 1, 0, 0], [3000, 3000, 200, 1e5, 1e3, 1e3]), diff_step=0.02)
     sr_src, sr_snk, tau_off, i3, ksr_src, ksr_snk = result.x
     rms = float(np.sqrt(np.mean(residual(result.x) ** 2)) * 1e-6)
     return sr_src * 1e6, sr_snk * 1e6, tau_off * 1e-9, i3 * 1e-6, ksr_src, ksr_snk, rms

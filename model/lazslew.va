@@ -94,11 +94,12 @@ module lazslew_ota(vdd, vss, inp, inm, out);
 
         // Drive: the input behind the second pole, slew-limited while it grows and
         // quicker than the pole when it falls back from beyond the class AB knee.
-        // The slew limit rises with the boost, as the winning shunt gate speeds up.
+        // The slew limit rises with the boost, as the gate of the shunt that turns on speeds up.
         tau2     = 1.0 / (`M_TWO_PI * fp2);
         error    = vd - x;
         towards  = 0.5 * (1.0 + tanh(error / 1e-3));
-        rate_on  = (sr_snk + (sr_src - sr_snk) * towards) * (1.0 + (ksr_snk + (ksr_src - ksr_snk) * towards) * (boost - 1.0));
+        rate_on  = (sr_snk + (sr_src - sr_snk) * towards)
+                   * (1.0 + (ksr_snk + (ksr_src - ksr_snk) * towards) * (boost - 1.0));
         growing  = 0.5 * (1.0 + tanh(error * x / 1e-5));
         tau_back = tau2 + (tau_off - tau2) * x * x / (x * x + va_src * va_snk);
         I(drive) <+ tau2 * ddt(V(drive));
