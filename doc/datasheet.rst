@@ -318,12 +318,14 @@ buffer lazslew_model ties inm to out. Its equations are, in order:
   plus an input noise voltage with a white floor vn_white and a flicker corner f_corner, which
   .noise sees.
 - The drive follows vd behind the second pole fp2. While it grows it is slew-limited at sr_src or
-  sr_snk. When it falls back from beyond the class AB knee, it does so with the shorter time
-  tau_off.
+  sr_snk, raised by ksr_src or ksr_snk times the boost (x / va)^pw below, because the gate of the
+  shunt that turns on moves faster once the boost has set in. When it falls back from beyond the
+  class AB knee, it does so with the shorter time tau_off.
 - The output current is the class AB characteristic of the drive. On each side it is
   gm x (1 + (x / va)^pw), limited softly at imax with a sharpness nl, and gm and imax move with the
-  level of inm. It reaches the output through the third pole fp3, drawn from vdd when sourcing and
-  into vss when sinking.
+  level of inm. It reaches the output through the third pole fp3, which quickens with the output
+  current i by sqrt(1 + abs(i) / i3) as a diode-connected mirror does, drawn from vdd when
+  sourcing and into vss when sinking.
 - The output has the resistance ro to the mid level and the capacitance cout (Cc and wiring).
 - The input draws the charge of the pair's gates against S (cgs), taken as the lower input plus
   the drive, and of a fixed capacitance cin.
@@ -333,9 +335,12 @@ benches/model.py fits every parameter at the corner of the run to block benches 
 transistors: three sweeps of the output current against the input with out and inm held at 0.45,
 1.0 and 1.55 V, ac runs of the transconductance and of the output admittance, a step of the input by
 0.6 V each way through 10 kOhm with out held, and the unity buffer on the bench load for the offset
-sweep, the input noise and the supply current at rest. It then runs the settle stimulus on the model
-and on the transistors and prints model.settle_diff_pct. The fitted figures of the run of section 4
-are given in the table below.
+sweep, the input noise and the supply current at rest. The slew rates, their rise with the boost,
+tau_off and i3 are fitted together to the output current of the step. It then runs the settle
+stimulus on the model and on the transistors and prints model.settle_diff_pct. The table below
+gives the fitted figures of the run of attempt 9 in Attempts on missed rows, section 4
+(``signoff sim signoff/lazslew.toml model --corner tt,ss_cold,ss_hot,ff_cold -j 4``, extracted
+core, schematic bias).
 
 .. list-table::
    :header-rows: 1
@@ -347,94 +352,107 @@ are given in the table below.
      - ss_hot
      - ff_cold
    * - gm at mid-range (uS)
-     - 338.3
-     - 374.2
-     - 257.9
-     - 407.9
+     - 333.8
+     - 569.9
+     - 277.4
+     - 398.2
    * - Second pole fp2 (MHz)
-     - 40.2
-     - 38.8
-     - 41.6
-     - 40.5
+     - 40.3
+     - 45.3
+     - 41.4
+     - 42.0
    * - Third pole fp3 (MHz)
-     - 127.3
-     - 117.9
-     - 142.0
-     - 103.2
+     - 125.6
+     - 104.0
+     - 143.0
+     - 98.5
+   * - Third pole current i3 (uA)
+     - 1.0
+     - 1.0
+     - 100 000
+     - 1.0
    * - Output capacitance cout (pF)
      - 3.90
-     - 4.28
+     - 4.27
      - 4.28
      - 3.51
    * - Output resistance ro (MOhm)
-     - 8.93
-     - 8.72
-     - 9.41
-     - 8.47
+     - 9.01
+     - 6.59
+     - 8.98
+     - 8.60
    * - Open-loop unity gain gm / (2 pi cout) (MHz)
-     - 13.8
-     - 13.9
-     - 9.6
-     - 18.5
+     - 13.6
+     - 21.2
+     - 10.3
+     - 18.0
    * - Class AB limit, sourcing / sinking (uA)
-     - 821 / 790
-     - 896 / 1049
-     - 694 / 599
-     - 960 / 1086
+     - 827 / 814
+     - 907 / 1111
+     - 703 / 614
+     - 962 / 1132
    * - Drive slew, sourcing / sinking (V/us)
-     - 9.0 / 8.2
-     - 8.5 / 8.8
-     - 8.7 / 7.7
-     - 9.1 / 9.1
+     - 5.4 / 7.7
+     - 5.0 / 7.8
+     - 5.6 / 7.8
+     - 5.5 / 8.1
+   * - Slew rise per unit of boost ksr, sourcing / sinking
+     - 0.097 / 0.000
+     - 0.185 / 0.000
+     - 0.145 / 0.000
+     - 0.052 / 0.000
    * - Fall-back time tau_off (ns)
-     - 0.84
-     - 0.65
-     - 1.09
-     - 0.40
+     - 1.56
+     - 1.40
+     - 0.96
+     - 1.26
    * - Input capacitance cin / cgs (fF)
-     - 28 / 49
-     - 42 / 39
-     - 50 / 30
-     - 0 / 51
+     - 46 / 28
+     - 44 / 31
+     - 49 / 30
+     - 40 / 31
    * - Offset at 1.0 V, systematic (mV)
-     - 0.25
-     - 0.13
-     - 0.10
-     - 0.40
+     - 0.26
+     - 0.05
+     - 0.07
+     - 0.41
    * - White input noise (nV/rtHz)
-     - 18.9
-     - 16.2
-     - 22.7
-     - 15.7
+     - 19.0
+     - 14.0
+     - 22.1
+     - 15.9
    * - Flicker corner (kHz)
-     - 94.5
-     - 102.2
-     - 91.8
-     - 91.8
+     - 93.8
+     - 132.0
+     - 96.1
+     - 90.5
    * - Supply current at rest iq (uA)
-     - 69.0
-     - 61.8
-     - 71.8
-     - 63.6
+     - 68.0
+     - 75.1
+     - 74.7
+     - 61.0
    * - Output noise, model / transistors (uVrms)
-     - 64.9 / 67.5
-     - 56.0 / 58.3
-     - 65.3 / 67.5
-     - 62.5 / 65.7
+     - 64.7 / 67.1
+     - 60.4 / 63.0
+     - 65.9 / 67.9
+     - 62.1 / 64.9
    * - Settling, model / transistors (ns)
-     - 135.1 / 133.4
-     - 127.9 / 123.6
-     - 180.4 / 180.5
-     - 102.5 / 117.8
+     - 125.7 / 132.1
+     - 85.7 / 77.1
+     - 165.3 / 184.9
+     - 105.3 / 113.0
    * - model.settle_diff_pct (%), limit 15
-     - 1.3
-     - 3.5
-     - 0.0
-     - 13.0
+     - 4.8
+     - 11.1
+     - 10.6
+     - 6.8
 
-The model agreement is met at every corner, with the least margin at ff_cold. There the
-transistors overshoot a rising step by 160 mV and recover from it more slowly than the model. The
-five attempts that led to this model are recorded in doc/attempts.rst, section 4.
+The model agreement is met at every corner, with the least margin at ss_cold and ss_hot. At ss_hot
+the transistors' input node swings by tens of mV during the slew of a rising step and their output
+overshoots by 22.5 mV, while the model's output approaches from below. i3 runs to the ends of its
+fit range, because the drive step returns as fast as its input edge, and the settling figure at
+ss_cold depends on it. The nine attempts that led to this model are recorded in Attempts on missed
+rows, section 4.
 
 11. Long records
 ----------------
