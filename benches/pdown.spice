@@ -79,17 +79,28 @@ let out_low_v = out1_late
 let out_mid_v = out2_late
 let out_high_v = out3_late
 
+print idd_ua idd_10us_ua idd_1ms_ua run_ua out_low_v out_mid_v out_high_v
+
 * entry: pd rising through half its swing to the supply falling under 1 uA for
-* the last time, the slowest of the three levels
+* the last time, the slowest of the three levels. A failed meas keeps its old
+* value, so each crossing starts beyond the record and a supply that never falls
+* under 1 uA prints no entry time, while the currents above still stand.
 let pd_half = v(pd) / v(vdds)
 meas tran pd_rise when pd_half=0.5 rise=1
+let off1 = 1
+let off2 = 1
+let off3 = 1
 meas tran off1 when i(vdd1)=-1u rise=last
 meas tran off2 when i(vdd2)=-1u rise=last
 meas tran off3 when i(vdd3)=-1u rise=last
 let off = max(off1, off2)
 let off = max(off, off3)
-let entry_ns = 1e9 * (off - pd_rise)
-print idd_ua idd_10us_ua idd_1ms_ua run_ua out_low_v out_mid_v out_high_v entry_ns
+if off < 1
+  let entry_ns = 1e9 * (off - pd_rise)
+  print entry_ns
+else
+  echo pdown: the supply stays above 1 uA after pd rises, so no entry time is printed
+end
 .endc
 
 .end

@@ -292,19 +292,19 @@ The results are given in the table below.
      - View
    * - Input offset sigma (mV)
      - 4
-     - 2.01
+     - 1.51
      - extracted core
    * - Input offset sigma (mV)
      - 4
-     - 2.86
+     - 2.84
      - schematic
    * - Settling to 0.18 mV, every sample (ns)
      - 500
-     - 108.6 to 171.1
+     - 93.5 to 191.0
      - extracted core
    * - THD, every sample (dBc)
      - -70
-     - -84.0 to -76.3
+     - -86.1 to -72.7
      - extracted core
 
 10. Behavioural model
@@ -478,25 +478,25 @@ given in the table below, with the thd row of the transistors at the same corner
      - INL (LSB)
    * - tt
      - -82.0
-     - 82.3
+     - 82.2
      - 74.0
-     - -82.0
-     - -0.03
-     - 0.0038
+     - -81.6
+     - -0.37
+     - 0.0039
    * - ss_hot
-     - -77.9
-     - 78.5
-     - 73.0
-     - -78.8
-     - 0.86
-     - 0.0076
+     - -78.5
+     - 78.9
+     - 73.1
+     - -79.4
+     - 0.88
+     - 0.0077
    * - ff_cold
-     - -83.7
-     - 83.8
+     - -83.2
+     - 83.3
      - 74.5
-     - -83.3
-     - -0.34
-     - -0.0052
+     - -82.7
+     - -0.52
+     - -0.0059
 
 The largest spur is the second harmonic at every corner. The SNDR is set by the noise, about 65
 uVrms, and the INL stays below 0.01 LSB because the static error of the buffer is almost a pure
@@ -579,7 +579,8 @@ the open-loop unity-gain frequency gm/(2 pi cout) rises from 13.8 MHz to 114.7 M
 noise of the transistors rises from 67.5 to 90.9 uVrms
 (``signoff sim signoff/lazslew.toml model --corner tt`` on a scratch copy with the patch applied, on
 the core of the third release). Without the vcl pull-up the power-down current at ss_cold is
-22.4 uA, and three of the four corners exceed 1 uA (the faults check of the run of section 4).
+22.3 uA, and three of the four corners exceed 1 uA (``signoff run signoff/lazslew.toml --only
+faults`` of this release, extracted core).
 
 14. Not checked
 ---------------
