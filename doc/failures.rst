@@ -496,3 +496,38 @@ Fix
 Run
    A transient of the acquire bench at ff_cold on the extracted core with S, both G, a, b, d, xp, xm
    and the supply current saved, and the runs of doc/attempts.rst, section 6.
+
+32. Entry-time measure voided the power-down readings
+-----------------------------------------------------
+
+Symptom
+   With the vcl pull-up left out (no_vcl_pullup.patch), the faults check passed only because the
+   pdown run at ss_cold gave no value at all ("the measure off1, off2, off3 found nothing").
+Cause
+   The entry time looks for the last time the supply falls under 1 uA. Under the fault it never
+   does, the measures fail, and the entry time that rests on them voided every figure of the run,
+   the power-down current included.
+Fix
+   The currents are printed before the entry measures. Each crossing starts beyond the record, so a
+   failed measure keeps that value, and the deck then prints no entry time and says why. The bench
+   lists off1 to off3 under may_fail. The fault is now caught by its figure, 22.3 uA at ss_cold.
+Run
+   ``signoff run signoff/lazslew.toml --only faults`` and ``signoff sim signoff/lazslew.toml pdown
+   --corner tt``.
+
+33. Model agreement lost with the faster folds
+----------------------------------------------
+
+Symptom
+   After the FVF repair the model_agreement row read 18.4 % at ss_cold, where the transistors now
+   settle in 77.1 ns (123.6 ns in the fourth release) and the model in 91.4 ns.
+Cause
+   The transistors' class AB current now falls back within about 2 ns when the input returns to
+   balance, while the model's fixed third pole still carried a third of it, so the model rang
+   below its final value after the overshoot.
+Fix
+   The model's third pole quickens with the output current, and the slew limit of its drive rises
+   with the class AB boost, both fitted to the drive step at the corner (doc/attempts.rst,
+   section 4, attempt 9). The row reads 11.1 % at ss_cold and 10.6 % at ss_hot.
+Run
+   ``signoff sim signoff/lazslew.toml model`` at the four corners, then the release run.
