@@ -519,7 +519,7 @@ share one centroid, and every NMOS row has its substrate ties. The rows of M9 an
 M12C, and M10 and M11 end in NMOS dummies of their neighbour's finger size, with gate, source and
 drain on vss. The power-down inverter and the pull-ups sit at the ends of the PMOS row
 (MI1 and M43 on the left, M44, M45 and M37 on the right) and MI2 at the left end of the folds row,
-so no device of the matched arrays moved when they were added. The lead capacitors C7 and C8
+so no device of the matched arrays moved when they were added. The phase-lead capacitors C7 and C8
 (10 fF each) sit on TopMetal1 and Metal5 between the vertical trunks of their X node and their G,
 so that neither net gains a wire to reach them. M37 takes d to a track above the row,
 so that d does not run beside fm and gm. The ports (pd included) and the nets s, a, b, c, d, gp,

@@ -455,7 +455,7 @@ Cause
    end of each step overshoots by twice as much into the slow tail of the main loop (22.5 against
    11.4 mV at ss_hot, 60 ns after the rising edge).
 Fix
-   The lead capacitor was moved to the X node, which swings less and in the helping direction at the
+   The phase-lead capacitor was moved to the X node, which swings less and in the helping direction at the
    start of a step, and cut to 10 fF. The rest of the margin came from the shorter fold devices.
 Run
    ``signoff sim`` of settle and acquire at ss_hot and ff_cold on scratch copies of

@@ -180,15 +180,22 @@ def crossing(time, signal, start, end, level, rising):
     return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
 
 
-def slew_rate(time, signal, window, low=0.2, high=0.8):
-    """Mean slope between the low and high fractions of the step, in V/s."""
+def step_levels(time, signal, window):
+    """(level before the edge, final level) of a step that moves the way its edge does."""
     edge = window.edge
     before = float(np.interp(edge.departure, time, signal))
     after = final_value(time, signal, max(edge.time, window.end - FINAL_SPAN), window.end)
-    step = after - before
-    if (step > 0) != edge.rising or step == 0:
+    if (after > before) != edge.rising or after == before:
         raise SettlingError(f"the {edge.direction} edge at {ns(edge.time)} moves the signal the wrong way, "
                             f"from {before:.4f} V to {after:.4f} V")
+    return before, after
+
+
+def slew_rate(time, signal, window, low=0.2, high=0.8):
+    """Mean slope between the low and high fractions of the step, in V/s."""
+    edge = window.edge
+    before, after = step_levels(time, signal, window)
+    step = after - before
 
     times = []
     for fraction in (low, high):
@@ -211,12 +218,8 @@ def slew_rate(time, signal, window, low=0.2, high=0.8):
 def overshoot(time, signal, window):
     """Largest excursion beyond the final value in the direction of the step, as a fraction of the step."""
     edge = window.edge
-    before = float(np.interp(edge.departure, time, signal))
-    after = final_value(time, signal, max(edge.time, window.end - FINAL_SPAN), window.end)
+    before, after = step_levels(time, signal, window)
     step = after - before
-    if (step > 0) != edge.rising or step == 0:
-        raise SettlingError(f"the {edge.direction} edge at {ns(edge.time)} moves the signal the wrong way, "
-                            f"from {before:.4f} V to {after:.4f} V")
 
     inside = (time >= edge.departure) & (time <= window.end)
     if np.count_nonzero(inside) < 2:
