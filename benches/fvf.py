@@ -26,7 +26,7 @@ WINDOW_DEVICES = {
     "follower": [{"gate": "inp", "drain": "xp", "source": "s"}, {"gate": "inm", "drain": "xm", "source": "s"}],
     "shunt":    [{"gate": "gp", "drain": "s", "source": "vdd"}, {"gate": "gm", "drain": "s", "source": "vdd"}],
 }
-WINDOW_AT = {"follower": 0.4, "shunt": 1.6}     # V, input level where each is tightest
+WINDOW_AT = {"follower": 0.4, "shunt": 1.6}     # V, input level where each is tightest, one a level
 
 # Levels and differential inputs (inp - inm). At the ends of the range the
 # pair stays inside it, so 0.4 V is the lower gate and 1.6 V the upper one.
@@ -230,9 +230,8 @@ def main():
     margins, windows = [], {}
     for level in LEVELS:
         for differential in DIFFERENTIALS:
-            kinds = [kind for kind, at in WINDOW_AT.items() if at == level and differential == 0]
-            paths = [one for kind in kinds for one in pieces[kind]]
-            operating = operating_lines(paths) if paths else ""
+            kind = next((kind for kind, at in WINDOW_AT.items() if at == level and differential == 0), None)
+            operating = operating_lines(pieces[kind]) if kind else ""
             name = state_name(level, differential)
             *runs, log = simulate(folder / name, deck(header, folder / "probed.spice", level, differential,
                                                       path, net, operating))
@@ -240,10 +239,8 @@ def main():
             inp, inm = gates(level, differential)
             print(f"fvf: inp {inp:.2f} V, inm {inm:.2f} V: {margin:.2f} deg at {crossing / 1e6:.2f} MHz")
             margins.append((margin, inp, inm))
-            for kind in kinds:
-                start = sum(len(pieces[other]) for other in kinds[:kinds.index(kind)])
-                own = log_slice(log, start, len(pieces[kind]))
-                windows[kind] = window(own, len(pieces[kind]))
+            if kind:
+                windows[kind] = window(log, len(pieces[kind]))
 
     if sorted(windows) != sorted(WINDOW_AT):
         raise CutError(f"windows read for {' '.join(sorted(windows))} only")
@@ -254,15 +251,6 @@ def main():
     print(f"pm_deg = {margin:.3f}")
     print(f"window_v = {windows['follower']:.4f}")
     print(f"shunt_window_v = {windows['shunt']:.4f}")
-
-
-def log_slice(log, start, count):
-    """The window lines of pieces start to start + count, renumbered from 0."""
-    lines = []
-    for index, value in re.findall(r"(?m)^window_piece (\d+) (\S+)", log):
-        if start <= int(index) < start + count:
-            lines.append(f"window_piece {int(index) - start} {value}")
-    return "\n".join(lines)
 
 
 if __name__ == "__main__":

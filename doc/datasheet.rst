@@ -279,33 +279,11 @@ the lock.
 9. Mismatch
 -----------
 
-The mismatch rows run 30 fixed-seed samples at tt, on the extracted core, in the run of section 4.
-The results are given in the table below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 25 20
-
-   * - Figure
-     - Limit
-     - Result
-     - View
-   * - Input offset sigma (mV)
-     - 4
-     - 1.51
-     - extracted core
-   * - Input offset sigma (mV)
-     - 4
-     - 2.84
-     - schematic
-   * - Settling to 0.18 mV, every sample (ns)
-     - 500
-     - 93.5 to 191.0
-     - extracted core
-   * - THD, every sample (dBc)
-     - -70
-     - -86.1 to -72.7
-     - extracted core
+The mismatch rows run 30 fixed-seed samples at tt, on the extracted core, in the run of section 4:
+the input offset sigma (offset), and the settling and THD of every sample (settling_mismatch and
+thd_mismatch). Their worst figures are in the table of section 4, and the range over the samples
+is in the results table of the README, both generated from that run. The offset on the schematic
+is given in section 4.
 
 10. Behavioural model
 ---------------------
