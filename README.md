@@ -188,7 +188,7 @@ acquisition, wake-up and layout. `make test` builds the layout and the model fir
 signoff/lazslew_core.toml and the extracted rows need the GDS and the model bench needs the model.
 
 The CI job (.ci/run) builds the drawn core from its script and runs `make test`, which also
-compiles the model. On this machine it takes about 9 minutes (540 s for the run of
+compiles the model. On this machine it takes about 9 minutes (551 s for the run of
 this release). `make fft` takes about 9 minutes and `make inl` about 4.
 
 The project needs these tools on the machine:
