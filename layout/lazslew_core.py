@@ -10,68 +10,116 @@ import klayout.db as db
 # Device sizes
 # ------------------------------------------------------------------------------
 
-# A device of several parts is drawn as that many PCells, for its common centroid.
-# name      pcell      w      l     ng  parts
-SIZES = {
-    "M1":   ("pmosHV",  48.0, 0.4,  12, 2),
-    "M2":   ("pmosHV",  48.0, 0.4,  12, 2),
-    "M3":   ("pmosHV",  19.2, 0.4,   6, 2),
-    "M4":   ("pmosHV",  19.2, 0.4,   6, 2),
-    "MD":   ("pmosHV",   6.4, 0.4,   2, 1),
-    "M5":   ("pmosHV",  40.0, 0.5,   8, 1),
-    "M6":   ("pmosHV",  40.0, 0.5,   8, 1),
-    "M7":   ("pmosHV",  80.0, 1.0,  16, 2),
-    "M8":   ("pmosHV",  80.0, 1.0,  16, 2),
-    "M17":  ("pmosHV",   1.0, 0.5,   1, 1),
-    "M18":  ("pmosHV",   1.0, 0.5,   1, 1),
-    "M19":  ("pmosHV",   1.0, 0.5,   1, 1),
-    "M20":  ("pmosHV",   1.0, 0.5,   1, 1),
-    "M25":  ("pmosHV",   2.0, 0.5,   1, 1),
-    "M26":  ("pmosHV",   2.0, 0.5,   1, 1),
-    "M27":  ("pmosHV",   5.0, 0.5,   1, 1),
-    "M28":  ("pmosHV",   2.0, 0.5,   1, 1),
-    "M35":  ("pmosHV",   2.0, 1.0,   1, 1),
-    "M36":  ("pmosHV",   2.0, 1.0,   1, 1),
-    "M37":  ("pmosHV",   2.0, 0.5,   1, 1),
-    "M43":  ("pmosHV",   1.0, 0.5,   1, 1),
-    "M44":  ("pmosHV",   1.0, 0.5,   1, 1),
-    "M45":  ("pmosHV",   1.0, 0.5,   1, 1),
-    "MI1":  ("pmosHV",   1.0, 0.5,   1, 1),
-    "M9":   ("nmosHV",  22.0, 1.0,   4, 2),
-    "M12":  ("nmosHV",  22.0, 1.0,   4, 2),
-    "M9C":  ("nmosHV",  22.0, 1.0,   4, 2),
-    "M12C": ("nmosHV",  88.0, 1.0,  16, 2),
-    "M10":  ("nmosHV",  44.0, 2.0,   4, 2),
-    "M11":  ("nmosHV",  44.0, 2.0,   4, 2),
-    "MDN":  ("nmosHV",   5.5, 1.0,   1, 1),
-    "MDL":  ("nmosHV",  11.0, 2.0,   1, 1),
-    "M13":  ("nmosHV",   1.0, 0.5,   1, 1),
-    "M14":  ("nmosHV",   1.0, 0.5,   1, 1),
-    "M15":  ("nmosHV",   0.5, 0.5,   1, 1),
-    "M16":  ("nmosHV",   0.5, 0.5,   1, 1),
-    "M21":  ("nmosHV",   1.0, 4.0,   1, 1),
-    "M22":  ("nmosHV",   1.0, 4.0,   1, 1),
-    "M23":  ("nmosHV",   0.5, 1.0,   1, 1),
-    "M24":  ("nmosHV",   0.5, 1.0,   1, 1),
-    "M29":  ("nmosHV",   1.0, 4.0,   1, 1),
-    "M31":  ("nmosHV",   1.0, 3.0,   1, 1),
-    "M32":  ("nmosHV",   1.0, 4.0,   1, 1),
-    "M33":  ("nmosHV",   1.0, 4.0,   1, 1),
-    "M34":  ("nmosHV",   1.0, 4.0,   1, 1),
-    "M39":  ("nmosHV",   3.0, 1.0,   1, 1),
-    "M40":  ("nmosHV",   3.0, 1.0,   1, 1),
-    "M41":  ("nmosHV",   4.0, 1.0,   1, 1),
-    "M42":  ("nmosHV",   4.0, 1.0,   1, 1),
-    "MI2":  ("nmosHV",   1.0, 0.5,   1, 1),
-    "R1":   ("rppd",     2.0, 114.0, 1, 6),
-    "R2":   ("rppd",     2.0, 114.0, 1, 6),
-    "CC":   ("cmim",    44.7, 56.6,  1, 1),
-    "CS":   ("cmim",    18.3, 18.3,  1, 1),
-    "C5":   ("cmim",     5.8, 5.8,   1, 1),
-    "C6":   ("cmim",     5.8, 5.8,   1, 1),
-    "C7":   ("cmim",     2.6, 2.6,   1, 1),
-    "C8":   ("cmim",     2.6, 2.6,   1, 1),
+SCHEMATIC = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)),
+                                          "..", "circuits", "lazslew_core.spice"))
+TOP_CIRCUIT = "lazslew_core"
+
+# PCell of each model
+KINDS = {
+    "sg13_hv_pmos": "pmosHV",
+    "sg13_hv_nmos": "nmosHV",
+    "rppd":         "rppd",
+    "cap_cmim":     "cmim",
 }
+MOS_KINDS = ("pmosHV", "nmosHV")
+
+# A device of several parts is drawn as that many PCells, for its common centroid.
+PARTS = {
+    "M1":  2, "M2":  2, "M3":  2, "M4":   2,
+    "M7":  2, "M8":  2,
+    "M9":  2, "M12": 2, "M9C": 2, "M12C": 2,
+    "M10": 2, "M11": 2,
+    "R1":  6, "R2":  6,
+}
+
+# dummies, drawn only, RD as one resistor segment
+# name     model             w      l    ng
+DUMMIES = {
+    "MD":  ("sg13_hv_pmos",  6.4,  0.4,  2),
+    "MDN": ("sg13_hv_nmos",  5.5,  1.0,  1),
+    "MDL": ("sg13_hv_nmos", 11.0,  2.0,  1),
+    "RD":  ("rppd",          2.0, 19.0,  1),
+}
+
+UNITS = {"u": 1.0, "n": 0.001}
+
+
+def read_subcircuits(path, found):
+    """Instance lines of every subcircuit in a deck and the decks it includes."""
+    lines = []
+    with open(path) as deck:
+        for line in deck:
+            line = line.split(";")[0].strip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+
+    current = None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".include":
+            read_subcircuits(os.path.join(os.path.dirname(path), words[1].strip("\"'")), found)
+        elif keyword == ".subckt":
+            current = found.setdefault(words[1], [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            current.append((path, words))
+    return found
+
+
+def read_devices(path, circuit):
+    """Model, parameters and deck of every device under a circuit, by name without its X."""
+    subcircuits = read_subcircuits(path, {})
+    devices = {}
+
+    def walk(name):
+        for deck, words in subcircuits[name]:
+            model = [word for word in words if "=" not in word][-1]
+            if model in subcircuits:
+                walk(model)
+                continue
+            device = words[0][1:].upper()
+            if device in devices:
+                raise RuntimeError(f"X{device} appears twice under {circuit}, in {devices[device][2]} and {deck}")
+            params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+            devices[device] = (model, params, deck)
+
+    walk(circuit)
+    return devices
+
+
+def in_um(text):
+    if text[-1:] not in UNITS:
+        raise ValueError(f"{text} has no unit of u or n")
+    return float(text[:-1]) * UNITS[text[-1]]
+
+
+SCHEMATIC_DEVICES = read_devices(SCHEMATIC, TOP_CIRCUIT)
+
+
+def size_of(name):
+    """PCell, w and l in um, fingers and parts of a placed device."""
+    if name in DUMMIES:
+        model, width, length, fingers = DUMMIES[name]
+        return KINDS[model], width, length, fingers, PARTS.get(name, 1)
+
+    if name not in SCHEMATIC_DEVICES:
+        raise RuntimeError(f"{name} is placed, but there is no X{name} under {TOP_CIRCUIT} in {SCHEMATIC}")
+    model, params, deck = SCHEMATIC_DEVICES[name]
+    if model not in KINDS:
+        raise RuntimeError(f"X{name} in {deck} is a {model}, for which no PCell is known")
+    try:
+        width, length = in_um(params["w"]), in_um(params["l"])
+        fingers = int(params["ng"]) if KINDS[model] in MOS_KINDS else 1
+    except KeyError as error:
+        raise RuntimeError(f"X{name} in {deck} has no {error.args[0]}=") from None
+    except ValueError as error:
+        raise RuntimeError(f"size of X{name} in {deck} can't be read: {error}") from None
+    return KINDS[model], width, length, fingers, PARTS.get(name, 1)
+
 
 # ------------------------------------------------------------------------------
 # Layers and rules
@@ -84,10 +132,16 @@ LAYERS = {
     "m3.text": (30, 25), "m4.text": (50, 25),
 }
 
+VIA_SIZE             = 0.19    # V1.a to V4.a
+CONT_SIZE            = 0.16    # Cnt.a
+TOPVIA1_SIZE         = 0.42    # TV1.a
+ACTIV_CONT_ENCLOSURE = 0.07    # Cnt.c
+MIM_M5_ENCLOSURE     = 0.60    # MIM.c
+NTAP_WIDTH           = 1.00    # NBL.a
+M3_MIN_AREA_TRACK    = 0.50    # M3.d, 0.144 um2
+
 WIRE   = 0.30    # signal width on Metal1 to Metal4
 POWER  = 1.00    # width of the vdd and vss trunks
-VIA    = 0.19
-CUT    = 0.16
 GAP    = 1.60    # Activ to Activ between devices in a row
 
 layout = db.Layout()
@@ -113,7 +167,7 @@ def square(name, x, y, size, net=None):
 
 
 def cut(name, x, y, net=None):
-    square(name, x, y, VIA, net)
+    square(name, x, y, VIA_SIZE, net)
 
 
 def stack(x, y, low, high, net):
@@ -155,7 +209,9 @@ class Mos:
     """A MOS part: sources up to a bar above, drains and gate to bars below."""
 
     def __init__(self, name, x, y, up, down, gate):
-        kind, width, length, fingers, parts = SIZES[name]
+        kind, width, length, fingers, parts = size_of(name)
+        if fingers % parts:
+            raise RuntimeError(f"{name} has {fingers} fingers, which can't be drawn as {parts} parts")
         cell = pcell(kind, w=um(width / parts), l=um(length), ng=fingers // parts)
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
         self.name, self.x = name, x
@@ -163,7 +219,7 @@ class Mos:
         strips = [b.moved(x, y) for b in shapes_of(cell, "m1") if b.height() > 0.2]
         fingers_drawn = [b.moved(x, y) for b in shapes_of(cell, "poly")]
         self.height = strips[0].height()
-        self.right = strips[-1].right + 0.07
+        self.right = strips[-1].right + ACTIV_CONT_ENCLOSURE
         top_y, low = y + self.height, y
         sources, drains = strips[0::2], strips[1::2]
 
@@ -185,8 +241,8 @@ class Mos:
             box("poly", finger.left, low - 1.25, finger.right, finger.bottom)
         poly = box("poly", x - 0.55, low - 1.25, fingers_drawn[-1].right, low - 0.85)
         contact = poly.left + 0.12
-        while contact + CUT <= poly.right - 0.12:
-            box("cont", contact, low - 1.13, contact + CUT, low - 0.97)
+        while contact + CONT_SIZE <= poly.right - 0.12:
+            box("cont", contact, low - 1.13, contact + CONT_SIZE, low - 0.97)
             contact += 0.36
         gate_net = down if gate in ("diode", "dummy") else gate
         right = max(poly.right, self.drain_x + 0.15) if gate == "diode" else poly.right
@@ -220,7 +276,7 @@ def row(y, x, parts):
 
 def tie_strip(kind, x0, x1, y, parts, net):
     """Substrate or well tie along a row, joined to the source bars of its own net."""
-    height = 1.0 if kind == "ntap1" else 0.6
+    height = NTAP_WIDTH if kind == "ntap1" else 0.6
     cell = pcell(kind, w=um(x1 - x0), l=um(height))
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x0, y)))
     metal = box("m1", x0 + 0.08, y + 0.18, x1 - 0.08, y + height - 0.18, net)
@@ -340,17 +396,21 @@ ROWS = {"R1": pmos, "R2": pair, "R3": mirror, "R4": cascode, "R5": folds, "R6": 
 # R1 and R2 in ABBA order about one centroid, a dummy at each end
 SEGMENT_X    = 40.0
 SEGMENT_STEP = 3.0
-SEGMENTS     = ["dummy", "R1", "R2", "R2", "R1", "R1", "R2", "R2", "R1", "R1", "R2", "R2", "R1", "dummy"]
+SEGMENTS     = ["RD", "R1", "R2", "R2", "R1", "R1", "R2", "R2", "R1", "R1", "R2", "R2", "R1", "RD"]
 
-_, width, length, _, parts = SIZES["R1"]
-segment_cell = pcell("rppd", w=um(width), l=um(length / parts), b=0)
+segment_cells = {}
+for name in dict.fromkeys(SEGMENTS):
+    kind, width, length, _, parts = size_of(name)
+    segment_cells[name] = (pcell(kind, w=um(width), l=um(length / parts), b=0), width)
+
 pads = []
 for index, role in enumerate(SEGMENTS):
+    segment_cell, width = segment_cells[role]
     x = SEGMENT_X + index * SEGMENT_STEP
     top.insert(db.DCellInstArray(segment_cell.cell_index(), db.DTrans(x, BASE["R6"])))
     bottom_pad, top_pad = [b.moved(x, BASE["R6"]) for b in shapes_of(segment_cell, "m1")]
     pads.append((role, x + width / 2, bottom_pad.center().y, top_pad.center().y))
-    if role == "dummy":
+    if role in DUMMIES:
         side = x - 0.6 if index == 0 else x + width + 0.3
         box("m1", side, bottom_pad.bottom, side + 0.3, top_pad.top, "vss")
         for pad in (bottom_pad, top_pad):
@@ -381,7 +441,7 @@ for first, second, end in [(2, 3, "top"), (3, 6, "bottom"), (6, 7, "top"), (7, 1
 # Cc on vss, the G caps on vdd. Tabs bring each bottom plate out on Metal5 and
 # each top plate out on TopMetal1, down to a Metal4 pad under its trunk.
 CAP_TOP = -5.1
-STRAP_Y = CAP_TOP - SIZES["CC"][2] - 3.7
+STRAP_Y = CAP_TOP - size_of("CC")[2] - 3.7
 VDD_X   = 66.5
 
 # name  mim x   top   top tab  bottom  bottom tab
@@ -393,15 +453,15 @@ CAPS = [
 
 cap_ends = []
 for name, x, plate, plate_x, bottom, bottom_x in CAPS:
-    _, width, length, _, _ = SIZES[name]
+    _, width, length, _, _ = size_of(name)
     cell = pcell("cmim", w=um(width), l=um(length))
-    y = CAP_TOP - 0.6 - length
+    y = CAP_TOP - MIM_M5_ENCLOSURE - length
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-    metal_top = y + length + 0.6
+    metal_top = y + length + MIM_M5_ENCLOSURE
 
     box("tm1", plate_x - 1.0, y + length - 1.4, plate_x + 1.0, metal_top + 3.1, plate)
     box("m5", plate_x - 0.6, metal_top + 1.0, plate_x + 0.6, metal_top + 3.0, plate)
-    square("topvia1", plate_x, metal_top + 2.4, 0.42, plate)
+    square("topvia1", plate_x, metal_top + 2.4, TOPVIA1_SIZE, plate)
     cut("via4", plate_x, metal_top + 1.4, plate)
     square("m4", plate_x, metal_top + 1.4, 0.5, plate)
     cap_ends.append((plate, plate_x, metal_top + 1.4))
@@ -427,13 +487,13 @@ HOLD_X   = 76.0
 HOLD_TOP = 73.5
 HOLD_TAB = HOLD_X + 1.5
 
-_, width, length, _, _ = SIZES["CS"]
+_, width, length, _, _ = size_of("CS")
 hold = pcell("cmim", w=um(width), l=um(length))
-y = HOLD_TOP - 0.6 - length
+y = HOLD_TOP - MIM_M5_ENCLOSURE - length
 top.insert(db.DCellInstArray(hold.cell_index(), db.DTrans(HOLD_X, y)))
 box("tm1", HOLD_TAB - 1.0, y + length - 1.4, HOLD_TAB + 1.0, HOLD_TOP + 3.1, "s")
 box("m5", HOLD_TAB - 0.6, HOLD_TOP + 1.0, HOLD_TAB + 0.6, HOLD_TOP + 3.0, "s")
-square("topvia1", HOLD_TAB, HOLD_TOP + 2.4, 0.42, "s")
+square("topvia1", HOLD_TAB, HOLD_TOP + 2.4, TOPVIA1_SIZE, "s")
 cut("via4", HOLD_TAB, HOLD_TOP + 1.4, "s")
 square("m4", HOLD_TAB, HOLD_TOP + 1.4, 0.5, "s")
 
@@ -453,21 +513,21 @@ LEADS = [
 ]
 
 for name, x, plate, plate_x, bottom, bottom_x in LEADS:
-    _, width, length, _, _ = SIZES[name]
+    _, width, length, _, _ = size_of(name)
     cell = pcell("cmim", w=um(width), l=um(length))
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, LEAD_Y)))
-    metal_top = LEAD_Y + length + 0.6
+    metal_top = LEAD_Y + length + MIM_M5_ENCLOSURE
     middle = x + width / 2
 
     box("tm1", middle - 1.0, LEAD_Y + length - 1.4, middle + 1.0, metal_top + 3.1, plate)
     box("tm1", min(middle, plate_x) - 1.0, metal_top + 1.0, max(middle, plate_x) + 1.0, metal_top + 3.1, plate)
     box("m5", plate_x - 0.6, metal_top + 1.0, plate_x + 0.6, metal_top + 3.0, plate)
-    square("topvia1", plate_x, metal_top + 2.4, 0.42, plate)
+    square("topvia1", plate_x, metal_top + 2.4, TOPVIA1_SIZE, plate)
     cut("via4", plate_x, metal_top + 1.4, plate)
     square("m4", plate_x, metal_top + 1.4, 0.5, plate)
     cap_ends.append((plate, plate_x, metal_top + 1.4))
 
-    edge = x - 0.6 if bottom_x < x else x + width + 0.6
+    edge = x - MIM_M5_ENCLOSURE if bottom_x < x else x + width + MIM_M5_ENCLOSURE
     box("m5", min(edge, bottom_x - 0.5), LEAD_Y + 0.2, max(edge, bottom_x + 0.5), LEAD_Y + 1.2, bottom)
     cut("via4", bottom_x, LEAD_Y + 0.7, bottom)
     square("m4", bottom_x, LEAD_Y + 0.7, 0.5, bottom)
@@ -572,8 +632,6 @@ TRUNKS = {
 }
 WIDE = {"vss": POWER, "vdd": POWER}
 
-# shortest track, for the Metal3 area rule (M3.d, 0.144 um2)
-SHORT_TRACK = 0.5
 TIE_TRUNK = {"R1": "vdd", "R3": "vss", "R4": "vss", "R5": "vss", "R6": "vss"}
 
 reach = {net: [] for net in TRUNKS}
@@ -585,8 +643,8 @@ for channel, tracks in TRACKS.items():
             reach[net].append(y)
             cut("via3", TRUNKS[net], y, net)
         left, right = min(xs), max(xs)
-        if right - left < SHORT_TRACK:
-            right = left + SHORT_TRACK
+        if right - left < M3_MIN_AREA_TRACK:
+            right = left + M3_MIN_AREA_TRACK
         hwire("m3", y, left, right, net)
 
 for name, net in TIE_TRUNK.items():
