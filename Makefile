@@ -33,12 +33,11 @@ build/model/lazslew.osdi: model/lazslew.va
 	openvaf $< -o $@
 
 # ------------------------------------------------------------------------------
-# Main job: acquisition and settling at tt
+# Main job: acquisition and settling at tt, plotted
 # ------------------------------------------------------------------------------
 
 main: setup layout model
-	$(SIGNOFF) sim $(CONFIG) acquire --corner tt
-	$(SIGNOFF) sim $(CONFIG) settle --corner tt
+	$(PYTHON) doc/plots.py main
 
 # ------------------------------------------------------------------------------
 # Tests
@@ -61,13 +60,20 @@ signoff: setup layout model
 
 .PHONY: layout
 
-layout: build/gds/lazslew_core.gds
+layout: build/gds/lazslew_core.gds build/gds/lazslew.gds
+
+CORE_CIRCUITS := circuits/lazslew_core.spice circuits/lazslew_wta.spice circuits/lazslew_load.spice circuits/lazslew_mirror.spice
 
 # The kit's PCell library writes preprocessed modules under the temporary directory by fixed
 # names, so two drawings at once (the planted faults) get a temporary directory of their own.
-build/gds/lazslew_core.gds: layout/lazslew_core.py
+build/gds/lazslew_core.gds: layout/lazslew_core.py $(CORE_CIRCUITS)
 	mkdir -p build/tmp
 	TMPDIR=$(abspath build/tmp) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r layout/lazslew_core.py
+
+# top cell and its abstract, from the two drawn leaves
+build/gds/lazslew.gds build/lef/lazslew.lef &: layout/lazslew.py build/gds/lazslew_core.gds build/gds/lazslew_bias.gds
+	mkdir -p build/lef
+	klayout -zz -rd gds=build/gds -rd output=build/gds/lazslew.gds -rd lef=build/lef/lazslew.lef -r layout/lazslew.py
 
 # ------------------------------------------------------------------------------
 # Design studies

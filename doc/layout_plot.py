@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# layout_plot.py : draws doc/layout.png from the core GDS
+# layout_plot.py : draws doc/layout.png from the GDS of the cell
 # ------------------------------------------------------------------------------
 
 import os
@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT  = Path(__file__).resolve().parent.parent
-GDS   = ROOT / "build" / "gds" / "lazslew_core.gds"
+GDS   = ROOT / "build" / "gds" / "lazslew.gds"
 IMAGE = ROOT / "doc" / "layout.png"
 STYLE = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 
@@ -24,5 +24,5 @@ view.load_layout(str(GDS))
 view.load_layer_props(str(STYLE))
 view.max_hier()
 view.zoom_fit()
-view.save_image(str(IMAGE), 560, 840)
+view.save_image(str(IMAGE), 560, 760)
 print(f"wrote {IMAGE.relative_to(ROOT)}")

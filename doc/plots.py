@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------------
 
 # Generates doc/acquire_tt.png, doc/settle_ss_hot.png, doc/loop_ff_cold.png, doc/noise_tt.png and
-# doc/wake_CORNER.png. Names on the command line make only those plots.
+# doc/wake_CORNER.png. Names on the command line make only those plots; "main" makes the plot of
+# the main job under build/main/ instead.
 
 import subprocess
 import sys
@@ -24,6 +25,7 @@ from lazslew.waveform import WaveformError, read_waveform  # noqa: E402
 
 CONFIG      = "signoff/lazslew.toml"
 RUNS        = Path("build") / "plots"
+MAIN        = Path("build") / "main"
 DOC         = ROOT / "doc"
 DPI         = 80
 SETTLE_BAND = 0.18e-3       # V
@@ -39,8 +41,8 @@ class PlotError(RuntimeError):
 # Bench runs
 # ------------------------------------------------------------------------------
 
-def run_bench(bench, corner, *options):
-    out = RUNS / f"{bench}_{corner}"
+def run_bench(bench, corner, *options, runs=RUNS):
+    out = runs / f"{bench}_{corner}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, *options, "--out", str(out)]
     print(" ".join(command), flush=True)
     try:
@@ -82,12 +84,12 @@ def figure_of(figures, name, bench, corner):
 
 
 def title(text, corner, command):
-    return f"{text} at {corner}, extracted core\n{command}"
+    return f"{text} at {corner}, extracted core and bias\n{command}"
 
 
-def save(figure, name):
+def save(figure, name, folder=DOC):
     figure.tight_layout()
-    figure.savefig(DOC / name, dpi=DPI)
+    figure.savefig(folder / name, dpi=DPI)
     plt.close(figure)
 
 
@@ -108,7 +110,7 @@ def acquisition():
         axis.plot(time[window] - start, wave["v(hold)"][window], label="sampling capacitor", linewidth=1)
         axis.set_ylabel("V")
         axis.grid(True, linewidth=0.3)
-    axes[0].set_title("Acquisition at tt, extracted core (signoff sim acquire --corner tt)", fontsize=9)
+    axes[0].set_title("Acquisition at tt, extracted core and bias (signoff sim acquire --corner tt)", fontsize=9)
     axes[0].legend(fontsize=7, loc="right")
     axes[1].set_xlabel("ns after the switch opens")
     save(figure, "acquire_tt.png")
@@ -267,15 +269,68 @@ def wake_up():
     save(figure, f"wake_{WAKE_CORNER}.png")
 
 
+# ------------------------------------------------------------------------------
+# Main job
+# ------------------------------------------------------------------------------
+
+def main_job():
+    acquire_folder, acquire_figures, _ = run_bench("acquire", "tt", runs=MAIN)
+    settle_folder, settle_figures, _ = run_bench("settle", "tt", "--samples", "0", runs=MAIN)
+    acquire_ns = figure_of(acquire_figures, "time_ns", "acquire", "tt")
+    settle_ns = figure_of(settle_figures, "time_ns", "settle", "tt")
+
+    acquired = read_waveform(acquire_folder / "acquire.txt", ["v(src)", "v(out)", "v(hold)"])
+    settled = read_waveform(settle_folder / "settle.txt", ["v(src)", "v(hold)"])
+    time, source, hold = settled["time"], settled["v(src)"], settled["v(hold)"]
+    windows = edge_windows(find_edges(time, source), time[-1])
+    if len(windows) != 2:
+        raise PlotError(f"{settle_folder / 'settle.txt'}: {len(windows)} source edges, the bench steps up and back")
+    results = settle_windows(time, hold, windows, SETTLE_BAND, minimum_windows(windows))
+
+    figure, (wave, errors) = plt.subplots(2, 1, figsize=(7, 5))
+    stamp = acquired["time"] * 1e9
+    shown = (stamp >= 990) & (stamp <= 2290)
+    for name, label in (("v(src)", "source"), ("v(out)", "out"), ("v(hold)", "sampling capacitor")):
+        wave.plot(stamp[shown] - 990, acquired[name][shown], label=label, linewidth=1)
+    wave.set_xlabel("ns after the switch opens", fontsize=8)
+    wave.set_ylabel("V", fontsize=8)
+    wave.set_title(f"Acquisition, within 0.59 mV in {acquire_ns:.0f} ns (acquire)", fontsize=9)
+    wave.legend(fontsize=7, loc="right")
+
+    for result, color in zip(results, ("C0", "C1")):
+        edge = result.window.edge
+        inside = (time >= edge.time) & (time <= result.window.end)
+        error = np.maximum(np.abs(hold[inside] - result.final) * 1e3, ERROR_FLOOR)
+        errors.semilogy((time[inside] - edge.time) * 1e9, error, color=color, linewidth=1,
+                        label=f"{edge.direction}, {result.time * 1e9:.0f} ns")
+    errors.axhline(SETTLE_BAND * 1e3, color="k", linewidth=0.8, linestyle="--", label="0.18 mV band")
+    errors.set_xlim(-20, 500)
+    errors.set_ylim(ERROR_FLOOR, 2e3)
+    errors.set_xlabel("ns after the source edge", fontsize=8)
+    errors.set_ylabel("|error| (mV)", fontsize=8)
+    errors.set_title(f"Settling of 0.4 to 1.6 V and back, within 0.18 mV in {settle_ns:.0f} ns (settle)",
+                     fontsize=9)
+    errors.legend(fontsize=7, loc="upper right")
+    for axis in (wave, errors):
+        axis.tick_params(labelsize=7)
+        axis.grid(True, linewidth=0.3)
+    figure.suptitle("lazslew at tt, extracted core and bias", fontsize=9)
+    save(figure, "acquire_settle_tt.png", ROOT / MAIN)
+    print(f"plot: {MAIN / 'acquire_settle_tt.png'}")
+
+
 PLOTS = {"acquire": acquisition, "settle": settling, "loop": loop_gain, "noise": noise, "wake": wake_up}
 
 
 def main(names):
-    unknown = [name for name in names if name not in PLOTS]
+    unknown = [name for name in names if name not in PLOTS and names != ["main"]]
     if unknown:
         print(f"plots.py: no plot {', '.join(unknown)} (choose from {', '.join(PLOTS)})", file=sys.stderr)
         return 1
     try:
+        if names == ["main"]:
+            main_job()
+            return 0
         for name in names or PLOTS:
             PLOTS[name]()
     except (PlotError, post.PostError, WaveformError, SettlingError) as error:

@@ -1,67 +1,39 @@
 # lazslew
 
 lazslew is the unity-gain input buffer of a 10-bit SAR ADC on IHP SG13G2. It takes a 0.4 to
-1.6 V signal from a 10 kOhm source and drives the ADC's 4 pF sampling capacitor through a
-transmission-gate switch, settling a full-range step to half an LSB (0.59 mV) in 500 ns. The
-amplifier is a single-stage OTA with the winner-take-all class AB input stage: two flipped voltage
-followers (FVF) hold the common source S of the PMOS input pair at the larger input plus a fixed
-shift, so the device with the lower gate takes the whole step current. Each FVF is folded through an
-NMOS diode and a mirror pair, so the followers stay saturated over the input range on a 3.0 to 3.6 V
-supply. Two rppd resistors between the load nodes give local common-mode feedback, which multiplies
-the differential load current into the output mirrors. All devices are sg13_hv MOS.
+1.6 V signal from a 10 kOhm source and drives the ADC's 4 pF sampling capacitor through the
+sampling switch, settling a full-range step to half an LSB (0.59 mV) in 500 ns at under 90 uA
+from a 3.0 to 3.6 V supply. The amplifier is a single-stage OTA with a winner-take-all class AB
+input stage: two flipped voltage followers hold the common source of the PMOS input pair at the
+larger input plus a fixed shift, so the device with the lower gate takes the whole step current.
+Two rppd resistors between the load nodes give local common-mode feedback. All devices are sg13_hv
+MOS. A pd pin powers the buffer down between conversions.
 
-This is the fifth release. The core lazslew_core is drawn by a klayout.db script and every row
-runs on its extracted netlist, with lazslew_bias simulated from its schematic. Each FVF loop holds
-its margin in the class AB state that every full-range step passes through, and short benches give
-the figures that an integrator needs: supply rejection, a reference 20 % off, an input held at a
-rail, the reset sequence and the power-down entry time. A Verilog-A model of the OTA, fitted to the
-transistors at each corner, runs the long records (a 16384-point FFT and an INL ramp). A
-power-down input pd turns the buffer off between conversions at a few nA. The datasheet is
-doc/datasheet.rst.
+lazslew is delivered as one drawn cell with a boundary, pin shapes on its edge and a LEF abstract,
+built from scripts by `make layout`. Its size, pins and keep-out are in the datasheet,
+doc/datasheet.rst, sections 2 and 12.
 
 ## 1. Block diagram
 
 ```
-                 ibias (5 uA, bench)   pd (to bias and core)
-                   |
-             +-------------+ nbias
-             | lazslew_bias|-----------------+
-             +-------------+                 |
-                                             v
- in --(10 k, bench)-- inp --> +-------------+  a   +--------------+  a, b  +----------------+
-                              | lazslew_wta |----->| lazslew_load |------->| lazslew_mirror |--+-- out --[switch]--+
-                       inm -->| M1-M6, folds|  b   | M10 M11 R1 R2|        | M7-M9 M12, Cc  |  |                   |
-                        ^     +-------------+      +--------------+        +----------------+  |                 4 pF
-                        |                      lazslew_core                                    |                   |
-                        +----------------------------------------------------------------------+                  vss
+          ibias (5 uA)  pd
+             |          |
+      +--------------+  |  nbias
+      | lazslew_bias |--+--------------------------+
+      +--------------+  |                          v
+ in ---> inp +-------------+  a, b  +---------------+   +----------------+
+             | WTA stage,  |------->| load M10 M11, |-->| output mirrors, |--+--> out
+       +-> inm | two FVFs  |        | R1 R2 (CMFB)  |   | Cc 3.8 pF       |  |
+       |     +-------------+        +---------------+   +----------------+  |
+       |                          lazslew_core                               |
+       +---------------------------------------------------------------------+
 ```
-
-The blocks and their ports are listed in the table below. lazslew_core and lazslew are netlists of
-the leaves and are included by the benches. lazslew_mirror takes nbias for its cascode gate, whose
-level rises with the branch current: small replicas of M9 and M12, each capped near 20 uA by a sink
-from nbias, add to 1.25 uA from nbias in a diode. pd (active high) powers the buffer down: the
-pull-downs of lazslew_bias hold ibias and nbias at vss, and inside the core an inverter drives the
-PMOS pull-ups of both G nodes, of the clamp level vcl and of the mirror gate d to vdd. The owner of
-the reference switches it off with pd.
-
-| Subcircuit     | Ports                          | Contents |
-|----------------|--------------------------------|----------|
-| lazslew        | vdd vss ibias pd in out        | bias and core, inm tied to out |
-| lazslew_core   | vdd vss inp inm out nbias pd   | WTA stage, load, output mirrors, pd inverter MI1 MI2 |
-| lazslew_bias   | vdd vss ibias pd nbias         | reference diode, sink gate line, pull-downs XMB6 XMB7 |
-| lazslew_wta    | vdd vss inp inm nbias pdb a b  | pair M1 M2, followers M3 M4, shunts M5 M6, both folds, G clamp, pull-ups M43 to M45 |
-| lazslew_load   | vss a b                        | M10 M11 with gates at the midpoint of R1 and R2 |
-| lazslew_mirror | vdd vss a b out nbias pdb      | M9 M12 with cascodes, M7 M8, adaptive cascode gate, Cc of 3.8 pF, pull-up M37 |
 
 ## 2. Results
 
-The table below is generated by `make characteristics` (doc/characteristics.py) from the release
-run `signoff run signoff/lazslew.toml`, with lazslew_core extracted from build/gds/lazslew_core.gds
-by Magic (the cells.spice of each run folder says so) and lazslew_bias simulated from its
-schematic. signoff's own tables label these rows "on the schematic", because one listed cell is
-still a schematic. Each corner is the lock's: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot
-(3.0 V, 85 C, low R, high C) and ff_cold (3.6 V, -40 C, high R, low C). The datasheet's section 4
-holds the same rows with the figures that the benches print without a row.
+The table below is generated by `make characteristics` (doc/characteristics.py) from the last
+sign-off runs, whose commands, dates and verdicts it names. The datasheet holds every row at every
+corner and the figures that the benches print without a row, from the same runs.
 
 <!-- results: generated by doc/characteristics.py from the release run, do not edit -->
 Run: `signoff run signoff/lazslew.toml --release`, 2026-12-24 21:40 UTC, verdict OPEN. Every figure is of the extracted lazslew_core with lazslew_bias from its schematic, but model_agreement, which compares the model with them. A range is that of the mismatch samples.
@@ -107,138 +79,45 @@ Run: `signoff run signoff/lazslew.toml --release`, 2026-12-24 21:40 UTC, verdict
 | reset_sequence | at most 90 uA | 67.98 | 75.1 | 74.7 | 61.03 | met |
 <!-- end of results -->
 
-Three project rows are missed and stand in signoff/pending as out of reach, each with three
-recorded attempts (doc/attempts.rst). slew_rate misses at ss_hot on the falling edge, where M12
-and M12C are both in triode near the end of the edge. open_step_overshoot misses at every corner:
-with Cc alone on the output, the class AB current carries the output past its target and holds it
-there until the idle FVF takes S over (doc/failures.rst, failure 31). fvf_window, the plan's
-follower headroom at in = 0.4 V, misses at every corner, and widening the X diodes enough to meet it
-would cost the FVF margin.
+## 3. Build and test
 
-The FVF loops were mended in this release. The fvf bench now opens them in fifteen states, balanced
-and with 0.1 and 0.3 V of differential input either way at three input levels, where the fourth
-release had 10.8 deg at ff_cold in the class AB state. The fold devices are 0.5u long and a 10 fF
-capacitor from each X node to its G leads the fold (doc/attempts.rst, section 5). Settling at
-ss_hot moved by about 4 ns.
-
-The acquisition at tt, from `signoff sim signoff/lazslew.toml acquire --corner tt`, is shown below
-(made by doc/plots.py).
-
-![Acquisition at tt](doc/acquire_tt.png)
-
-### 2.1 Drawn core
-
-layout/lazslew_core.py draws lazslew_core as one cell with the kit's PCells, in the rows of the
-floor plan: PMOS shunts and mirror (M7 and M8 on one centroid), the input array (M1 and M2
-common-centroid, M3 and M4 interleaved, dummies at both ends, one nwell tied to S), the NMOS mirrors
-and cascodes with a dummy at each end, the folds, and the load with R1 and R2 as rppd segments in
-ABBA order about one centroid. Every NMOS row has its substrate ties, and the ports and inner nets
-that benches name are labelled on metal. `signoff run signoff/lazslew_core.toml` runs the kit's
-DRC and LVS and extraction and holds the open-switch phase margin of the core alone. The planted
-faults are listed in the datasheet's section 13. The extracted wiring of the budgeted nets, from
-`make wiring`, and the estimate of the nwell capacitance of S, from `make wellcap`, are in the
-datasheet's section 12. The kit's extraction leaves that nwell capacitance out, which stands in
-signoff/pending as a tool item.
-
-![Layout of lazslew_core](doc/layout.png)
-
-The specification also asks for an own script that measures LU.b and the wide-line spacings. It is
-not written: signoff's drc runs the kit's deck, which holds exactly those rules (LU.b, M1.e and
-M1.f, M2.e to M5.e, M2.f to M5.f, and TM2.bR), and the project writes no check of what signoff
-checks. The item stays in signoff/pending under kit_rules with this reason.
-
-### 2.2 Crossings
-
-`make crossings` runs fvf, loop, iq, settle_skew, thd and noise once at each crossing of the
-ranges (ff at 85 C and 3.0 V, ss at -40 C with both passives at bcs, tt with both passives at each
-extreme, and sf and fs at -40 C and 85 C on 3.0 V) on the extracted core, and the powerup, wake and
-latch benches at the sf and fs crossings. It writes every figure with its run into
-doc/crossings.rst, and the datasheet's section 8 sums it up. Every judged row holds at every
-crossing but fvf_window, which is out of reach at the corners too, and no crossing latches.
-
-### 2.3 Model and long records
-
-model/lazslew.va is a Verilog-A model of the OTA without events, compiled by OpenVAF. The model
-bench (benches/model.py) fits it at each corner to block benches of the transistors, then runs the
-settle stimulus on both, and the model_agreement row compares their settling. `make fft` and
-`make inl` fit the model again at tt, ss_hot and ff_cold and run a coherent record of 16384 samples
-and a slow ramp on it, into doc/long_records.rst. The datasheet's sections 10 and 11 describe the
-model and its records.
-
-## 3. Use
-
-Two commands do all the set-up on a fresh machine.
+Two commands do all the set-up on a fresh machine that has the tools listed below.
 
 | Command | What it does |
 |---|---|
-| `make` | creates build/venv, builds the drawn core, then runs the acquisition and settling benches at tt and prints their figures |
+| `make` | creates build/venv, draws the three cells and the abstract, runs the acquisition and settling at tt, and plots both into build/main/ |
 | `make test` | runs the pytest cases, then `signoff run` on every configuration in signoff/ |
 
-Further targets: `make model` compiles model/lazslew.va with OpenVAF into build/model/lazslew.osdi,
-`make fft` and `make inl` fit the model at tt, ss_hot and ff_cold and run the long records into
-doc/long_records.rst, `make characteristics` writes the datasheet's table doc/characteristics.rst from
-the last `signoff run`, `make layout` builds build/gds/lazslew_core.gds from layout/lazslew_core.py,
-`make wiring` extracts the core and prints its wiring against the budget, `make wellcap` runs the
-FVF, settle and acquire benches with the nwell capacitance of S added into doc/well_cap.rst,
-`make crossings` runs the
-crossings into doc/crossings.rst, `make budget` prints the error budget and the sizing targets,
-`make tolerance` reruns settle, acquire and thd at ten times tighter tolerances and writes
-doc/tolerance.rst, and `make plots` redraws the datasheet's plots of settling, loop gain, noise,
-acquisition, wake-up and layout. `make test` builds the layout and the model first, since
-signoff/lazslew_core.toml and the extracted rows need the GDS and the model bench needs the model.
+The CI job .ci/run checks the tools, builds the layout and runs `make test`. Further targets
+(`make characteristics`, `make plots`, `make crossings`, `make fft`, `make inl`, `make wiring`,
+`make wellcap`, `make budget`) are described in doc/verification.rst, section 1.
 
-The CI job (.ci/run) builds the drawn core from its script and runs `make test`, which also
-compiles the model. On this machine it takes about 9 minutes (551 s for the run of
-this release). `make fft` takes about 9 minutes and `make inl` about 4.
+The project needs these tools:
 
-The project needs these tools on the machine:
+- `signoff`, the sign-off command. It runs DRC, LVS, extraction, the abstract check and every
+  bench at every corner, and judges each figure against the locked limits in
+  signoff/lazslew.limits.toml.
+- ngspice with the kit's OSDI models, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- OpenVAF, which compiles the Verilog-A model of the OTA.
+- KLayout with its Python module, which runs the kit's PCells for the drawing.
+- Python 3.11 with venv. numpy, scipy, pytest and matplotlib come from PyPI into build/venv.
 
-- `signoff`, the sign-off command. It runs every bench at every corner and judges each figure
-  against the locked limits in signoff/lazslew.limits.toml. Its last line is the verdict, and only
-  SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-  signoff/pending.
-- ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
-- OpenVAF, which compiles the Verilog-A model into an OSDI library for ngspice.
-- KLayout with its Python module, which runs the kit's PCells for the drawing. doc/layout.png is
-  drawn through `$PYTHON_EXE`, a Python that has the klayout module.
-- Python 3.11 with venv. numpy, scipy, pytest and matplotlib come from PyPI, at the versions of
-  requirements.txt, into build/venv.
+## 4. Sign-off state
 
-## 4. Repository
+Four configurations are signed off by `signoff run`: signoff/lazslew.toml (every row of the
+specification on the extracted core and bias), signoff/lazslew_top.toml (the whole cell: DRC,
+LVS, the abstract and its acquisition), signoff/lazslew_core.toml and signoff/lazslew_bias.toml
+(each leaf's DRC, LVS and own row). The last line of each run is its verdict, and only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending,
+which CI prints. The rows there are missed and out of reach after three recorded attempts each
+(doc/attempts.rst), or are items that signoff cannot judge, with their reasons.
 
-| Path | Contents |
+## 5. Documents
+
+| Document | Contents |
 |---|---|
-| circuits/ | the leaf subcircuits, lazslew_core.spice and lazslew.spice |
-| model/ | the Verilog-A model of the OTA |
-| layout/ | the drawing script of lazslew_core and the wiring report |
-| benches/ | ngspice decks, the sampling switch, the FVF probe, skew and model-fit commands and the tolerance run |
-| lazslew/ | error budget, waveform reader, settling, slew, spectrum and linearity measurement, bench post scripts, netlist reader, model fit, crossings run, long records |
-| tests/ | pytest cases, their generated inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review table, design failures, attempts on missed rows, crossings, long-record and tolerance records, plots and their scripts |
-
-## 5. Simulation notes
-
-Junction areas are non-zero in every simulated netlist. On the schematic the kit's sg13_hv wrapper
-computes as, ad, ps and pd from w and ng when they are left at 0, which was checked once in the
-first release by printing them from the operating point at tt (M1 had as = 24.3 pm2). The extracted
-core carries Magic's own areas and perimeters on every device (M1's fingers have as = 0.76 pm2 and
-ps = 4.38 um, for example). The rppd resistors make thermal noise in .noise: R1 and R2 appear among
-the device contributions of a hand run of the noise bench at tt with per-device output in the first
-release. The noise figure is an estimate from .noise at out, with the 10 kOhm source resistor
-noiseless.
-
-The offset, settle and thd benches draw their 30 samples from the kit's mismatch models with fixed
-seeds. The settle, acquire, thd and step benches use reltol 1e-6. doc/tolerance.rst records the run
-at ten times tighter tolerances, made on the first release's schematic and not repeated on this
-circuit.
-
-## 6. Status
-
-Every locked row is met at all four corners on the extracted core, model_agreement included. Of
-the project rows, slew_rate, open_step_overshoot and fvf_window are missed and stand in
-signoff/pending as out of reach, each with the attempts of doc/attempts.rst. signoff/pending also
-lists the kit-rule script (with its reason) and the nwell capacitance of S, which the kit's
-extraction leaves out. doc/datasheet.rst is the datasheet. doc/design_review.rst keeps the review
-findings and the run that covers each, doc/failures.rst the design failures met so far, and
-doc/attempts.rst the attempts on missed rows.
+| doc/datasheet.rst | the datasheet: pins, operating conditions, characteristics, power-down, layout and abstract |
+| doc/verification.rst | targets, planted faults and what each check covers |
+| doc/design_review.rst | review findings, each with its fix and the run that covers it |
+| doc/failures.rst | design failures met so far, with cause and fix |
+| doc/attempts.rst | attempts on the missed rows |
