@@ -61,13 +61,18 @@ signoff: setup layout model
 
 .PHONY: layout
 
-layout: build/gds/lazslew_core.gds
+layout: build/gds/lazslew_core.gds build/gds/lazslew_bias.gds
 
 # The kit's PCell library writes preprocessed modules under the temporary directory by fixed
 # names, so two drawings at once (the planted faults) get a temporary directory of their own.
 build/gds/lazslew_core.gds: layout/lazslew_core.py
 	mkdir -p build/tmp
 	TMPDIR=$(abspath build/tmp) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r layout/lazslew_core.py
+
+# A temporary directory of its own, so that make -j draws both blocks at once
+build/gds/lazslew_bias.gds: layout/lazslew_bias.py circuits/lazslew_bias.spice
+	mkdir -p build/tmp/bias
+	TMPDIR=$(abspath build/tmp/bias) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r layout/lazslew_bias.py
 
 # ------------------------------------------------------------------------------
 # Design studies
