@@ -20,9 +20,4 @@ XMB5  nbias nbias vss  vss  sg13_hv_nmos  w=2u  l=4u  ng=1   ; same density as X
 XMB6  ibias pd   vss  vss  sg13_hv_nmos  w=1u  l=0.5u ng=1   ; holds XMB1 and XMB2 off once the reference is off
 XMB7  nbias pd   vss  vss  sg13_hv_nmos  w=1u  l=0.5u ng=1   ; every sink gate of the core hangs on nbias
 
-* wire loads, estimated
-XCW1  ibias vss  cparasitic  c=5f
-XCW2  pbias vss  cparasitic  c=5f
-XCW3  nbias vss  cparasitic  c=20f
-
 .ends lazslew_bias
