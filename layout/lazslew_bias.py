@@ -10,7 +10,8 @@ import klayout.db as db
 # Device sizes
 # ------------------------------------------------------------------------------
 
-SCHEMATIC = globals().get("schematic", "circuits/lazslew_bias.spice")
+SCHEMATIC = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)),
+                                          "..", "circuits", "lazslew_bias.spice"))
 
 PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 SCALE  = {"u": 1.0, "n": 1e-3}
@@ -20,10 +21,9 @@ PARTS = {"MB1": 2, "MB2": 1, "MB3": 1, "MB4": 1, "MB5": 1, "MB6": 1, "MB7": 1}
 
 
 def microns(text):
-    text = text.lower()
-    if text[-1] in SCALE:
-        return float(text[:-1]) * SCALE[text[-1]]
-    return float(text) * 1e6
+    if text[-1:] not in SCALE:
+        raise ValueError(f"{text} in {SCHEMATIC} has no unit of u or n")
+    return float(text[:-1]) * SCALE[text[-1]]
 
 
 def read_sizes(path):
