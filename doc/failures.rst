@@ -531,3 +531,18 @@ Fix
    section 4, attempt 9). The row reads 11.1 % at ss_cold and 10.6 % at ss_hot.
 Run
    ``signoff sim signoff/lazslew.toml model`` at the four corners, then the release run.
+
+34. Metal1 area of the gate heads in the bias block
+---------------------------------------------------
+
+Symptom
+   The first drawing of lazslew_bias failed the kit's DRC on M1.d (Metal1 area of 0.09 um2 or
+   more) at the gate heads of MB2, MB4, MB6 and MB7, for instance at (20.45, 0.59) um.
+Cause
+   A gate that joins neither its own drain nor vss ends in a lone Metal1 pad over the head contact,
+   where the drop to its track starts. The pad was drawn 0.29 um square, just large enough to
+   enclose the via, which gives 0.084 um2.
+Fix
+   layout/lazslew_bias.py draws the pad 0.31 um square (0.096 um2).
+Run
+   ``signoff run signoff/lazslew_bias.toml --only drc,lvs``.
