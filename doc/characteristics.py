@@ -19,10 +19,10 @@ CONFIGS = ("lazslew", "lazslew_core")
 
 # what each configuration simulates, for the view column
 VIEWS = {
-    "lazslew":      "extracted core, schematic bias",
+    "lazslew":      "extracted core and bias",
     "lazslew_core": "extracted core, kit diode for nbias",
 }
-MODEL_ROWS = {"model_agreement": "model against extracted core, schematic bias"}
+MODEL_ROWS = {"model_agreement": "model against extracted core and bias"}
 
 # figures that benches print without a row, in the release run of lazslew.toml
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
@@ -234,8 +234,8 @@ def corner_cell(measured, corner):
 
 def readme_table(config="lazslew"):
     found = values(config)
-    lines = [f"Run: {run_name(config).replace('``', '`')}. Every figure is of the extracted lazslew_core with "
-             "lazslew_bias from its schematic, but model_agreement, which compares the model with them. A range "
+    lines = [f"Run: {run_name(config).replace('``', '`')}. Every figure is of the extracted lazslew_core and "
+             "lazslew_bias, but model_agreement, which compares the model with them. A range "
              "is that of the mismatch samples.",
              "",
              "| Row | Limit | " + " | ".join(CORNERS) + " | Verdict |",

@@ -330,8 +330,8 @@ def document(runs, corners, elapsed):
              "shortest bench is also run once at the crossings that the supply and temperature ranges "
              "allow, to find a combination of process, passives, supply and temperature that the four "
              "corners miss. The corners are added to a scratch copy of signoff/lazslew.toml "
-             f"({COPY}), which keeps every other key. lazslew_core has its layout key there, so it is "
-             "simulated as extracted from build/gds/lazslew_core.gds, and lazslew_bias as its schematic. "
+             f"({COPY}), which keeps every other key. lazslew_core and lazslew_bias have their layout keys "
+             "there, so both are simulated as extracted from build/gds. "
              "Each run is one nominal simulation (``--samples 0``, seed 1) with one ngspice thread.\n"]
     others = [run for run in runs if run.netlist != "extracted"]
     if others:

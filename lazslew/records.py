@@ -476,7 +476,7 @@ def preamble():
         "compiled by OpenVAF), fitted at each corner to block benches of the transistors. Every figure on this "
         "page is therefore of the model view. The model card of a corner comes from "
         "``signoff sim signoff/lazslew.toml model --corner CORNER``, which fits the parameters to lazslew_core "
-        "as extracted from its layout, with lazslew_bias as its schematic, and which prints the fit's own "
+        "and lazslew_bias as extracted from their layouts, and which prints the fit's own "
         "settling agreement (model.settle_diff_pct) that is given with each record.",
         "",
         "The fitted subcircuit lazslew_model stands in for lazslew on the testbench of the thd and settle "
