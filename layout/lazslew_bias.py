@@ -318,6 +318,9 @@ LABELS = {
 for net, (x, y) in LABELS.items():
     top.shapes(layer("m3.text")).insert(db.DText(net, db.DTrans(x, y)))
 
+# origin at the lower left corner, for placement
+top.transform(db.DTrans(-left, -bottom))
+
 # ------------------------------------------------------------------------------
 # Short check
 # ------------------------------------------------------------------------------
