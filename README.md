@@ -125,7 +125,7 @@ The acquisition at tt, from `signoff sim signoff/lazslew.toml acquire --corner t
 
 ![Acquisition at tt](doc/acquire_tt.png)
 
-### 2.1 Drawn core
+### 2.1 Drawn blocks
 
 layout/lazslew_core.py draws lazslew_core as one cell with the kit's PCells, in the rows of the
 floor plan: PMOS shunts and mirror (M7 and M8 on one centroid), the input array (M1 and M2
@@ -140,6 +140,12 @@ datasheet's section 12. The kit's extraction leaves that nwell capacitance out, 
 signoff/pending as a tool item.
 
 ![Layout of lazslew_core](doc/layout.png)
+
+layout/lazslew_bias.py draws lazslew_bias with the sizes of its schematic. XMB1, XMB2 and XMB5 are
+cut into 2u/4u parts and interdigitated in one NMOS row with a dummy at each end, and XMB3 and XMB4
+sit side by side in one nwell. The ports are labelled Metal3 shapes on the cell's edge (datasheet
+section 12). `signoff run signoff/lazslew_bias.toml` runs its DRC, LVS and extraction and holds
+the current of a 1u/4u sink on nbias at 1.25 uA within 10 % at the four corners of the lock.
 
 The specification also asks for an own script that measures LU.b and the wide-line spacings. It is
 not written: signoff's drc runs the kit's deck, which holds exactly those rules (LU.b, M1.e and
