@@ -203,8 +203,8 @@ def tie_strip(kind, x0, x1, y, parts, end):
 NMOS_Y = 0.0
 PMOS_Y = 8.6
 
-# sink mirror in a common centroid, pull-downs at the end; sources onto the
-# substrate tie below
+# sink mirror in a common centroid, pull-downs at the end, sources down to the
+# substrate tie
 # name   lower  upper    gate     head
 nmos = row(NMOS_Y, 0.0, [
     ("MBD",  "vss", "vss",   "dummy", "left"),
@@ -217,7 +217,7 @@ nmos = row(NMOS_Y, 0.0, [
     ("MB7",  "vss", "nbias", "pd",    "left"),
 ])
 
-# PMOS pair, heads facing; sources onto the well tie above
+# PMOS pair with heads facing, sources up to the well tie
 pmos = row(PMOS_Y, 2.1, [
     ("MB3",  "pbias", "vdd", "diode", "right"),
     ("MB4",  "nbias", "vdd", "pbias", "left"),
@@ -247,7 +247,7 @@ box("tgo", min(x0, p0) - 0.8, substrate_y - 0.8, max(x1, p1) + 0.8, well_y + 1.8
 # Channel
 # ------------------------------------------------------------------------------
 
-# one net a track; the NMOS row rises onto them and the PMOS row drops onto them
+# one net a track, reached from both rows
 TRACKS = {"ibias": 5.7, "pbias": 6.3, "nbias": 6.9, "pd": 7.5}
 landing = {net: [] for net in TRACKS}
 
@@ -291,7 +291,8 @@ for offset in (-0.25, 0.25):
 
 # The pd and nbias ports rise from their tracks over the NMOS row, right of the
 # PMOS well, so nbias leaves from its MB5 landing and pd from its last one.
-NBIAS_X = (nmos[3].x + nmos[3].right) / 2
+sink_diode = next(part for part in nmos if part.name == "MB5")
+NBIAS_X = (sink_diode.x + sink_diode.right) / 2
 PD_X    = max(landing["pd"])
 outline = top.dbbox()
 left, bottom, top_edge = outline.left, min(outline.bottom, BOTTOM), outline.top
