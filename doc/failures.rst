@@ -537,7 +537,7 @@ Run
 
 Symptom
    The first drawing of lazslew_bias failed the kit's DRC on M1.d (Metal1 area of 0.09 um2 or
-   more) at the gate heads of MB2, MB4, MB6 and MB7, for instance at (20.45, 0.59) um.
+   more) at the gate heads of MB2, MB4, MB6 and MB7.
 Cause
    A gate that joins neither its own drain nor vss ends in a lone Metal1 pad over the head contact,
    where the drop to its track starts. The pad was drawn 0.29 um square, just large enough to
