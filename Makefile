@@ -60,7 +60,7 @@ signoff: setup layout model
 
 .PHONY: layout
 
-layout: build/gds/lazslew_core.gds build/gds/lazslew.gds
+layout: build/gds/lazslew_core.gds build/gds/lazslew_bias.gds build/gds/lazslew.gds
 
 CORE_CIRCUITS := circuits/lazslew_core.spice circuits/lazslew_wta.spice circuits/lazslew_load.spice circuits/lazslew_mirror.spice
 
@@ -69,6 +69,11 @@ CORE_CIRCUITS := circuits/lazslew_core.spice circuits/lazslew_wta.spice circuits
 build/gds/lazslew_core.gds: layout/lazslew_core.py $(CORE_CIRCUITS)
 	mkdir -p build/tmp
 	TMPDIR=$(abspath build/tmp) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r layout/lazslew_core.py
+
+# A temporary directory of its own, so that make -j draws both blocks at once
+build/gds/lazslew_bias.gds: layout/lazslew_bias.py circuits/lazslew_bias.spice
+	mkdir -p build/tmp/bias
+	TMPDIR=$(abspath build/tmp/bias) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r layout/lazslew_bias.py
 
 # top cell and its abstract, from the two drawn leaves
 build/gds/lazslew.gds build/lef/lazslew.lef &: layout/lazslew.py build/gds/lazslew_core.gds build/gds/lazslew_bias.gds
