@@ -34,18 +34,18 @@ MODEL_ROWS = {"model_agreement": "model against extracted core and bias"}
 
 # rows of the README summary
 SUMMARY = [
-    ("lazslew",      "function"),
-    ("lazslew_top",  "acquisition_whole_cell"),
-    ("lazslew",      "settling"),
-    ("lazslew",      "thd"),
-    ("lazslew",      "noise"),
-    ("lazslew",      "offset"),
-    ("lazslew",      "supply_current"),
-    ("lazslew",      "phase_margin_open"),
-    ("lazslew",      "fvf_stability"),
-    ("lazslew",      "power_down_current"),
-    ("lazslew",      "wake_time"),
-    ("lazslew",      "slew_rate"),
+    ("lazslew",      "function",               "Acquisition to 0.59 mV"),
+    ("lazslew_top",  "acquisition_whole_cell", "Acquisition, whole cell extracted"),
+    ("lazslew",      "settling",               "Settling to 0.18 mV"),
+    ("lazslew",      "thd",                    "THD, 1.0 Vpp at 50 kHz"),
+    ("lazslew",      "noise",                  "Output noise"),
+    ("lazslew",      "offset",                 "Offset sigma, 30 samples"),
+    ("lazslew",      "supply_current",         "Supply current at tt"),
+    ("lazslew",      "phase_margin_open",      "Phase margin, switch open"),
+    ("lazslew",      "fvf_stability",          "FVF phase margin"),
+    ("lazslew",      "power_down_current",     "Supply with pd high"),
+    ("lazslew",      "wake_time",              "Wake-up from pd"),
+    ("lazslew",      "slew_rate",              "Slew rate"),
 ]
 
 # figures that benches print without a row, in the release run of lazslew.toml
@@ -349,22 +349,22 @@ def model_document():
 def abstract():
     """Size, pins and obstructions of the built LEF."""
     if not LEF.is_file():
-        raise TableError(f"{LEF.relative_to(ROOT)} is missing, run `make layout` first")
+        raise TableError(f"{LEF} is missing, run `make layout` first")
     text = LEF.read_text()
     size = re.search(rf"SIZE ({NUMBER}) BY ({NUMBER}) ;", text)
     if size is None:
-        raise TableError(f"{LEF.relative_to(ROOT)} has no SIZE")
+        raise TableError(f"{LEF.name} has no SIZE")
     pins = []
     for name, body in re.findall(r"(?ms)^  PIN (\w+)\n(.*?)^  END \1$", text):
         direction = re.search(r"DIRECTION (\w+)", body)
         metal = re.search(r"LAYER (\w+)", body)
         rect = re.search(rf"RECT ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})", body)
         if not (direction and metal and rect):
-            raise TableError(f"{LEF.relative_to(ROOT)}: pin {name} lacks a direction, layer or rectangle")
+            raise TableError(f"{LEF.name}: pin {name} lacks a direction, layer or rectangle")
         pins.append((name, direction.group(1), metal.group(1), [float(value) for value in rect.groups()]))
     obstruction = re.search(r"(?ms)^  OBS\n(.*?)^  END$", text)
     if obstruction is None or not pins:
-        raise TableError(f"{LEF.relative_to(ROOT)} has no pins or no OBS")
+        raise TableError(f"{LEF.name} has no pins or no OBS")
     blocked = {}
     layer = None
     for line in obstruction.group(1).splitlines():
@@ -374,7 +374,7 @@ def abstract():
             continue
         rect = re.match(rf"\s*RECT ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER}) ;", line)
         if rect is None or layer is None:
-            raise TableError(f"{LEF.relative_to(ROOT)}: unparsed OBS line '{line.strip()}'")
+            raise TableError(f"{LEF.name}: unparsed OBS line '{line.strip()}'")
         box = [float(value) for value in rect.groups()]
         old = blocked.get(layer, box)
         blocked[layer] = [min(old[0], box[0]), min(old[1], box[1]), max(old[2], box[2]), max(old[3], box[3])]
@@ -474,19 +474,22 @@ def corner_cell(measured, corner):
 
 def readme_table():
     tables = {config: {spec["name"]: (spec, where, value, verdict) for spec, where, value, verdict in rows(config)}
-              for config in sorted({config for config, _ in SUMMARY})}
+              for config in sorted({config for config, _, _ in SUMMARY})}
     runs = "; ".join(run_name(config).replace("``", "`") for config in tables)
     lines = [f"Runs: {runs}. Every figure is the worst over the corners of its configuration, on extracted "
              "netlists.",
              "",
-             "| Row | Limit | Worst | Where | Verdict |",
+             "| Figure | Limit | Worst | Where | Verdict |",
              "|---|---|---|---|---|"]
-    for config, name in SUMMARY:
+    for config, name, label in SUMMARY:
         if name not in tables[config]:
             raise TableError(f"signoff/{config}.toml has no row {name}")
         spec, where, value, verdict = tables[config][name]
         figure = "" if value is None else f"{value:.4g} {spec.get('unit', '')}".strip()
-        lines.append(f"| {spec.get('about', name)} | {limit_text(spec)} | {figure} | {where or ''} | {verdict} |")
+        lines.append(f"| {label} | {limit_text(spec)} | {figure} | {where or ''} | {verdict} |")
+    (width, height), pins, _ = abstract()
+    lines += ["", f"The cell is {width:.2f} um by {height:.2f} um with {len(pins)} pins (build/lef/lazslew.lef from "
+              "`make layout`)."]
     return "\n".join(lines)
 
 

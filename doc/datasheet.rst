@@ -14,8 +14,8 @@ pair at the larger input plus a fixed shift, so the device with the lower gate t
 current. Each FVF is folded through an NMOS diode and a mirror pair, which keeps the followers
 saturated over the input range on a 3.0 V supply. A 10 fF capacitor from each fold's input X to
 its shunt gate G leads the fold at high frequency, so each FVF loop stays stable in the class AB
-state, where the clamp of the winning G lets go and the loop gain rises to about 45 dB. Two rppd resistors between the load nodes give
-local common-mode feedback, so a differential load current is multiplied into the output mirrors.
+state, where the clamp of the winning G lets go and the loop gain rises. Two rppd resistors
+between the load nodes give local common-mode feedback, so a differential load current is multiplied into the output mirrors.
 The output mirrors carry a cascode whose gate rises with the branch current, and Cc of 3.8 pF at the
 output sets the dominant pole. The bias comes from a 5 uA reference. The buffer has no self-biased
 loop and needs no start-up circuit. lazslew is delivered as one drawn cell with its pins on the
@@ -148,26 +148,26 @@ overshoot happens while the switch is open, and acquisition after the switch clo
 its row.
 
 The settling of a full step on the capacitor at ss_hot, its slowest corner, is shown below
-(``signoff sim signoff/lazslew.toml settle --corner ss_hot --samples 0``, extracted core).
+(``signoff sim signoff/lazslew.toml settle --corner ss_hot --samples 0``, extracted core and bias).
 
 .. image:: settle_ss_hot.png
    :alt: Settling of a 0.4 to 1.6 V step and back at ss_hot
 
 The loop gain with the switch closed and open at ff_cold, where the margins are least, is shown
-below (``signoff sim signoff/lazslew.toml loop --corner ff_cold``, extracted core).
+below (``signoff sim signoff/lazslew.toml loop --corner ff_cold``, extracted core and bias).
 
 .. image:: loop_ff_cold.png
    :alt: Loop gain with the switch closed and open at ff_cold
 
 The output noise density at tt is shown below (``signoff sim signoff/lazslew.toml noise --corner
-tt``, extracted core). The figure is an estimate from .noise, because ngspice has no periodic noise
+tt``, extracted core and bias). The figure is an estimate from .noise, because ngspice has no periodic noise
 analysis and its devices are silent in transient. The 10 kOhm source resistor is noiseless.
 
 .. image:: noise_tt.png
    :alt: Output noise density at tt
 
 The acquisition of a SAR cycle at tt is shown below (``signoff sim signoff/lazslew.toml acquire
---corner tt``, extracted core).
+--corner tt``, extracted core and bias).
 
 .. image:: acquire_tt.png
    :alt: Acquisition at tt
@@ -177,7 +177,7 @@ The acquisition of a SAR cycle at tt is shown below (``signoff sim signoff/lazsl
 
 The supply current at rest and the charge drawn from vdd above rest for a full-range step are given
 in the per-corner table of section 4. Both come from the settle bench (``--charge`` of its post
-script, reading i(vdd) over each 1 us window), in the run of section 4, extracted core. The
+script, reading i(vdd) over each 1 us window), in the run of section 4, extracted core and bias. The
 reference current is not counted. The charge is that of the larger of the two edges. The 4 pF load
 and the output capacitance alone take about 9.5 pC for 1.2 V at tt, and the rest is the class AB
 current of the input stage and the folds.
@@ -189,7 +189,7 @@ The input node moves away from the source level while the buffer slews, because 
 input pair are charged against S through the 10 kOhm source. The per-corner table of section 4
 gives the largest excursion beyond the settled source level after an edge, including the switch
 closing onto the held charge, and the charge that it carries into the source, from the acquire
-bench in the run of section 4, extracted core.
+bench in the run of section 4, extracted core and bias.
 
 7. Power-down
 -------------
@@ -274,7 +274,7 @@ section.
 9. Mismatch
 -----------
 
-The mismatch rows run 30 fixed-seed samples at tt, on the extracted core, in the run of section 4:
+The mismatch rows run 30 fixed-seed samples at tt, on the extracted core and bias, in the run of section 4:
 the input offset sigma (offset), and the settling and THD of every sample (settling_mismatch and
 thd_mismatch). Their worst figures are in the table of section 4, and the range over the samples
 is in the results table of the README, both generated from that run. The offset on the schematic
@@ -361,8 +361,11 @@ net gains a wire to reach them. The ports and the inner nets that benches name a
 metal. The script takes every w, l and ng from circuits/lazslew_core.spice.
 
 layout/lazslew_bias.py draws lazslew_bias. XMB1, XMB2 and XMB5 are cut into 2u/4u units and
-interdigitated in one NMOS row with a dummy at each end, because their ratio sets every sink
-current of the core, and XMB3 and XMB4 sit side by side as one matched PMOS pair.
+interdigitated in one NMOS row (dummy, XMB1, XMB2, XMB5, XMB1, dummy), because their ratio sets
+every sink current of the core, and XMB3 and XMB4 sit side by side, mirrored, as one matched PMOS
+pair in an nwell tied to vdd. Every unit is turned so that its 4 um channel runs across the row,
+which keeps the block under 28 um wide. The pull-downs XMB6 and XMB7 end the NMOS row. Like the
+core, the script takes every w, l and ng from its schematic.
 
 The capacitor plates lie on Metal5 and TopMetal1 over most of the lower half of the cell, under the
 obstructions below. Routing above the cell on TopMetal2 must keep away from the TopMetal1 extent,

@@ -252,8 +252,8 @@ copies of the extracted core (R19 to R22). The plan for the repairs, the whole c
 low-power mode was then given, with the specification and the rest of the plan, to one reviewer
 who had no part in it and worked by reading (R23 to R27). All findings were adopted. "Release
 run" is ``signoff run signoff/lazslew.toml`` of the fifth release, on the extracted core with
-lazslew_bias from its schematic. R23 to R26 concern the low-power mode and the drawn bias block,
-which are not built yet.
+lazslew_bias from its schematic. R23, R25 and R26 concern the low-power mode, which is not built
+yet. R24 concerns the drawn bias block of the sixth release.
 
 .. list-table::
    :header-rows: 1
@@ -318,9 +318,11 @@ which are not built yet.
        simulation, so narrow_sink_diode.patch would stop failing.
      - major
      - A fault on a drawn block edits its schematic and its layout script alike, with
-       build = "make layout".
-     - Not built yet. lazslew_bias is still a schematic, so narrow_sink_diode.patch is caught by
-       supply_current in the release run. The release that draws the bias block covers it.
+       build = "make layout". Both layout scripts now take their sizes from the schematic, so
+       narrow_sink_diode.patch edits the schematic and narrows the drawn XMB5 through it.
+     - Built in the sixth release. narrow_sink_diode.patch, built with ``make layout``, is caught
+       by supply_current in ``signoff run signoff/lazslew.toml`` on the extracted bias block
+       (319.4 uA at tt on a scratch copy, ``signoff sim signoff/lazslew.toml iq --corner tt``).
    * - R25
      - A change of mode moves the offset by about 0.56 mV sigma, which the mode-change row does
        not see.

@@ -93,8 +93,9 @@ faults are given in the table below.
      - Slip
      - Caught by
    * - narrow_sink_diode.patch
-     - The diode of the sink gate line in lazslew_bias is 0.5 um wide in place of 2 um, so every
-       1u/4u sink carries about four times its current.
+     - The diode of the sink gate line in lazslew_bias is 0.5 um wide in place of 2 um in the
+       schematic, from which the layout script takes it, so every 1u/4u sink carries about four
+       times its current.
      - supply_current
    * - small_cc.patch
      - Cc is entered with a length of 5.66 um in place of 56.6 um in the schematic, from which the
@@ -108,6 +109,9 @@ faults are given in the table below.
    * - layout_m24_gate.patch
      - The gate of the cross-coupled sink M24 is drawn onto xm in place of xp.
      - LVS of signoff/lazslew_core.toml
+   * - layout_mb7_gate.patch
+     - The gate of the pull-down XMB7 is drawn onto ibias in place of pd.
+     - LVS of signoff/lazslew_bias.toml
    * - nbias_wrong_track.patch
      - The top cell joins nbias of the bias block to the gp track of the core, next to the nbias
        track.

@@ -154,7 +154,7 @@ well measures {area:.1f} um2 with {perimeter:.1f} um of edge in build/gds/lazsle
 run adds a junction diode from vss to S with the area and edge capacitance of the kit's nwell to
 substrate junction (the {JUNCTION_MODEL} card of ddnwpsub, read from the kit at run time, {zero_bias:.1f} fF
 at zero bias) in a scratch copy of the extracted core, and runs the benches on both copies.
-Both columns are extracted, with lazslew_bias from its schematic.
+Both columns are extracted, with lazslew_bias from build/gds/lazslew_bias.gds.
 
 {rule}
    {'Figure':<40s}  {'Corner':<8s}  {'Without':>9s}  {'With':>9s}

@@ -86,3 +86,81 @@ def test_readme_results_replaced_between_the_markers():
 def test_readme_without_its_markers_fails(text):
     with pytest.raises(characteristics.TableError, match="markers"):
         characteristics.updated_readme(text, "table")
+
+
+# ------------------------------------------------------------------------------
+# Abstract and kit
+# ------------------------------------------------------------------------------
+
+LEF_TEXT = """VERSION 5.7 ;
+MACRO lazslew
+  CLASS BLOCK ;
+  SIZE 121.200 BY 164.800 ;
+  PIN vdd
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal4 ;
+        RECT 0.000 162.800 121.200 164.800 ;
+    END
+  END vdd
+  PIN in
+    DIRECTION INPUT ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0.000 133.850 1.000 134.350 ;
+    END
+  END in
+  OBS
+    LAYER Metal1 ;
+      RECT 1.500 5.000 60.000 159.070 ;
+      RECT 60.000 5.000 118.820 100.000 ;
+    LAYER TopMetal1 ;
+      RECT 31.040 7.050 113.470 146.000 ;
+  END
+END lazslew
+END LIBRARY
+"""
+
+
+def test_abstract_reads_size_pins_and_obstructions(tmp_path, monkeypatch):
+    lef = tmp_path / "lazslew.lef"
+    lef.write_text(LEF_TEXT)
+    monkeypatch.setattr(characteristics, "LEF", lef)
+    size, pins, blocked = characteristics.abstract()
+    assert size == (121.2, 164.8)
+    assert [(name, direction, metal) for name, direction, metal, _ in pins] == [
+        ("vdd", "INOUT", "Metal4"), ("in", "INPUT", "Metal3")]
+    assert pins[1][3] == [0.0, 133.85, 1.0, 134.35]
+    assert blocked == {"Metal1": [1.5, 5.0, 118.82, 159.07], "TopMetal1": [31.04, 7.05, 113.47, 146.0]}
+
+
+def test_abstract_unparsed_obstruction_fails(tmp_path, monkeypatch):
+    lef = tmp_path / "lazslew.lef"
+    lef.write_text(LEF_TEXT.replace("RECT 31.040 7.050 113.470 146.000 ;", "POLYGON 31 7 113 7 113 146 ;"))
+    monkeypatch.setattr(characteristics, "LEF", lef)
+    with pytest.raises(characteristics.TableError, match="unparsed OBS line"):
+        characteristics.abstract()
+
+
+def test_abstract_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(characteristics, "LEF", tmp_path / "lazslew.lef")
+    monkeypatch.setattr(characteristics, "ROOT", tmp_path)
+    with pytest.raises(characteristics.TableError, match="run `make layout` first"):
+        characteristics.abstract()
+
+
+def test_kit_version_from_changelog_and_versions(tmp_path, monkeypatch):
+    (tmp_path / "CHANGELOG.md").write_text("# Changelog\n\n## [Unreleased] - 2024-10-14\n\n### Added\n"
+                                           "## [0.1.0] - 2023-01-01\n")
+    (tmp_path / "versions.txt").write_text("ngspice 43\nmagic 8.3.589\n\n")
+    monkeypatch.setattr(characteristics, "KIT", tmp_path)
+    assert characteristics.kit_version() == ("Unreleased", "2024-10-14", ["ngspice 43", "magic 8.3.589"])
+
+
+def test_kit_version_without_a_dated_entry_fails(tmp_path, monkeypatch):
+    (tmp_path / "CHANGELOG.md").write_text("# Changelog\n\n## Unreleased\n")
+    (tmp_path / "versions.txt").write_text("ngspice 43\n")
+    monkeypatch.setattr(characteristics, "KIT", tmp_path)
+    with pytest.raises(characteristics.TableError, match="no dated entry"):
+        characteristics.kit_version()
