@@ -17,32 +17,33 @@ vref   vref  0      {vdd}
 vdds   vdds  0      {vdd}
 vpd    pd    0      pwl(0 0  2u 0  2.005u {vdd}  1002u {vdd}  1002.005u 0)
 
+* one case, reference off while pd is high, 10 kOhm from src
+.subckt wake_case vdd vref vdds pd src hold
+iref   vref  ibias  pwl(0 5u  2u 5u  2.005u 0  1002u 0  1002.005u 5u)
+rsrc   src   in     10k
+xdut   vdd 0 ibias pd in out         lazslew
+xsw    vdds 0 vdds out hold          sample_switch
+xcs    hold  0      cap_cmim  w=51.6u  l=51.6u
+.ends wake_case
+
+* The sources stay outside wake_case with their levels written out. ngspice
+* passes a subcircuit parameter of 0.4 on as 4.000000000000000e-01, which it
+* reads one bit low, enough to move time_ns in its last printed digit.
+
 * in = 0.4 V, held at 1.6 V
 vdd1   vdd1  0      {vdd}
-iref1  vref  ibias1 pwl(0 5u  2u 5u  2.005u 0  1002u 0  1002.005u 5u)
+xcase1 vdd1 vref vdds pd src1 hold1  wake_case
 vsrc1  src1  0      pwl(0 1.6  3u 1.6  3.002u 0.4)
-rsrc1  src1  in1    10k
-xdut1  vdd1 0 ibias1 pd in1 out1     lazslew
-xsw1   vdds 0 vdds out1 hold1        sample_switch
-xcs1   hold1 0      cap_cmim  w=51.6u  l=51.6u
 
 * in = 1.0 V, held at 1.6 V
 vdd2   vdd2  0      {vdd}
-iref2  vref  ibias2 pwl(0 5u  2u 5u  2.005u 0  1002u 0  1002.005u 5u)
+xcase2 vdd2 vref vdds pd src2 hold2  wake_case
 vsrc2  src2  0      pwl(0 1.6  3u 1.6  3.002u 1.0)
-rsrc2  src2  in2    10k
-xdut2  vdd2 0 ibias2 pd in2 out2     lazslew
-xsw2   vdds 0 vdds out2 hold2        sample_switch
-xcs2   hold2 0      cap_cmim  w=51.6u  l=51.6u
 
 * in = 1.6 V, held at 0.4 V
 vdd3   vdd3  0      {vdd}
-iref3  vref  ibias3 pwl(0 5u  2u 5u  2.005u 0  1002u 0  1002.005u 5u)
+xcase3 vdd3 vref vdds pd src3 hold3  wake_case
 vsrc3  src3  0      pwl(0 0.4  3u 0.4  3.002u 1.6)
-rsrc3  src3  in3    10k
-xdut3  vdd3 0 ibias3 pd in3 out3     lazslew
-xsw3   vdds 0 vdds out3 hold3        sample_switch
-xcs3   hold3 0      cap_cmim  w=51.6u  l=51.6u
 
 .control
 set wr_singlescale
