@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 from lazslew import netlist, post  # noqa: E402
 
-SWITCH = ROOT / "benches" / "sample_switch.spice"
+BODY = ROOT / "benches" / "settle_body.spice"
+STEP = ROOT / "benches" / "settle_step.spice"
 
 M1_MODEL = "sg13_hv_pmos"
 M1_NETS  = {"gate": "inp", "drain": "a", "source": "s"}
@@ -69,24 +70,10 @@ def deck(header, netlist_path, levels_path, found):
     return f"""lazslew settling with a skewed input pair
 .include {header}
 .include {netlist_path}
-{levels}.include {SWITCH}
+{levels}.include {BODY}
+.include {STEP}
 
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14 method=gear
-
-* supplies and reference
-vdd    vdd   0      {{vdd}}
-vref   vref  0      {{vdd}}
-iref   vref  ibias  5u
-
-* source, 10 kOhm with 2 ns edges
-vsrc   src   0      pwl(0 0.4  1u 0.4  1.002u 1.6  2u 1.6  2.002u 0.4)
-rsrc   src   in     10k
-
-xdut   vdd 0 ibias 0 in out          lazslew
-
-* switch held closed
-xsw    vdd 0 vdd out hold            sample_switch
-xcs    hold  0      cap_cmim  w=51.6u  l=51.6u
 
 .control
 {control(found)}

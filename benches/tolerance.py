@@ -28,7 +28,7 @@ def tightened(bench):
         raise SystemExit(f"tolerance: benches/{bench}.spice does not hold '{NOMINAL}'")
     text = text.replace(NOMINAL, TIGHT)
     text = text.replace(".include ../circuits/", ".include $ROOT/circuits/")
-    return text.replace(".include sample_switch.spice", ".include $ROOT/benches/sample_switch.spice")
+    return re.sub(r"(?m)^\.include (\w+\.spice)$", r".include $ROOT/benches/\1", text)
 
 
 def configuration():
