@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 from lazslew import model_fit, netlist, post  # noqa: E402
 from lazslew.waveform import read_waveform  # noqa: E402
 
-SWITCH     = ROOT / "benches" / "sample_switch.spice"
+BODY       = ROOT / "benches" / "settle_body.spice"
+STEP       = ROOT / "benches" / "settle_step.spice"
 PARAMETERS = "lazslew_model.spice"
 CARD       = "lazslew_fit"
 
@@ -28,22 +29,12 @@ class ModelError(RuntimeError):
 # Decks
 # ------------------------------------------------------------------------------
 
-SUPPLIES = """\
-* supplies and reference
-vdd    vdd   0      {vdd}
-vref   vref  0      {vdd}
-iref   vref  ibias  5u
-"""
-
-LOAD = """\
-* switch held closed
-xsw    vdd 0 vdd out hold            sample_switch
-xcs    hold  0      cap_cmim  w=51.6u  l=51.6u
-"""
-
-
 CORE = """\
-{supplies}xbias  vdd 0 ibias 0 nbias           lazslew_bias
+* supplies and reference
+vdd    vdd   0      {{vdd}}
+vref   vref  0      {{vdd}}
+iref   vref  ibias  5u
+xbias  vdd 0 ibias 0 nbias           lazslew_bias
 xcore  vdd 0 inp inm out nbias 0     lazslew_core
 
 * source through 10 kOhm, inm and out held
@@ -74,7 +65,7 @@ wrdata admittance.txt y_real y_imag
 {includes}
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14 method=gear
 
-{CORE.format(supplies=SUPPLIES, source=f"dc {level} ac 1", level=level)}
+{CORE.format(source=f"dc {level} ac 1", level=level)}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -98,7 +89,7 @@ def step_deck(includes, level=model_fit.MID_LEVEL):
 {includes}
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14 method=gear
 
-{CORE.format(supplies=SUPPLIES, source=source, level=level)}
+{CORE.format(source=source, level=level)}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -111,26 +102,21 @@ wrdata drive_step.txt isource v(inp) v(source)
 """
 
 
-def buffer_deck(includes, dut, view, sweep=True):
+def buffer_deck(includes, view, sweep=True):
     """Unity-gain buffer on the bench load: offset against level, input noise, supply at rest."""
     sweep_lines = f"""
 dc vsrc 0.3 1.7 10m
 let error = v(out) - v(in)
 wrdata offset_{view}.txt error
 """ if sweep else ""
-    return f"""lazslew buffer at rest, {dut}
+    return f"""lazslew buffer at rest, {view}
 {includes}
-.include {SWITCH}
+.include {BODY}
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14 method=gear
 
-{SUPPLIES}
-* source at mid-range; the 10 kOhm resistor carries no noise of its own
+* source at mid-range
 vsrc   src   0      dc {model_fit.MID_LEVEL} ac 1
-rsrc   src   in     10k  noisy=0
 
-xdut   vdd 0 ibias 0 in out          {dut}
-
-{LOAD}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -153,20 +139,13 @@ echo out_uvrms $&out_uvrms
 """
 
 
-def settle_deck(includes, dut, record):
-    return f"""lazslew settling of a full-range step, {dut}
+def settle_deck(includes, view, record):
+    return f"""lazslew settling of a full-range step, {view}
 {includes}
-.include {SWITCH}
+.include {BODY}
+.include {STEP}
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14 method=gear
 
-{SUPPLIES}
-* source, 10 kOhm with 2 ns edges
-vsrc   src   0      pwl(0 0.4  1u 0.4  1.002u 1.6  2u 1.6  2.002u 0.4)
-rsrc   src   in     10k
-
-xdut   vdd 0 ibias 0 in out          {dut}
-
-{LOAD}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -181,6 +160,7 @@ wrdata {record} v(src) v(hold)
 def model_subcircuit(parameters, corner):
     # The reference input is left on a resistor so that the bench's 5 uA has a path. pd is a pin
     # only, so that the model takes the buffer's instance line: the model has no power-down mode.
+    # lazslew wraps the model, so that the settle body runs on this file in place of the netlist.
     return f"""* {PARAMETERS} : parameters fitted at {corner}, written by benches/model.py
 {parameters.card(CARD)}
 
@@ -188,6 +168,10 @@ def model_subcircuit(parameters, corner):
 nota   vdd vss in out out            {CARD}
 rref   ibias vss                     100k
 .ends lazslew_model
+
+.subckt lazslew vdd vss ibias pd in out
+xmodel vdd vss ibias pd in out       lazslew_model
+.ends lazslew
 """
 
 
@@ -221,7 +205,7 @@ def fit(folder, includes):
     for level in model_fit.LEVELS:
         simulate(folder, f"core_{level:g}", core_deck(includes, level, level == model_fit.MID_LEVEL))
     simulate(folder, "step", step_deck(includes))
-    simulate(folder, "buffer", buffer_deck(includes, "lazslew", "transistors"))
+    simulate(folder, "buffer", buffer_deck(includes, "transistors"))
 
     # small-signal gm, class AB at mid-range, then its limits at the other levels
     sweeps = {level: read_waveform(folder / f"class_ab_{level:g}.txt", ["isource", "isupply"], first="v-sweep")
@@ -306,13 +290,13 @@ def main():
     buffer_log = (folder / "buffer.log").read_text()
 
     # settling, transistors then model
-    simulate(folder, "settle_transistors", settle_deck(includes, "lazslew", "settle_transistors.txt"))
-    simulate(folder, "settle_model", settle_deck(model_includes, "lazslew_model", "settle_model.txt"))
+    simulate(folder, "settle_transistors", settle_deck(includes, "transistors", "settle_transistors.txt"))
+    simulate(folder, "settle_model", settle_deck(model_includes, "model", "settle_model.txt"))
     transistors = settling(folder, "settle_transistors.txt")
     model = settling(folder, "settle_model.txt")
 
     # noise of the model against the transistors
-    model_log = simulate(folder, "buffer_model", buffer_deck(model_includes, "lazslew_model", "model", sweep=False))
+    model_log = simulate(folder, "buffer_model", buffer_deck(model_includes, "model", sweep=False))
 
     print(f"model: fitted at {corner}, class AB fit within {class_ab_error * 100:.1f} % "
           f"(relative to the current plus {model_fit.CURRENT_FLOOR * 1e6:g} uA), "

@@ -29,15 +29,15 @@ FOLDER    = Path("build/records")
 DOC       = Path("doc/long_records.rst")
 FFT_PLOT  = Path("doc/fft_tt.png")
 INL_PLOT  = Path("doc/inl.png")
-SWITCH    = Path("benches/sample_switch.spice")
+BODY      = Path("benches/settle_body.spice")
 SIGNOFF   = "signoff"
 NGSPICE   = "ngspice"
 CORNERS   = ["tt", "ss_hot", "ff_cold"]
 RUN_CAP_S = 30 * 60
 
-# what the fitted model is made from, watched for changes during a run
+# what the fit is made from, watched for changes during a run
 MODEL_SOURCES = [Path("model/lazslew.va"), Path("build/model/lazslew.osdi"), Path("benches/model.py"),
-                 Path("lazslew/model_fit.py")]
+                 Path("lazslew/model_fit.py"), Path("benches/settle_body.spice"), Path("benches/settle_step.spice")]
 
 # coherent record
 POINTS         = 16384
@@ -178,8 +178,9 @@ def fit_model(corner, folder, commands=None):
     for path in (header, model, init):
         if not path.is_file():
             raise RecordError(f"the model fit at {corner} left no {path}")
-    if not re.search(r"(?m)^\.subckt\s+lazslew_model\s+vdd\s+vss\s+ibias\s+pd\s+in\s+out\s*$", model.read_text()):
-        raise RecordError(f"{model} holds no subcircuit lazslew_model (vdd vss ibias pd in out)")
+    for name in ("lazslew_model", "lazslew"):
+        if not re.search(rf"(?m)^\.subckt\s+{name}\s+vdd\s+vss\s+ibias\s+pd\s+in\s+out\s*$", model.read_text()):
+            raise RecordError(f"{model} holds no subcircuit {name} (vdd vss ibias pd in out)")
     cells = spec / "cells.spice"
     return Fit(corner, command, figures, header.resolve(), model.resolve(), init, cell_view(cells),
                netlist_view(cells))
@@ -221,23 +222,11 @@ def deck(title, fit, source, control):
     return f"""lazslew model, {title}
 .include {fit.header}
 .include {fit.model}
-.include {ROOT / SWITCH}
+.include {ROOT / BODY}
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14 method=gear
 
-* supplies and reference
-vdd    vdd   0      {{vdd}}
-vref   vref  0      {{vdd}}
-iref   vref  ibias  5u
-
-* source, 10 kOhm without noise of its own, as in the noise row
+* source
 vsrc   src   0      {source}
-rsrc   src   in     10k  noisy=0
-
-xdut   vdd 0 ibias 0 in out          lazslew_model
-
-* switch held closed
-xsw    vdd 0 vdd out hold            sample_switch
-xcs    hold  0      cap_cmim  w=51.6u  l=51.6u
 
 .control
 set wr_singlescale
