@@ -112,10 +112,10 @@ crossings: setup layout model
 .PHONY: fft inl
 
 fft: setup layout model
-	$(PYTHON) -m lazslew.records fft
+	$(PYTHON) doc/long_records.py fft
 
 inl: setup layout model
-	$(PYTHON) -m lazslew.records inl
+	$(PYTHON) doc/long_records.py inl
 
 clean:
 	rm -rf build

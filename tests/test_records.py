@@ -2,8 +2,10 @@
 # test_records.py : long-record files, printed figures and the generated page
 # ------------------------------------------------------------------------------
 
+import importlib.util
 import os
 import stat
+from pathlib import Path
 
 import pytest
 
@@ -11,6 +13,11 @@ from lazslew import records
 from lazslew.linearity import LinearityError, code_levels
 from lazslew.spectrum import SpectrumError, coherent_figures
 from lazslew.waveform import WaveformError
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("long_records", ROOT / "doc" / "long_records.py")
+long_records = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(long_records)
 
 
 def fake_tool(folder, name, output, code=0):
@@ -158,16 +165,16 @@ def test_views_from_cells(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_each_target_keeps_the_other_section():
-    first = records.merge("", "fft", "2. Coherent FFT\n---------------\n\nTHD of -92 dBc.\n")
+    first = long_records.merge("", "fft", "2. Coherent FFT\n---------------\n\nTHD of -92 dBc.\n")
     assert "THD of -92 dBc." in first
     assert "This section has not been generated yet. ``make inl`` writes it." in first
 
-    second = records.merge(first, "inl", "3. Integral nonlinearity\n------------------------\n\nINL of 0.01.\n")
+    second = long_records.merge(first, "inl", "3. Integral nonlinearity\n------------------------\n\nINL of 0.01.\n")
     assert "THD of -92 dBc." in second
     assert "INL of 0.01." in second
     assert "not been generated yet" not in second
 
-    third = records.merge(second, "fft", "2. Coherent FFT\n---------------\n\nTHD of -90 dBc.\n")
+    third = long_records.merge(second, "fft", "2. Coherent FFT\n---------------\n\nTHD of -90 dBc.\n")
     assert "THD of -92 dBc." not in third
     assert "THD of -90 dBc." in third
     assert "INL of 0.01." in third
@@ -175,7 +182,7 @@ def test_each_target_keeps_the_other_section():
 
 
 def test_garbled_page_loses_only_the_other_section():
-    page = records.merge("2. Coherent FFT\nno marks here\n", "inl", "3. Integral nonlinearity\n")
+    page = long_records.merge("2. Coherent FFT\nno marks here\n", "inl", "3. Integral nonlinearity\n")
     assert "no marks here" not in page
     assert "``make fft`` writes it" in page
 
@@ -185,7 +192,7 @@ def test_failed_record_keeps_its_row():
             records.Row("ss_hot", figures={"settle_diff_pct": 0.5}, reason="the model fit at ss_hot left no x"),
             records.Row("ff_cold")]
     target = records.Target("2026-01-01 00:00 UTC", 1.0, {"model/lazslew.va": "0123456789ab"}, [])
-    text = records.fft_section(rows, target)
+    text = long_records.fft_section(rows, target)
     lines = text.splitlines()
 
     assert any(line.startswith("tt ") and "failed" in line for line in lines)
@@ -195,7 +202,7 @@ def test_failed_record_keeps_its_row():
 
 
 def test_table_columns_line_up():
-    text = records.table(["Corner", "INL (LSB)"], [["tt", "-0.0048"], ["ff_cold", "0.01"]])
+    text = long_records.table(["Corner", "INL (LSB)"], [["tt", "-0.0048"], ["ff_cold", "0.01"]])
     lines = text.splitlines()
 
     assert lines[0] == "=======  =========="[:len(lines[0])]
@@ -210,13 +217,13 @@ def test_failing_corners_exit_non_zero(tmp_path, monkeypatch):
     monkeypatch.setattr(records, "SIGNOFF", fake_tool(tmp_path, "signoff", "no figures", code=1))
     monkeypatch.setattr(records, "NGSPICE", fake_tool(tmp_path, "ngspice", ""))
 
-    assert records.main(["inl"]) == 1
-    page = (tmp_path / records.DOC).read_text()
+    assert long_records.main(["inl"]) == 1
+    page = (tmp_path / long_records.DOC).read_text()
     for corner in records.CORNERS:
         assert f"- ``signoff sim signoff/lazslew.toml model --corner {corner} --out build/records/inl/{corner}/fit``" in page
         assert f"- {corner}: " in page and f"model --corner {corner} --out build/records/inl/{corner}/fit exited 1: no figures" in page
-    assert (tmp_path / records.INL_PLOT).stat().st_size > 0
-    assert records.main(["spectrum"]) == 2
+    assert (tmp_path / long_records.INL_PLOT).stat().st_size > 0
+    assert long_records.main(["spectrum"]) == 2
     assert os.path.samefile(os.getcwd(), tmp_path)
 
 
@@ -233,7 +240,7 @@ def test_model_changed_during_the_run_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(records, "SIGNOFF", str(signoff))
     monkeypatch.setattr(records, "NGSPICE", fake_tool(tmp_path, "ngspice", ""))
 
-    assert records.main(["fft"]) == 1
-    page = (tmp_path / records.DOC).read_text()
+    assert long_records.main(["fft"]) == 1
+    page = (tmp_path / long_records.DOC).read_text()
     assert "The following files changed while the target ran" in page
     assert "lazslew.va." in page
