@@ -211,11 +211,11 @@ The project needs these tools on the machine:
 | circuits/ | the leaf subcircuits, lazslew_core.spice and lazslew.spice |
 | model/ | the Verilog-A model of the OTA |
 | layout/ | the drawing script of lazslew_core and the wiring report |
-| benches/ | ngspice decks, the sampling switch, the FVF probe, skew and model-fit commands and the tolerance run |
-| lazslew/ | error budget, waveform reader, settling, slew, spectrum and linearity measurement, bench post scripts, netlist reader, model fit, crossings run, long records |
+| benches/ | ngspice decks, the settle body and step that the settle, skew and model decks include, the sampling switch, the FVF probe, skew and model-fit commands and the tolerance run |
+| lazslew/ | error budget, waveform reader, settling, slew, spectrum and linearity measurement, bench post scripts, netlist reader, model fit, crossings run, long-record runs |
 | tests/ | pytest cases, their generated inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review table, design failures, attempts on missed rows, crossings, long-record and tolerance records, plots and their scripts |
+| doc/ | datasheet, design review table, design failures, attempts on missed rows, crossings, long-record and tolerance records, plots and their scripts, the long-record page script |
 
 ## 5. Simulation notes
 
