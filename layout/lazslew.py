@@ -2,6 +2,7 @@
 # lazslew.py : top cell of the lazslew buffer and its abstract
 # ------------------------------------------------------------------------------
 
+import math
 import os
 
 import klayout.db as db
@@ -33,7 +34,7 @@ OUT_TRUNK_X = 47.5
 VDD_STRAP   = (15.1, -65.4)
 
 # out leaves eastward over the mirror row, where no Metal3 track runs
-OUT_Y  = 58.0
+OUT_Y    = 58.0
 PD_PIN_Y = 10.0
 
 # bias block in the free corner left of the Miller capacitor, under the load row
@@ -75,9 +76,9 @@ def via3(x, y, pads=True):
 
 
 def snap(value, direction):
-    steps = value / GRID
-    return GRID * (int(steps) + (1 if direction > 0 and steps > int(steps) else 0)
-                   - (1 if direction < 0 and steps < int(steps) else 0))
+    """value on the boundary grid, outward in direction (-1 or +1)."""
+    steps = math.floor(value / GRID + 1e-9) if direction < 0 else math.ceil(value / GRID - 1e-9)
+    return round(steps * GRID, 3)
 
 
 # ------------------------------------------------------------------------------
