@@ -62,8 +62,8 @@ LAYERS = {
 
 WIRE   = 0.30    # signal width on Metal1 to Metal3
 POWER  = 1.00    # width of the vdd and vss ports
-VIA    = 0.19
-CUT    = 0.16
+VIA_SIZE  = 0.19    # V1.a to V4.a
+CONT_SIZE = 0.16    # Cnt.a
 PAD    = 0.31    # Metal1 square of a gate head, large enough for M1.d
 HEAD   = 0.40    # poly head beside the Activ
 GAP    = 0.80    # Activ to Activ between parts in a row, heads apart
@@ -91,7 +91,7 @@ def square(name, x, y, size, net=None):
 
 
 def cut(name, x, y, net=None):
-    square(name, x, y, VIA, net)
+    square(name, x, y, VIA_SIZE, net)
 
 
 def vwire(name, x, y0, y1, net, width=WIRE):
@@ -142,7 +142,7 @@ class Mos:
         outer = self.head_x - 0.15 if side == "left" else self.head_x + 0.15
         inner = x if side == "left" else self.right
         box("poly", outer, self.head_y - 0.15, inner, self.head_y + 0.15)
-        square("cont", self.head_x, self.head_y, CUT)
+        square("cont", self.head_x, self.head_y, CONT_SIZE)
         drain = upper if kind == "nmosHV" else lower
         gate_net = drain if gate == "diode" else lower if gate == "dummy" else gate
         square("m1", self.head_x, self.head_y, PAD, gate_net)
