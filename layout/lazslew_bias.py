@@ -3,8 +3,12 @@
 # ------------------------------------------------------------------------------
 
 import os
+import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from schematic import in_um, read_devices  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Device sizes
@@ -14,35 +18,15 @@ SCHEMATIC = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file
                                           "..", "circuits", "lazslew_bias.spice"))
 
 PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
-SCALE  = {"u": 1.0, "n": 1e-3}
 
 # parts a device is cut into, for the common centroid of the sink mirror
 PARTS = {"MB1": 2, "MB2": 1, "MB3": 1, "MB4": 1, "MB5": 1, "MB6": 1, "MB7": 1}
 
-
-def microns(text):
-    if text[-1:] not in SCALE:
-        raise ValueError(f"{text} in {SCHEMATIC} has no unit of u or n")
-    return float(text[:-1]) * SCALE[text[-1]]
-
-
-def read_sizes(path):
-    """pcell, w, l and ng of every MOS of the schematic, w and l in um."""
-    sizes = {}
-    with open(path) as deck:
-        for line in deck:
-            fields = line.split(";")[0].split()
-            if len(fields) < 6 or not fields[0].upper().startswith("XM"):
-                continue
-            params = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
-            sizes[fields[0][1:].upper()] = (PCELLS[fields[5]], microns(params["w"]),
-                                            microns(params["l"]), int(params["ng"]))
-    return sizes
-
-
-SIZES = read_sizes(SCHEMATIC)
-if sorted(SIZES) != sorted(PARTS):
-    raise RuntimeError(f"{SCHEMATIC} holds {sorted(SIZES)}, the drawing has {sorted(PARTS)}")
+DEVICES = read_devices(SCHEMATIC, "lazslew_bias")
+if sorted(DEVICES) != sorted(PARTS):
+    raise RuntimeError(f"{SCHEMATIC} holds {sorted(DEVICES)}, the drawing has {sorted(PARTS)}")
+SIZES = {name: (PCELLS[model], in_um(params["w"]), in_um(params["l"]), int(params["ng"]))
+         for name, (model, params, _) in DEVICES.items()}
 if any(fingers != 1 for _, _, _, fingers in SIZES.values()):
     raise RuntimeError("every part of the bias block is drawn with one finger")
 
