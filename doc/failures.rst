@@ -546,3 +546,21 @@ Fix
    layout/lazslew_bias.py draws the pad 0.31 um square (0.096 um2).
 Run
    ``signoff run signoff/lazslew_bias.toml --only drc,lvs``.
+
+
+35. The Cc fault no longer reached the drawn core
+-------------------------------------------------
+
+Symptom
+   Once layout/lazslew_core.py took its sizes from the schematic, small_cc.patch edited only
+   circuits/lazslew_mirror.spice. In a copy that kept its build, ``make layout`` found the GDS newer
+   than its script and drew nothing, so the extraction kept the full Cc and the fault could not fail
+   phase_margin_open.
+Cause
+   The rule for build/gds/lazslew_core.gds listed only the drawing script, not the decks it reads.
+Fix
+   The GDS rules of the core and of the bias block list their circuit decks and layout/schematic.py,
+   the reader of their sizes.
+Run
+   ``make layout`` on a scratch copy with the patch applied, then the planted faults of
+   ``signoff run signoff/lazslew.toml --release`` (3 of 3 caught).

@@ -120,18 +120,41 @@ def acquisition():
 # Settling
 # ------------------------------------------------------------------------------
 
+def settled_edges(folder):
+    """Time, source, capacitor and the settling of both edges of a settle record."""
+    wave = read_waveform(folder / "settle.txt", ["v(src)", "v(hold)"])
+    time, source, hold = wave["time"], wave["v(src)"], wave["v(hold)"]
+    windows = edge_windows(find_edges(time, source), time[-1])
+    if len(windows) != 2:
+        raise PlotError(f"{folder / 'settle.txt'}: {len(windows)} source edges, the bench steps up and back")
+    return time, source, hold, settle_windows(time, hold, windows, SETTLE_BAND, minimum_windows(windows))
+
+
+def error_plot(axis, time, hold, results, span):
+    """Error of each edge against its final value, on a log axis."""
+    for result, color in zip(results, ("C0", "C1")):
+        window, edge = result.window, result.window.edge
+        inside = (time >= edge.time) & (time <= window.end)
+        after = (time[inside] - edge.time) * 1e9
+        error = np.maximum(np.abs(hold[inside] - result.final) * 1e3, ERROR_FLOOR)
+        axis.semilogy(after, error, color=color, linewidth=1, label=f"{edge.direction}, {result.time * 1e9:.0f} ns")
+        axis.axvline(result.time * 1e9, color=color, linewidth=0.8, linestyle=":")
+    axis.axhline(SETTLE_BAND * 1e3, color="k", linewidth=0.8, linestyle="--", label="0.18 mV band")
+    axis.set_xlim(-20, span)
+    axis.set_ylim(ERROR_FLOOR, 2e3)
+    axis.set_xlabel("ns after the source edge", fontsize=8)
+    axis.set_ylabel("|error| (mV)", fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.grid(True, which="major", linewidth=0.3)
+    axis.legend(fontsize=7, loc="upper right")
+
+
 def settling():
     # Leave out the 30 mismatch samples of the settle rows. They take minutes on every core and are not plotted.
     options = ("--samples", "0")
     folder, figures, command = run_bench("settle", "ss_hot", *options)
     worst_ns = figure_of(figures, "time_ns", "settle", "ss_hot")
-    wave = read_waveform(folder / "settle.txt", ["v(src)", "v(hold)"])
-    time, source, hold = wave["time"], wave["v(src)"], wave["v(hold)"]
-
-    windows = edge_windows(find_edges(time, source), time[-1])
-    if len(windows) != 2:
-        raise PlotError(f"{folder / 'settle.txt'}: {len(windows)} source edges, the bench steps up and back")
-    results = settle_windows(time, hold, windows, SETTLE_BAND, minimum_windows(windows))
+    time, source, hold, results = settled_edges(folder)
 
     figure = plt.figure(figsize=(7, 4.4))
     grid = figure.add_gridspec(2, 2, height_ratios=(1, 1.2))
@@ -153,23 +176,7 @@ def settling():
         axis.grid(True, linewidth=0.3)
     edges[0].legend(fontsize=7, loc="lower right")
 
-    # error against the final value
-    for result, color in zip(results, ("C0", "C1")):
-        window, edge = result.window, result.window.edge
-        inside = (time >= edge.time) & (time <= window.end)
-        after = (time[inside] - edge.time) * 1e9
-        error = np.maximum(np.abs(hold[inside] - result.final) * 1e3, ERROR_FLOOR)
-        errors.semilogy(after, error, color=color, linewidth=1,
-                        label=f"{edge.direction}, {result.time * 1e9:.0f} ns")
-        errors.axvline(result.time * 1e9, color=color, linewidth=0.8, linestyle=":")
-    errors.axhline(SETTLE_BAND * 1e3, color="k", linewidth=0.8, linestyle="--", label="0.18 mV band")
-    errors.set_xlim(-20, span)
-    errors.set_ylim(ERROR_FLOOR, 2e3)
-    errors.set_xlabel("ns after the source edge", fontsize=8)
-    errors.set_ylabel("|error| (mV)", fontsize=8)
-    errors.tick_params(labelsize=7)
-    errors.grid(True, which="major", linewidth=0.3)
-    errors.legend(fontsize=7, loc="upper right")
+    error_plot(errors, time, hold, results, span)
 
     figure.suptitle(title(f"Settling of 0.4 to 1.6 V and back within 0.18 mV in {worst_ns:.0f} ns", "ss_hot",
                           command), fontsize=9)
@@ -280,12 +287,7 @@ def main_job():
     settle_ns = figure_of(settle_figures, "time_ns", "settle", "tt")
 
     acquired = read_waveform(acquire_folder / "acquire.txt", ["v(src)", "v(out)", "v(hold)"])
-    settled = read_waveform(settle_folder / "settle.txt", ["v(src)", "v(hold)"])
-    time, source, hold = settled["time"], settled["v(src)"], settled["v(hold)"]
-    windows = edge_windows(find_edges(time, source), time[-1])
-    if len(windows) != 2:
-        raise PlotError(f"{settle_folder / 'settle.txt'}: {len(windows)} source edges, the bench steps up and back")
-    results = settle_windows(time, hold, windows, SETTLE_BAND, minimum_windows(windows))
+    time, _, hold, results = settled_edges(settle_folder)
 
     figure, (wave, errors) = plt.subplots(2, 1, figsize=(7, 5))
     stamp = acquired["time"] * 1e9
@@ -297,23 +299,11 @@ def main_job():
     wave.set_title(f"Acquisition, within 0.59 mV in {acquire_ns:.0f} ns (acquire)", fontsize=9)
     wave.legend(fontsize=7, loc="right")
 
-    for result, color in zip(results, ("C0", "C1")):
-        edge = result.window.edge
-        inside = (time >= edge.time) & (time <= result.window.end)
-        error = np.maximum(np.abs(hold[inside] - result.final) * 1e3, ERROR_FLOOR)
-        errors.semilogy((time[inside] - edge.time) * 1e9, error, color=color, linewidth=1,
-                        label=f"{edge.direction}, {result.time * 1e9:.0f} ns")
-    errors.axhline(SETTLE_BAND * 1e3, color="k", linewidth=0.8, linestyle="--", label="0.18 mV band")
-    errors.set_xlim(-20, 500)
-    errors.set_ylim(ERROR_FLOOR, 2e3)
-    errors.set_xlabel("ns after the source edge", fontsize=8)
-    errors.set_ylabel("|error| (mV)", fontsize=8)
+    error_plot(errors, time, hold, results, 500)
     errors.set_title(f"Settling of 0.4 to 1.6 V and back, within 0.18 mV in {settle_ns:.0f} ns (settle)",
                      fontsize=9)
-    errors.legend(fontsize=7, loc="upper right")
-    for axis in (wave, errors):
-        axis.tick_params(labelsize=7)
-        axis.grid(True, linewidth=0.3)
+    wave.tick_params(labelsize=7)
+    wave.grid(True, linewidth=0.3)
     figure.suptitle("lazslew at tt, extracted core and bias", fontsize=9)
     save(figure, "acquire_settle_tt.png", ROOT / MAIN)
     print(f"plot: {MAIN / 'acquire_settle_tt.png'}")

@@ -260,7 +260,6 @@ width, height = EAST - WEST, NORTH - SOUTH
 
 
 def rect(shape):
-    shape = shape.transformed(origin)
     return f"RECT {shape.left:.3f} {shape.bottom:.3f} {shape.right:.3f} {shape.top:.3f} ;"
 
 
@@ -283,7 +282,7 @@ for name, metal, direction, use, shape in PINS:
         f"    USE {use} ;",
         "    PORT",
         f"      LAYER {LEF_NAMES[metal]} ;",
-        f"        {rect(shape)}",
+        f"        {rect(shape.transformed(origin))}",
         "    END",
         f"  END {name}",
     ]
@@ -302,8 +301,7 @@ for metal, lef_name in LEF_NAMES.items():
             blocked -= db.Region(shape.transformed(origin).to_itype(layout.dbu))
     lines.append(f"    LAYER {lef_name} ;")
     for piece in blocked.decompose_trapezoids_to_region().each():
-        piece_box = piece.bbox().to_dtype(layout.dbu)
-        lines.append(f"      RECT {piece_box.left:.3f} {piece_box.bottom:.3f} {piece_box.right:.3f} {piece_box.top:.3f} ;")
+        lines.append(f"      {rect(piece.bbox().to_dtype(layout.dbu))}")
 lines += ["  END", "END lazslew", "", "END LIBRARY", ""]
 
 abstract = globals().get("lef", "build/lef/lazslew.lef")
