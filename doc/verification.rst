@@ -120,7 +120,7 @@ faults are given in the table below.
 The Cc fault moves the model. Fitted at tt on the patched copy, cout fell from 3.90 pF to 0.47 pF,
 the open-loop unity-gain frequency gm/(2 pi cout) rose from 13.8 MHz to 114.7 MHz, and the output
 noise of the transistors rose from 67.5 to 90.9 uVrms (``signoff sim signoff/lazslew.toml model
---corner tt`` on a scratch copy with the patch applied, on the core of the third release). Without
+--corner tt`` on a scratch copy with the patch applied, on the extracted core of the third release). Without
 the vcl pull-up the power-down current at ss_cold was 22.3 uA, and three of the four corners
 exceeded 1 uA (``signoff run signoff/lazslew.toml --only faults`` of the fifth release, extracted
 core).
