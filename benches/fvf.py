@@ -2,6 +2,7 @@
 # fvf.py : FVF loop margin with a Tian probe at S
 # ------------------------------------------------------------------------------
 
+import argparse
 import os
 import re
 import subprocess
@@ -91,7 +92,7 @@ def state_name(level, differential):
     return f"in{level:.1f}_d{differential:+.1f}".replace(".", "p").replace("+", "plus").replace("-", "minus")
 
 
-def deck(header, probed_path, level, differential, path, net, operating=""):
+def deck(header, probed_path, level, differential, path, net, operating="", low_power=False):
     inp, inm = gates(level, differential)
     return f"""fvf loop gain at S
 .include {header}
@@ -101,10 +102,11 @@ def deck(header, probed_path, level, differential, path, net, operating=""):
 
 vdd    vdd   0      {{vdd}}
 vref   vref  0      {{vdd}}
+vlp    lp    0      {"{vdd}" if low_power else "0"}
 iref   vref  ibias  5u
 vinp   inp   0      {inp:.4f}
 vinm   inm   0      {inm:.4f}
-xbias  vdd 0 ibias 0 nbias           lazslew_bias
+xbias  vdd 0 ibias 0 lp nbias        lazslew_bias
 xcore  vdd 0 inp inm out nbias 0     lazslew_core
 xsw    vdd 0 vdd out hold            sample_switch
 xcs    hold  0      cap_cmim  w=51.6u  l=51.6u
@@ -215,6 +217,10 @@ def simulate(folder, text):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="FVF loop margin with a Tian probe at S")
+    parser.add_argument("--lp", action="store_true", help="hold lp high, low-power mode")
+    low_power = parser.parse_args().lp
+
     header, netlist_path, folder = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     if not (header and netlist_path and folder):
         raise CutError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
@@ -234,7 +240,7 @@ def main():
             operating = operating_lines(pieces[kind]) if kind else ""
             name = state_name(level, differential)
             *runs, log = simulate(folder / name, deck(header, folder / "probed.spice", level, differential,
-                                                      path, net, operating))
+                                                      path, net, operating, low_power))
             margin, crossing = phase_margin(*return_ratio(*runs))
             inp, inm = gates(level, differential)
             print(f"fvf: inp {inp:.2f} V, inm {inm:.2f} V: {margin:.2f} deg at {crossing / 1e6:.2f} MHz")

@@ -17,7 +17,7 @@ iref   vref  ibias  5u
 vsrc   src   0      1.0
 rsrc   src   in     10k
 
-xdut   vdd 0 ibias 0 in out          lazslew
+xdut   vdd 0 ibias 0 0 in out        lazslew
 
 vdds   vdds  0      {vdd}
 xsw    vdds 0 vdds out hold          sample_switch

@@ -34,7 +34,7 @@ CORE = """\
 vdd    vdd   0      {{vdd}}
 vref   vref  0      {{vdd}}
 iref   vref  ibias  5u
-xbias  vdd 0 ibias 0 nbias           lazslew_bias
+xbias  vdd 0 ibias 0 0 nbias         lazslew_bias
 xcore  vdd 0 inp inm out nbias 0     lazslew_core
 
 * source through 10 kOhm, inm and out held
@@ -158,19 +158,20 @@ wrdata {record} v(src) v(hold)
 
 
 def model_subcircuit(parameters, corner):
-    # The reference input is left on a resistor so that the bench's 5 uA has a path. pd is a pin
-    # only, so that the model takes the buffer's instance line: the model has no power-down mode.
+    # The reference input is left on a resistor so that the bench's 5 uA has a path. pd and lp are
+    # pins only, so that the model takes the buffer's instance line: the model has no power-down
+    # and no low-power mode.
     # lazslew wraps the model, so that the settle body runs on this file in place of the netlist.
     return f"""* {PARAMETERS} : parameters fitted at {corner}, written by benches/model.py
 {parameters.card(CARD)}
 
-.subckt lazslew_model vdd vss ibias pd in out
+.subckt lazslew_model vdd vss ibias pd lp in out
 nota   vdd vss in out out            {CARD}
 rref   ibias vss                     100k
 .ends lazslew_model
 
-.subckt lazslew vdd vss ibias pd in out
-xmodel vdd vss ibias pd in out       lazslew_model
+.subckt lazslew vdd vss ibias pd lp in out
+xmodel vdd vss ibias pd lp in out    lazslew_model
 .ends lazslew
 """
 

@@ -22,7 +22,7 @@ vdds   vdds  0      {vdd}
 vsrc   src   0      pwl(0 1.6  0.2u 1.6  0.202u 0  2.2u 0  2.202u 1.6  3.2u 1.6  3.202u {vdd}  5.2u {vdd}  5.202u 0.4)
 rsrc   src   in     10k
 
-xdut   vdd 0 ibias 0 in out          lazslew
+xdut   vdd 0 ibias 0 0 in out        lazslew
 
 * switch held closed
 xsw    vdds 0 vdds out hold          sample_switch

@@ -17,7 +17,7 @@ iref   vref  ibias  5u
 vsrc   src   0      1.0
 rsrc   src   in     10k
 
-xdut   vdd 0 ibias 0 in out          lazslew
+xdut   vdd 0 ibias 0 0 in out        lazslew
 
 * switch held closed, driven from the ramping supply
 xsw    vdd 0 vdd out hold            sample_switch

@@ -21,7 +21,7 @@ vdds   vdds  0      {vdd}
 vsrc   src   0      1.0
 rsrc   src   in     10k
 
-xdut   vdd 0 ibias 0 in out          lazslew
+xdut   vdd 0 ibias 0 0 in out        lazslew
 
 * switch held closed onto 4 pF
 xsw    vdds 0 vdds out hold          sample_switch

@@ -22,7 +22,7 @@ vdds   vdds  0      {vdd}
 vsrc   src   0      pwl(0 0.4  1u 0.4  1.002u 1.6  2u 1.6  2.002u 0.4)
 rsrc   src   in     10k
 
-xdut   vdd 0 ibias 0 in out          lazslew
+xdut   vdd 0 ibias 0 0 in out        lazslew
 
 * switch held closed
 xsw    vdds 0 vdds out hold          sample_switch

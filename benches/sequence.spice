@@ -28,7 +28,7 @@ xpdp   pd    rst    vdrv vdrv  sg13_hv_pmos  w=2.5u  l=0.4u   ng=1
 vsrc   src   0      1.0
 rsrc   src   in     10k
 
-xdut   vdd 0 ibias pd in out         lazslew
+xdut   vdd 0 ibias pd 0 in out       lazslew
 
 * switch held closed
 xsw    vdds 0 vdds out hold          sample_switch

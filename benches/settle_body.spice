@@ -4,9 +4,11 @@
 
 .include sample_switch.spice
 
-* supplies and reference
+* supplies and reference, lp low unless the including deck sets it after the include
+.param lp=0
 vdd    vdd   0      {vdd}
 vref   vref  0      {vdd}
+vlp    lp    0      {lp * vdd}
 iref   vref  ibias  5u
 
 * The including deck drives src with vsrc, after its include of this file.
@@ -14,7 +16,7 @@ iref   vref  ibias  5u
 * bits. The resistor is noiseless, as in the noise row.
 rsrc   src   in     10k  noisy=0
 
-xdut   vdd 0 ibias 0 in out          lazslew
+xdut   vdd 0 ibias 0 lp in out       lazslew
 
 * switch held closed
 xsw    vdd 0 vdd out hold            sample_switch

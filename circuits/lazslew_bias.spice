@@ -2,7 +2,7 @@
 * lazslew_bias.spice : reference diode and sink gate line
 * ------------------------------------------------------------------------------
 
-.subckt lazslew_bias vdd vss ibias pd nbias
+.subckt lazslew_bias vdd vss ibias pd lp nbias
 
 * reference diode
 XMB1  ibias ibias vss  vss  sg13_hv_nmos  w=4u  l=4u  ng=1   ; 5 uA at about 0.9 V, 4u long like every sink it sets
@@ -14,6 +14,10 @@ XMB4  nbias pbias vdd  vdd  sg13_hv_pmos  w=2u  l=4u  ng=1   ; 2.5 uA, the other
 
 * sink gate line, kept off the reference pin
 XMB5  nbias nbias vss  vss  sg13_hv_nmos  w=2u  l=4u  ng=1   ; same density as XMB1, so a 1u/4u sink carries 1.25 uA
+
+* low-power mode: a second diode beside XMB5 takes 0.4 of the line, so every sink falls to 0.6
+XMB8  nbias nbias nsw  vss  sg13_hv_nmos  w=1.33u l=4u ng=1  ; two thirds of XMB5, 0.75 uA in a 1u/4u sink
+XMB9  nsw   lp    vss  vss  sg13_hv_nmos  w=2u  l=0.45u ng=1 ; 0.7 mV of drop moves the share by 0.4 %
 
 * power-down: with the reference off, both pulls hold the lines at vss, so every
 * sink of the core is off (pbias follows XMB3 to vdd and XMB4 is off too)

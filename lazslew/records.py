@@ -176,8 +176,8 @@ def fit_model(corner, folder, commands=None):
         if not path.is_file():
             raise RecordError(f"the model fit at {corner} left no {path}")
     for name in ("lazslew_model", "lazslew"):
-        if not re.search(rf"(?m)^\.subckt\s+{name}\s+vdd\s+vss\s+ibias\s+pd\s+in\s+out\s*$", model.read_text()):
-            raise RecordError(f"{model} holds no subcircuit {name} (vdd vss ibias pd in out)")
+        if not re.search(rf"(?m)^\.subckt\s+{name}\s+vdd\s+vss\s+ibias\s+pd\s+lp\s+in\s+out\s*$", model.read_text()):
+            raise RecordError(f"{model} holds no subcircuit {name} (vdd vss ibias pd lp in out)")
     cells = spec / "cells.spice"
     return Fit(corner, command, figures, header.resolve(), model.resolve(), init, cell_view(cells),
                netlist_view(cells))
