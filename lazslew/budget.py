@@ -60,6 +60,14 @@ OUTPUT_RATIO      = 0.7          # M9 and M12 at 1u against the 2u load, read of
 CASCODE_BIAS      = 3.4e-6       # A, long PMOS into the cascode gate diode
 BIAS_DISTRIBUTION = 5e-6         # A
 
+# low-power mode: XMB8 (1.33u) beside XMB5 (2u) on the sink gate line
+LOW_POWER_SHARE   = 2.0 / (2.0 + 1.33)
+# The pair and the mirrors sit in moderate inversion, where gm falls to about 0.6 when the current halves.
+GM_EXPONENT       = np.log(0.6) / np.log(0.5)
+# Normal mode at ss_hot, switch closed, read off the loop bench on the extracted core
+CROSSOVER_SS_HOT  = 4.73e6       # Hz
+LOOP_GAIN_50K_DB  = 39.5         # dB
+
 
 # ------------------------------------------------------------------------------
 # Budget equations
@@ -139,7 +147,9 @@ def peak_current(cap, step, time):
     return cap * step / time
 
 
-def quiescent_currents(bias=BIAS_CURRENT):
+def quiescent_currents(share=1.0):
+    # every core branch hangs on nbias, the bias distribution does not
+    bias = share * BIAS_CURRENT
     pair = 2 * PAIR_RATIO * bias
     return {
         "FVF followers":     2 * bias,
@@ -147,8 +157,23 @@ def quiescent_currents(bias=BIAS_CURRENT):
         "FVF clamp replica": CLAMP_REPLICA * bias,
         "Input pair":        pair,
         "Output mirrors":    OUTPUT_RATIO * pair,
-        "Cascode gate":      CASCODE_BIAS,
+        "Cascode gate":      share * CASCODE_BIAS,
         "Bias distribution": BIAS_DISTRIBUTION,
+    }
+
+
+def loop_scale(share):
+    # gm1 gm9 R / C, with R and C fixed
+    return share ** (2 * GM_EXPONENT)
+
+
+def mode_figures(share):
+    crossover = CROSSOVER_SS_HOT * loop_scale(share)
+    return {
+        "crossover":   crossover,
+        "time_constant": 1 / (2 * np.pi * crossover),
+        "loop_gain_db": LOOP_GAIN_50K_DB + 20 * np.log10(loop_scale(share)),
+        "supply":      sum(quiescent_currents(share).values()),
     }
 
 
@@ -187,6 +212,9 @@ def targets():
     # supply
     branches = quiescent_currents()
 
+    # modes
+    modes = {"normal": mode_figures(1.0), "low_power": mode_figures(LOW_POWER_SHARE)}
+
     return {
         "half_lsb":                     limit,
         "split_total":                  total,
@@ -213,6 +241,7 @@ def targets():
         "supply_branches":              branches,
         "supply_current":               sum(branches.values()),
         "supply_limit":                 SUPPLY_LIMIT,
+        "modes":                        modes,
     }
 
 
@@ -267,6 +296,14 @@ def table(values):
         ("Limit",                               values["supply_limit"] * 1e6,                 "uA",      ""),
     ]
     decimals = {"mV": 3, "pC": 2, "mA": 2, "": 2}
+    low_power = values["modes"]["low_power"]
+    normal = values["modes"]["normal"]
+    mode_rows = [
+        ("Crossover, switch closed",            "crossover",     1e-6, "MHz", "ss_hot"),
+        ("Closed-loop time constant",           "time_constant", 1e9,  "ns",  "ss_hot"),
+        ("Loop gain at 50 kHz",                 "loop_gain_db",  1,    "dB",  "ss_hot"),
+        ("Supply at rest",                      "supply",        1e6,  "uA",  "tt"),
+    ]
 
     rule = "-" * 72
     lines = [rule, f"{'Quantity':<42}{'Value':>10}  {'Unit':<9}Corner", rule]
@@ -276,6 +313,12 @@ def table(values):
             continue
         label, value, unit, corner = row
         lines.append(f"  {label:<40}{value:>10.{decimals.get(unit, 1)}f}  {unit:<9}{corner}".rstrip())
+    lines.append(rule)
+
+    lines += ["", f"Modes, low power with {LOW_POWER_SHARE:.2f} of every core current", rule,
+              f"{'Quantity':<42}{'Normal':>10}{'Low power':>11}  {'Unit':<6}Corner", rule]
+    for label, key, scale, unit, corner in mode_rows:
+        lines.append(f"  {label:<40}{normal[key] * scale:>10.1f}{low_power[key] * scale:>11.1f}  {unit:<6}{corner}")
     lines.append(rule)
     return "\n".join(lines)
 

@@ -70,10 +70,22 @@ def test_peak_current():
 
 
 def test_quiescent_current():
-    branches = budget.quiescent_currents(5e-6)
+    branches = budget.quiescent_currents()
     assert branches["FVF folds"] == pytest.approx(10e-6)
     assert branches["Input pair"] == pytest.approx(25e-6)
     assert sum(branches.values()) == pytest.approx(72.15e-6)
+
+
+def test_low_power_scales_the_core_alone():
+    normal, low_power = budget.quiescent_currents(), budget.quiescent_currents(0.6)
+    assert low_power["Bias distribution"] == normal["Bias distribution"]
+    assert low_power["Input pair"] == pytest.approx(0.6 * normal["Input pair"])
+
+    # moderate inversion: halving the current leaves about 0.36 of gm1 gm9 R
+    assert budget.loop_scale(0.5) == pytest.approx(0.36, rel=1e-9)
+    figures = budget.mode_figures(budget.LOW_POWER_SHARE)
+    assert figures["crossover"] < budget.CROSSOVER_SS_HOT
+    assert figures["loop_gain_db"] < budget.LOOP_GAIN_50K_DB
 
 
 def test_targets_hold_together():
