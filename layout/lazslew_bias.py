@@ -20,7 +20,7 @@ SCHEMATIC = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file
 PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 
 # parts a device is cut into, for the common centroid of the sink mirror
-PARTS = {"MB1": 2, "MB2": 1, "MB3": 1, "MB4": 1, "MB5": 1, "MB6": 1, "MB7": 1}
+PARTS = {"MB1": 2, "MB2": 1, "MB3": 1, "MB4": 1, "MB5": 1, "MB6": 1, "MB7": 1, "MB8": 1, "MB9": 1}
 
 DEVICES = read_devices(SCHEMATIC, "lazslew_bias")
 if sorted(DEVICES) != sorted(PARTS):
@@ -48,6 +48,7 @@ WIRE   = 0.30    # signal width on Metal1 to Metal3
 POWER  = 1.00    # width of the vdd and vss ports
 VIA_SIZE  = 0.19    # V1.a to V4.a
 CONT_SIZE = 0.16    # Cnt.a
+M2_SPACE  = 0.21    # M2.b
 PAD    = 0.31    # Metal1 square of a gate head, large enough for M1.d
 HEAD   = 0.40    # poly head beside the Activ
 GAP    = 0.80    # Activ to Activ between parts in a row, heads apart
@@ -146,9 +147,18 @@ class Mos:
     def terminals(self):
         """(net, x, y) of every bar or head that drops to the channel."""
         found = []
-        for net, bar in self.bars.values():
-            if net not in ("vss", "vdd"):
-                found.append((net, (self.x + self.right) / 2, bar.center().y))
+        bars = [(net, bar) for net, bar in self.bars.values() if net not in ("vss", "vdd")]
+
+        # Where both bars drop, the stubs leave at opposite ends of the part, because
+        # the lower stub passes the upper bar on its way to the channel.
+        if len(bars) == 2:
+            xs = [self.x + WIRE / 2, self.right - WIRE / 2]
+            if xs[1] - xs[0] < WIRE + M2_SPACE:
+                raise RuntimeError(f"{self.name} is too narrow for two stubs")
+        else:
+            xs = [(self.x + self.right) / 2]
+        for (net, bar), x in zip(bars, xs):
+            found.append((net, x, bar.center().y))
         if self.gate not in ("diode", "dummy"):
             found.append((self.gate, self.head_x, self.head_y))
         return found
@@ -187,18 +197,20 @@ def tie_strip(kind, x0, x1, y, parts, end):
 NMOS_Y = 0.0
 PMOS_Y = 8.6
 
-# sink mirror in a common centroid, pull-downs at the end, sources down to the
-# substrate tie
+# sink mirror in a common centroid with the low-power diode beside MB5,
+# pull-downs and the low-power switch at the end, sources down to the substrate tie
 # name   lower  upper    gate     head
 nmos = row(NMOS_Y, 0.0, [
     ("MBD",  "vss", "vss",   "dummy", "left"),
     ("MB1",  "vss", "ibias", "diode", "left"),
     ("MB2",  "vss", "pbias", "ibias", "left"),
     ("MB5",  "vss", "nbias", "diode", "left"),
+    ("MB8",  "nsw", "nbias", "diode", "left"),
     ("MB1",  "vss", "ibias", "diode", "left"),
     ("MBD",  "vss", "vss",   "dummy", "right"),
     ("MB6",  "vss", "ibias", "pd",    "right"),
     ("MB7",  "vss", "nbias", "pd",    "left"),
+    ("MB9",  "vss", "nsw",   "lp",    "right"),
 ])
 
 # PMOS pair with heads facing, sources up to the well tie
@@ -231,8 +243,9 @@ box("tgo", min(x0, p0) - 0.8, substrate_y - 0.8, max(x1, p1) + 0.8, well_y + 1.8
 # Channel
 # ------------------------------------------------------------------------------
 
-# one net a track, reached from both rows
-TRACKS = {"ibias": 5.7, "pbias": 6.3, "nbias": 6.9, "pd": 7.5}
+# One net a track, reached from both rows. The nsw track runs lowest, under the
+# nbias and pd risers, and lp has a single landing east of every other.
+TRACKS = {"nsw": 5.1, "ibias": 5.7, "pbias": 6.3, "nbias": 6.9, "pd": 7.5, "lp": 8.1}
 landing = {net: [] for net in TRACKS}
 
 
@@ -273,29 +286,33 @@ for offset in (-0.25, 0.25):
 # Tracks and ports
 # ------------------------------------------------------------------------------
 
-# The pd and nbias ports rise from their tracks over the NMOS row, right of the
-# PMOS well, so nbias leaves from its MB5 landing and pd from its last one.
-sink_diode = next(part for part in nmos if part.name == "MB5")
-NBIAS_X = (sink_diode.x + sink_diode.right) / 2
-PD_X    = max(landing["pd"])
+# The nbias, pd and lp ports rise from their tracks over the NMOS row, right of
+# the PMOS well, from MB5's drain and the gate heads of MB7 and MB9.
+named = {part.name: part for part in nmos}
+RISERS = {
+    "nbias": (named["MB5"].x + named["MB5"].right) / 2,
+    "pd":    named["MB7"].head_x,
+    "lp":    named["MB9"].head_x,
+}
 outline = top.dbbox()
 left, bottom, top_edge = outline.left, min(outline.bottom, BOTTOM), outline.top
 
 for net, y in TRACKS.items():
-    xs = landing[net]
+    xs = landing[net] + ([RISERS[net]] if net in RISERS else [])
     start = left + WIRE / 2 if net == "ibias" else min(xs)
     hwire("m3", y, start, max(xs), net)
 
-box("m3", NBIAS_X - WIRE / 2, TRACKS["nbias"], NBIAS_X + WIRE / 2, top_edge, "nbias")
-box("m3", PD_X - WIRE / 2, TRACKS["pd"], PD_X + WIRE / 2, top_edge, "pd")
+for net, x in RISERS.items():
+    box("m3", x - WIRE / 2, TRACKS[net], x + WIRE / 2, top_edge, net)
 for net, x in [("vdd", VDD_X), ("vss", VSS_X)]:
     box("m3", x - POWER / 2, bottom, x + POWER / 2, BOTTOM + 1.5, net)
 
 # labels just inside the edge, and pbias on its track for probes
 LABELS = {
     "ibias": (left + 0.2, TRACKS["ibias"]),
-    "nbias": (NBIAS_X, top_edge - 0.2),
-    "pd":    (PD_X, top_edge - 0.2),
+    "nbias": (RISERS["nbias"], top_edge - 0.2),
+    "pd":    (RISERS["pd"], top_edge - 0.2),
+    "lp":    (RISERS["lp"], top_edge - 0.2),
     "vdd":   (VDD_X, bottom + 0.2),
     "vss":   (VSS_X, bottom + 0.2),
     "pbias": (min(landing["pbias"]), TRACKS["pbias"]),
