@@ -133,6 +133,7 @@ PIN_USE = {
     "vss":   ("ground",  "0 V, also the substrate"),
     "ibias": ("input",   "5 uA into the pin from a source tied to vdd, off with pd"),
     "pd":    ("input",   "0 V or vdd, active high"),
+    "lp":    ("input",   "0 V or vdd, active high, low-power mode"),
     "in":    ("input",   "0.4 to 1.6 V from 10 kOhm"),
     "out":   ("output",  "0.4 to 1.6 V, 4 pF through the switch"),
 }

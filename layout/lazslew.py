@@ -38,7 +38,7 @@ OUT_Y    = 58.0
 PD_PIN_Y = 10.0
 
 # bias block in the free corner left of the Miller capacitor, under the load row
-BIAS_RIGHT  = 10.0
+BIAS_LEFT   = -17.6
 BIAS_BOTTOM = -64.4
 
 layout = db.Layout()
@@ -117,7 +117,7 @@ def track(found, name):
 
 core_box = core.dbbox()
 bias_box = bias.dbbox()
-shift = db.DVector(BIAS_RIGHT - bias_box.right, BIAS_BOTTOM - bias_box.bottom)
+shift = db.DVector(BIAS_LEFT - bias_box.left, BIAS_BOTTOM - bias_box.bottom)
 top.insert(db.DCellInstArray(core.cell_index(), db.DTrans()))
 top.insert(db.DCellInstArray(bias.cell_index(), db.DTrans(shift)))
 bias_box = bias_box.moved(shift)
@@ -130,7 +130,7 @@ NBIAS_TRACK = track(core_ports, "nbias")
 PD_TRUNK    = (track(core_ports, "pd")[0] + WIRE / 2, track(core_ports, "pd")[1])
 VDD_TRUNK   = (core_trunks["vdd"].center().x, core_trunks["vdd"].top)
 VSS_TRUNK   = (core_trunks["vss"].center().x, core_trunks["vss"].bottom)
-for name in ("vdd", "vss", "ibias", "pd", "nbias"):
+for name in ("vdd", "vss", "ibias", "pd", "lp", "nbias"):
     if name not in bias_ports:
         raise RuntimeError(f"lazslew_bias has no {name} label on Metal3")
 
@@ -196,6 +196,13 @@ hwire("m3", turn, x, PD_TRUNK[0])
 via3(PD_TRUNK[0], turn)
 vwire("m4", PD_TRUNK[0], turn, PD_TRUNK[1])
 
+# lp rises east of pd and runs west above pd's turn to its pin
+port = bias_ports["lp"]
+x = port.center().x
+lp_y = snap(bias_box.top + 3.0, +1)
+box("m3", port.left, port.top - 0.1, port.right, lp_y + WIRE / 2)
+hwire("m3", lp_y, WEST + WIRE / 2, x)
+
 # ------------------------------------------------------------------------------
 # Signals
 # ------------------------------------------------------------------------------
@@ -228,6 +235,7 @@ PINS = [
     ("vss",   "m4", "INOUT",   "GROUND",  vss_strap),
     ("in",    "m3", "INPUT",   "ANALOG",  db.DBox(WEST, INP_TRACK[1] - PIN / 2, WEST + PIN_IN, INP_TRACK[1] + PIN / 2)),
     ("pd",    "m3", "INPUT",   "SIGNAL",  db.DBox(WEST, PD_PIN_Y - PIN / 2, WEST + PIN_IN, PD_PIN_Y + PIN / 2)),
+    ("lp",    "m3", "INPUT",   "SIGNAL",  db.DBox(WEST, lp_y - PIN / 2, WEST + PIN_IN, lp_y + PIN / 2)),
     ("ibias", "m3", "INPUT",   "ANALOG",  db.DBox(WEST, bias_ports["ibias"].center().y - PIN / 2,
                                                   WEST + PIN_IN, bias_ports["ibias"].center().y + PIN / 2)),
     ("out",   "m3", "OUTPUT",  "ANALOG",  db.DBox(EAST - PIN_IN, OUT_Y - PIN / 2, EAST, OUT_Y + PIN / 2)),
