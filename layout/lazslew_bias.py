@@ -150,8 +150,16 @@ class Mos:
         bars = [(net, bar) for net, bar in self.bars.values() if net not in ("vss", "vdd")]
 
         # Where both bars drop, the stubs leave at opposite ends of the part, because
-        # the lower stub passes the upper bar on its way to the channel.
-        if len(bars) == 2:
+        # the lower stub passes the upper bar on its way to the channel. A diode too
+        # narrow for two stubs drops its drain from the gate head, which the bar joins.
+        if len(bars) == 2 and self.right - self.x - WIRE < WIRE + M2_SPACE and self.gate == "diode":
+            drain = next(net for net, bar in bars if bar is self.bars["upper"][1])
+            found.append((drain, self.head_x, self.head_y))
+            bars = [(net, bar) for net, bar in bars if net != drain]
+            xs = [(self.x + self.right) / 2]
+            if abs(xs[0] - self.head_x) < WIRE + M2_SPACE:
+                raise RuntimeError(f"{self.name} is too narrow for a stub beside its head")
+        elif len(bars) == 2:
             xs = [self.x + WIRE / 2, self.right - WIRE / 2]
             if xs[1] - xs[0] < WIRE + M2_SPACE:
                 raise RuntimeError(f"{self.name} is too narrow for two stubs")

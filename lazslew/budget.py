@@ -58,10 +58,12 @@ FOLD_PUSH         = 0.5          # of I_B into G, taken by the fixed and the cro
 CLAMP_REPLICA     = 0.25         # of I_B
 OUTPUT_RATIO      = 0.7          # M9 and M12 at 1u against the 2u load, read off the tt operating point
 CASCODE_BIAS      = 3.4e-6       # A, long PMOS into the cascode gate diode
-BIAS_DISTRIBUTION = 5e-6         # A
+BIAS_DISTRIBUTION = 2.5e-6       # A, XMB3 and XMB4 at 1.25 uA
 
-# low-power mode: XMB8 (1.33u) beside XMB5 (2u) on the sink gate line
-LOW_POWER_SHARE   = 2.0 / (2.0 + 1.33)
+# Low-power mode: XMB8 (0.49u) beside XMB5 (1u) on the sink gate line. The supply
+# estimate scales every core branch with the sink, which the quiescent point of
+# the class AB stage does not quite follow, so iq_lp reads a few uA lower.
+LOW_POWER_SHARE   = 0.65         # of each sink current, bias_sink with lp high
 # The pair and the mirrors sit in moderate inversion, where gm falls to about 0.6 when the current halves.
 GM_EXPONENT       = np.log(0.6) / np.log(0.5)
 # Normal mode at ss_hot, switch closed, read off the loop bench on the extracted core

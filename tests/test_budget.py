@@ -73,7 +73,7 @@ def test_quiescent_current():
     branches = budget.quiescent_currents()
     assert branches["FVF folds"] == pytest.approx(10e-6)
     assert branches["Input pair"] == pytest.approx(25e-6)
-    assert sum(branches.values()) == pytest.approx(72.15e-6)
+    assert sum(branches.values()) == pytest.approx(69.65e-6)
 
 
 def test_low_power_scales_the_core_alone():
@@ -99,5 +99,5 @@ def test_targets_hold_together():
 
 def test_table_prints_every_row():
     text = budget.table(budget.targets())
-    assert "72.2" in text
+    assert "69.7" in text
     assert "nan" not in text.lower()
