@@ -17,7 +17,7 @@ XMB5  nbias nbias vss  vss  sg13_hv_nmos  w=1u  l=4u  ng=1   ; drawn as a core s
 
 * Low-power mode: a second diode beside XMB5 takes about a third of the line.
 * Every sink falls to about 0.65, the least share that holds thd_lp at ss_hot.
-XMB8  nbias nbias nsw  vss  sg13_hv_nmos  w=0.55u l=4u ng=1  ; 0.8 uA in a 1u/4u sink
+XMB8  nbias nbias nsw  vss  sg13_hv_nmos  w=0.53u l=4u ng=1  ; 0.8 uA in a 1u/4u sink
 XMB9  nsw   lp    vss  vss  sg13_hv_nmos  w=2u  l=0.45u ng=1 ; 0.3 mV of drop moves the share by 0.2 %
 
 * power-down: with the reference off, both pulls hold the lines at vss, so every
