@@ -18,15 +18,16 @@ state, where the clamp of the winning G lets go and the loop gain rises. Two rpp
 between the load nodes give local common-mode feedback, so a differential load current is multiplied into the output mirrors.
 The output mirrors carry a cascode whose gate rises with the branch current, and Cc of 3.8 pF at the
 output sets the dominant pole. The bias comes from a 5 uA reference. The buffer has no self-biased
-loop and needs no start-up circuit. lazslew is delivered as one drawn cell with its pins on the
-cell edge and a LEF abstract (section 12).
+loop and needs no start-up circuit. A low-power mode (lp high) cuts every bias current of the core
+to about 0.65 for conversion at up to 1 MS/s (section 8). lazslew is delivered as one drawn cell with its pins on the
+cell edge and a LEF abstract (section 13).
 
 The block diagram is shown below. The switch and the 4 pF capacitor belong to the testbench and to
 the ADC, not to lazslew.
 
 ::
 
-                 ibias (5 uA)    pd (to bias and core)
+                 ibias (5 uA)    pd (to bias and core), lp (to bias)
                    |
              +-------------+ nbias
              | lazslew_bias|----------------------------+
@@ -229,7 +230,7 @@ clamp level come up, then slews across the range.
 .. image:: wake_ss_hot.png
    :alt: Wake-up at ss_hot
 
-The Verilog-A model of section 10 has no power-down mode. Its pd pin is not connected.
+The Verilog-A model of section 11 has no power-down mode. Its pd pin is not connected.
 
 7.1 Supply sequencing and pd timing
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -259,20 +260,49 @@ currents around pd are given in the table below.
 
 .. include:: timing.rst
 
-8. Crossings
+8. Low-power mode
+-----------------
+
+lp (active high) selects the low-power mode, in which every bias current of the core falls to
+about 0.65 of its normal value. The mode serves conversion at up to 1 MS/s, where the acquisition
+has 500 ns, and normal mode serves faster conversion, with the acquisition within 250 ns at every
+corner (acquisition_fast). In lazslew_bias, lp turns on the switch XMB9, which puts the second
+diode XMB8 beside XMB5 on the sink gate line, so the nbias density and every sink of the core fall
+together. The core is the same in both modes. The share of XMB5 (about 0.65) is the least that
+holds thd_lp at ss_hot, and it also keeps the low-power sink row of lazslew_bias (0.75 uA within
+10 %) at ff_cold, so both rows are met with little margin. The figures of both modes are given in
+the table below.
+
+.. include:: modes.rst
+
+lp is a static level from the 3.3 V domain, like pd, and may change at any time, also in the
+middle of a conversion. The next acquisition after a change reaches 0.59 mV of its final value
+within the mode-change time of the table, and the supply settles at the level of the new mode
+without latching the folds (lpmode bench, toggles both ways in a conversion sequence). A change of
+mode moves the offset, because the mismatch of the mirrors reaches the input divided by gm1 R,
+which falls with the current. The shift is given above as a sigma over the 30 mismatch samples of
+the offset row, and the ADC must calibrate its offset again after every change of mode.
+
+Power-down is the same in both modes. With lp high, pd holds the supply under 1 uA and the
+wake-up meets the limits of section 7 (rows power_down_current_lp to wake_current_mode_change_lp
+in section 4). The behavioural model of section 11 covers normal mode only, and its lp pin is not
+connected.
+
+9. Crossings
 ------------
 
 Each block's shortest bench is run once, outside CI, at the crossings that the specification's
 ranges allow: ff at 85 C on 3.0 V, ss at -40 C with both passives at bcs, tt with both passives at
 each extreme, and sf and fs at -40 C and at 85 C on 3.0 V. ``make crossings`` runs fvf, loop, iq,
-settle_skew, thd and noise at each of them on the extracted netlists, and the powerup, wake and
+settle_skew, thd and noise at each of them on the extracted netlists, fvf, loop and iq also with
+lp high, and the powerup, wake and
 latch benches at the sf and fs crossings, where the cross-coupled NMOS sinks and the PMOS push
 mirrors of the folds are furthest apart in strength. It writes every figure with its run, the
 least margin of each row and the judged misses into doc/crossings.rst, which is the record of this
 section.
 
-9. Mismatch
------------
+10. Mismatch
+------------
 
 The mismatch rows run 30 fixed-seed samples at tt, on the extracted core and bias, in the run of section 4:
 the input offset sigma (offset), and the settling and THD of every sample (settling_mismatch and
@@ -280,7 +310,7 @@ thd_mismatch). Their worst figures are in the table of section 4, and the range 
 is in the results table of the README, both generated from that run. The offset on the schematic
 is given in section 4.
 
-10. Behavioural model
+11. Behavioural model
 ---------------------
 
 model/lazslew.va is a Verilog-A model of the OTA (lazslew_ota, pins vdd, vss, inp, inm, out),
@@ -318,7 +348,7 @@ of the last run of signoff/lazslew.toml are given in the table below.
 i3 runs to the ends of its fit range at some corners, because the drive step returns as fast as its
 input edge. The attempts that led to this model are recorded in Attempts on missed rows, section 4.
 
-11. Long records
+12. Long records
 ----------------
 
 The coherent FFT and the INL ramp run on the model, fitted again at tt, ss_hot and ff_cold by each
@@ -336,7 +366,7 @@ line takes up. The spectrum at tt and the INL of that run are shown below.
 .. image:: inl.png
    :alt: INL against input level at three corners
 
-12. Layout and abstract
+13. Layout and abstract
 -----------------------
 
 lazslew is drawn as one cell, built by ``make layout`` from three short klayout.db scripts with the
@@ -345,9 +375,10 @@ and not kept in the repository. The size of the cell and its pins are given in s
 
 layout/lazslew.py draws the top cell. It places the core and the bias block as instances, with the
 bias block in the corner left of the Miller capacitor, joins nbias, pd, vdd and vss between them,
+takes lp from the bias block to its pin,
 and ties inm to out with one via where the out trunk crosses the inm track. vdd runs along the top
 edge and vss along the bottom edge as Metal4 straps 2 um wide, which the MCU's power grid reaches
-from above. in, pd and ibias leave on Metal3 at the left edge and out at the right edge. A
+from above. in, pd, lp and ibias leave on Metal3 at the left edge and out at the right edge. A
 prBoundary encloses the cell, and the same script writes the abstract (CLASS BLOCK, a PIN for each
 port on its metal, and an OBS on every metal that the cell uses).
 
@@ -360,12 +391,14 @@ capacitors C7 and C8 sit between the vertical trunks of their X node and their G
 net gains a wire to reach them. The ports and the inner nets that benches name are labelled on
 metal. The script takes every w, l and ng from circuits/lazslew_core.spice.
 
-layout/lazslew_bias.py draws lazslew_bias. XMB1, XMB2 and XMB5 are cut into 2u/4u units and
-interdigitated in one NMOS row (dummy, XMB1, XMB2, XMB5, XMB1, dummy), because their ratio sets
-every sink current of the core, and XMB3 and XMB4 sit side by side, mirrored, as one matched PMOS
-pair in an nwell tied to vdd. Every unit is turned so that its 4 um channel runs across the row,
-which keeps the block under 28 um wide. The pull-downs XMB6 and XMB7 end the NMOS row. Like the
-core, the script takes every w, l and ng from its schematic.
+layout/lazslew_bias.py draws lazslew_bias. XMB1 is cut into two 2u/4u parts and interdigitated
+with XMB2, XMB5 and the low-power diode XMB8 in one NMOS row (dummy, XMB1, XMB2, XMB5, XMB8, XMB1,
+dummy), because their ratios set every sink current of the core in both modes. XMB8 sits right
+beside XMB5 with the same length and orientation. XMB3 and XMB4 sit side by side, mirrored, as one
+matched PMOS pair in an nwell tied to vdd. Every part is turned so that its 4 um channel runs
+across the row, which keeps the block near 30 um wide. The pull-downs XMB6 and XMB7 and the lp
+switch XMB9 end the NMOS row. Like the core, the script takes every w, l and ng from its
+schematic.
 
 The capacitor plates lie on Metal5 and TopMetal1 over most of the lower half of the cell, under the
 obstructions below. Routing above the cell on TopMetal2 must keep away from the TopMetal1 extent,
@@ -394,7 +427,7 @@ reason that starts with 'tool:'.
 
 .. include:: well_cap.rst
 
-13. Not checked
+14. Not checked
 ---------------
 
 The following is not checked, for the reasons given.
@@ -406,14 +439,17 @@ The following is not checked, for the reasons given.
   extracted leaves, joined in the testbench netlist without the wires of the top cell.
 - The abstract carries no antenna figures, and the antenna rules are not run.
 - The extracted netlist carries no capacitance of the nwell on S. Its effect is estimated by
-  ``make wellcap`` (section 12), outside CI.
+  ``make wellcap`` (section 13), outside CI.
 - The slew rate, the open-switch full-step overshoot and the follower window miss their rows and
   stand as out of reach (section 4).
 - The power-down current is not read at the crossings, and the mode changes of pd are run at the
   four corners of the lock only.
 - Noise in transient is not simulated. Every noise figure, and the noise part of the SNDR, is an
   estimate from .noise.
-- Mismatch is run at tt only, with 30 samples.
+- Mismatch is run at tt only, with 30 samples. In low-power mode only the offset shift is sampled,
+  and the settling and THD of the mismatch samples are judged in normal mode only.
+- The low-power mode is judged at the four corners of the lock. At the crossings only fvf, loop
+  and iq run with lp high.
 - The tolerance record doc/tolerance.rst is from the schematic of the first release and was not
   repeated on this circuit.
 - Supply rejection is simulated with the ripple on the buffer's supply alone and the switch

@@ -29,8 +29,8 @@ fresh machine need.
    * - ``make model``
      - compiles model/lazslew.va with OpenVAF into build/model/lazslew.osdi
    * - ``make characteristics``
-     - writes the generated tables of the datasheet (characteristics.rst, timing.rst, model.rst,
-       pins.rst, cell.rst) and the results table of the README from the last ``signoff run`` of
+     - writes the generated tables of the datasheet (characteristics.rst, timing.rst, modes.rst,
+       model.rst, pins.rst, cell.rst) and the results table of the README from the last ``signoff run`` of
        each configuration
    * - ``make plots``
      - redraws the datasheet's plots of settling, loop gain, noise, acquisition, wake-up and layout
@@ -66,7 +66,9 @@ configurations are given in the table below.
    * - signoff/lazslew.toml
      - every row of the specification and the project rows at the four corners of the lock, on
        lazslew_core and lazslew_bias as extracted from their GDS, with the locked limits of
-       signoff/lazslew.limits.toml, and its planted faults
+       signoff/lazslew.limits.toml, and its planted faults. The low-power rows (suffix _lp) run the
+       same benches with lp held high, each through a short deck of its own that includes the
+       bench's body (benches/\*_body.spice) and sets lp
    * - signoff/lazslew_top.toml
      - DRC, LVS and the abstract check of the whole cell, and the acquisition on the extracted whole
        cell at tt, ss_hot and ff_cold
@@ -74,7 +76,8 @@ configurations are given in the table below.
      - DRC and LVS of the core, and the open-switch phase margin of the core alone with nbias from
        a kit NMOS diode
    * - signoff/lazslew_bias.toml
-     - DRC and LVS of the bias block, and the current that a kit 1u/4u NMOS draws from nbias
+     - DRC and LVS of the bias block, and the current that a kit 1u/4u NMOS draws from nbias with lp
+       low and with lp high
 
 3. Planted faults
 -----------------
@@ -93,10 +96,14 @@ faults are given in the table below.
      - Slip
      - Caught by
    * - narrow_sink_diode.patch
-     - The diode of the sink gate line in lazslew_bias is 0.5 um wide in place of 2 um in the
-       schematic, from which the layout script takes it, so every 1u/4u sink carries about four
+     - The diode of the sink gate line in lazslew_bias is 0.3 um wide in place of 1 um in the
+       schematic, from which the layout script takes it, so every 1u/4u sink carries about three
        times its current.
      - supply_current
+   * - lp_switch_on_pd.patch
+     - The gate of the low-power switch XMB9 is on pd in place of lp, in the schematic and the
+       layout script alike, so the low-power mode never engages.
+     - supply_current_lp
    * - small_cc.patch
      - Cc is entered with a length of 5.66 um in place of 56.6 um in the schematic, from which the
        layout script takes it, so the core is drawn with 0.38 pF.

@@ -22,7 +22,7 @@ RUNS     = FOLDER / "runs"
 DOC      = Path("doc/crossings.rst")
 SIGNOFF  = "signoff"
 
-BENCHES  = ["fvf", "loop", "iq", "settle_skew", "thd", "noise"]
+BENCHES  = ["fvf", "loop", "iq", "settle_skew", "thd", "noise", "fvf_lp", "loop_lp", "iq_lp"]
 
 # Start-up and wake-up where the folds are likeliest to latch, strong NMOS
 # sinks against weak PMOS push mirrors or the reverse, on 3.0 V
@@ -329,7 +329,9 @@ def document(runs, corners, elapsed):
              "The lock's four corners (tt, ss_cold, ss_hot and ff_cold) are what CI runs. Each block's "
              "shortest bench is also run once at the crossings that the supply and temperature ranges "
              "allow, to find a combination of process, passives, supply and temperature that the four "
-             "corners miss. The corners are added to a scratch copy of signoff/lazslew.toml "
+             "corners miss. fvf, loop and iq also run with lp held high (fvf_lp, loop_lp and iq_lp), "
+             "since the low-power mode moves every bias current. "
+             "The corners are added to a scratch copy of signoff/lazslew.toml "
              f"({COPY}), which keeps every other key. lazslew_core and lazslew_bias have their layout keys "
              "there, so both are simulated as extracted from build/gds. "
              "Each run is one nominal simulation (``--samples 0``, seed 1) with one ngspice thread.\n"]

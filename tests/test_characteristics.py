@@ -31,6 +31,12 @@ def test_verdict_against_either_limit():
     assert characteristics.holds(LOWER, 60) and not characteristics.holds(LOWER, 44.9)
 
 
+def test_printed_row_has_no_limit():
+    printed = {"name": "offset_shift_lp", "unit": "mV", "stretch": True}
+    assert characteristics.limit_text(printed) == "printed"
+    assert characteristics.holds(printed, 0.3)
+
+
 def test_garbled_value_fails(tmp_path, monkeypatch):
     folder = tmp_path / "build" / "signoff" / "lazslew" / "spec"
     folder.mkdir(parents=True)

@@ -7,21 +7,22 @@ from a 3.0 to 3.6 V supply. The amplifier is a single-stage OTA with a winner-ta
 input stage: two flipped voltage followers hold the common source of the PMOS input pair at the
 larger input plus a fixed shift, so the device with the lower gate takes the whole step current.
 Two rppd resistors between the load nodes give local common-mode feedback. All devices are sg13_hv
-MOS. A pd pin powers the buffer down between conversions.
+MOS. A pd pin powers the buffer down between conversions, and an lp pin selects a low-power mode
+for conversion at up to 1 MS/s, in which every bias current of the core falls to about 0.65.
 
 lazslew is delivered as one drawn cell with a boundary, pin shapes on its edge and a LEF abstract,
 built from scripts by `make layout`. Its size, pins and keep-out are given in the datasheet,
-doc/datasheet.rst, sections 2 and 12.
+doc/datasheet.rst, sections 2 and 13, and the two modes in section 8.
 
 ## 1. Block diagram
 
 ```
-        ibias (5 uA)    pd
-            |           |
-     +--------------+   |   nbias
-     | lazslew_bias |---+---------------------------+
-     +--------------+   |                           |
-                        v                           v
+   ibias (5 uA), pd, lp
+            |
+     +--------------+           nbias
+     | lazslew_bias |-------------------------------+
+     +--------------+     pd                        |
+                          v                         v
  in --> inp +------------+  a, b  +--------------+   +----------------+
             | WTA stage, |------->| load M10 M11 |-->| output mirrors |--+--> out
      +> inm | two FVFs   |        | R1 R2 (CMFB) |   | Cc 3.8 pF      |  |
@@ -93,7 +94,7 @@ which CI prints. The rows there are missed and out of reach after three recorded
 
 | Document | Contents |
 |---|---|
-| doc/datasheet.rst | the datasheet: pins, operating conditions, characteristics, power-down, layout and abstract |
+| doc/datasheet.rst | the datasheet: pins, operating conditions, characteristics, power-down, low-power mode, layout and abstract |
 | doc/verification.rst | targets, planted faults and what each check covers |
 | doc/design_review.rst | review findings, each with its fix and the run that covers it |
 | doc/failures.rst | design failures met so far, with cause and fix |
