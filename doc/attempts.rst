@@ -446,3 +446,40 @@ margin would fall by the 18 to 22 deg that the wiring of the fold nodes costs. F
 showed the folds latching once the diodes and their cross-coupled sinks grew tenfold. The attempts
 are written out in doc/attempts/, and the row names them under out_of_reach. The window at each
 corner is in the datasheet.
+
+8. Full-step overshoot with the switch open, low-power mode (open_step_overshoot_lp)
+------------------------------------------------------------------------------------
+
+The row holds the overshoot of the full-range steps of acquire_lp, with Cc alone on the output, to
+10 % of the step at every corner. The cause is that of open_step_overshoot (failure 31): the idle
+FVF takes over late at the end of a step. The core is the same in both modes, so in low-power mode
+the only change at hand is the share of the current, which the second diode XMB8 sets. Each
+attempt ran ``signoff sim`` of acquire_lp at ff_cold, the corner that misses, on a scratch copy of
+signoff/lazslew.toml with lazslew_bias from its schematic and the extracted core, with XMB8 edited.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 14 40
+
+   * - No.
+     - Change
+     - ff_cold (%)
+     - Other effect
+   * - 1
+     - Released bias block, XMB8 at 0.53u, sinks at about 0.65 (extracted bias block, the
+       release run).
+     - 13.3
+     - thd_lp -70.36 dBc at ss_hot, with little margin
+   * - 2
+     - XMB8 at 0.75u, sinks at about 0.57.
+     - 11.8
+     - thd_lp misses, since 0.6 gave -69.3 dBc at ss_hot (failure 36)
+   * - 3
+     - XMB8 at 1.0u, sinks at about 0.5.
+     - 10.5
+     - low-power sink 0.63 uA at ff_cold, outside bias_sink_lp_current, and thd_lp misses
+
+The overshoot falls with the current, but even half the current leaves it above 10 %, and every
+share below 0.65 loses thd_lp at ss_hot. The row is out of reach without a change of the core,
+which this mode must not make. The attempts are written out in doc/attempts/, and the row names
+them under out_of_reach.

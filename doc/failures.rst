@@ -564,3 +564,63 @@ Fix
 Run
    ``make layout`` on a scratch copy with the patch applied, then the planted faults of
    ``signoff run signoff/lazslew.toml --release`` (3 of 3 caught).
+
+36. Low-power THD at the planned share of the current
+-----------------------------------------------------
+
+Symptom
+   With the second diode at two thirds of XMB5 (1.33u beside 2u), every sink fell to 0.6 and the
+   supply at rest to 41.3 uA at tt, but thd_lp was -67.5 dBc at ss_hot against -70 dBc. settle_lp
+   (397.4 ns) and acquire_lp (275.2 ns) were met.
+Cause
+   The estimate of -72 dBc scaled only the loop gain at 50 kHz with gm1 gm9 R. The harmonics of
+   the class AB stage itself also grow as its quiescent current falls, so THD rises faster than the
+   loop gain falls. With the bias line at 5 uA, XMB8 at 1.05u gave -70.3 dBc and 45.05 uA, so no
+   width met both thd_lp and the 45 uA of supply_current_lp.
+Fix
+   The bias line runs at 1.25 uA (XMB2 and XMB5 at 1u), which takes 2.5 uA less from vdd in both
+   modes, and the core keeps about 0.65 of its current in low-power mode with XMB8 at 0.53u.
+Run
+   ``signoff sim`` of thd_lp at ss_hot and iq_lp at tt on scratch copies of signoff/lazslew.toml
+   with lazslew_bias from its schematic and the extracted core, XMB8 at 1.33, 1.1, 1.05, 1.0 and
+   0.8u with the bias line at 5 uA, then 0.55, 0.48, 0.46 and 0.42u with it at 2.5 uA.
+
+37. The extracted bias block gave a larger low-power sink
+---------------------------------------------------------
+
+Symptom
+   With XMB8 at 0.49u the schematic gave a low-power sink of 0.817 uA at ff_cold, inside the
+   0.825 uA of bias_sink_lp_current, but the extracted block gave 0.837 uA, and its normal sink
+   1.285 uA against 1.254 uA.
+Cause
+   The extracted devices carry their drawn diffusion areas and perimeters, and XMB1 is two 2u parts
+   where the schematic has one 4u device. The extracted line carried about 2.4 % more at every
+   corner.
+Fix
+   XMB8 was set on the extracted block to 0.53u, which leaves 0.822 uA at ff_cold and gives
+   -70.36 dBc for thd_lp at ss_hot.
+Run
+   ``signoff run signoff/lazslew_bias.toml`` and ``signoff sim signoff/lazslew.toml thd_lp
+   --corner ss_hot``, each with XMB8 at 0.49, 0.55 and 0.53u.
+
+38. Drawing the narrow low-power diode
+--------------------------------------
+
+Symptom
+   layout/lazslew_bias.py stopped on XMB8, too narrow for two Metal2 stubs, and a first fix that
+   dropped the drain from the gate head failed M2.b (0.195 um against 0.21 um) beside the source
+   stub. Before that, at 1.33u, the two stubs of XMB8 had left from the middle of the part and
+   shorted, and the larger block pushed the west edge of the top cell out by 5.3 um.
+Cause
+   XMB8 is the only part with both its source (nsw) and its drain off the supplies, and at 0.49u
+   its source stub in the middle of the part sits 0.495 um from the head. The bias block was
+   placed by its east edge.
+Fix
+   A diode too narrow for two stubs drops its drain from its gate head, which its drain bar joins,
+   and the script checks the head-to-stub pitch against M2.b. XMB8 at 0.53u keeps 0.515 um. The
+   bias block is placed by its west edge, so it grows into free space and the cell keeps its size.
+   The nbias, pd and lp ports rise from named parts (MB5, MB7 and MB9), so that a fault moving a
+   gate cannot move a riser onto another port.
+Run
+   ``make layout`` and ``signoff run signoff/lazslew_bias.toml`` and
+   ``signoff run signoff/lazslew_top.toml``.
