@@ -403,17 +403,145 @@ def overload(options):
 
 
 # ------------------------------------------------------------------------------
+# lpmode
+# ------------------------------------------------------------------------------
+
+LPMODE_QUIET = 3e-6         # s with no edge of v(src) or v(ctl) before the supply is read
+LPMODE_READ  = 0.5e-6       # s, length of the supply reading
+MODE_SPLIT   = 0.1          # least fraction by which the low-power copy draws less than the normal one
+
+# mode after an lp edge, rising or not, with the supply and hold of the copy held in it
+LPMODE_COPIES = {True:  ("low-power", "i(vddl)", "v(holdl)"),
+                 False: ("normal",    "i(vddn)", "v(holdn)")}
+
+
+@dataclass(frozen=True)
+class Toggle:
+    edge: Edge
+    window: Window          # acquisition that holds the lp edge, from its closing edge to the next opening
+    rest: tuple             # (start, end) of the supply reading
+
+    @property
+    def mode(self):
+        return LPMODE_COPIES[self.edge.rising][0]
+
+
+def lpmode_rest(edge, activity, stop):
+    """Supply reading at the end of the first stretch after an lp edge with no edge of the sequence."""
+    start = edge.time
+    for mark in sorted([mark for mark in activity if mark.time > edge.time], key=lambda mark: mark.time) + [None]:
+        end = stop if mark is None else min(mark.departure, stop)
+        if end - start >= LPMODE_QUIET + LPMODE_READ:
+            return end - LPMODE_READ, end
+        if mark is None or mark.departure >= stop:
+            break
+        start = mark.time
+    raise PostError(f"no rest of {ns(LPMODE_QUIET + LPMODE_READ)} follows the {edge.direction} lp edge at "
+                    f"{ns(edge.time)} before {ns(stop)} (record cut short or not the lpmode sequence)")
+
+
+def lpmode_toggles(time, lp, cycles, activity):
+    """Each lp edge with its acquisition window and its rest, lp rising first."""
+    edges = find_edges(time, lp)
+    if len(edges) < 2 or not edges[0].rising:
+        raise PostError(f"lp must rise and then fall, the record holds {len(edges)} lp edges"
+                        + (f", the first falling at {ns(edges[0].time)}" if edges and not edges[0].rising else ""))
+
+    toggles = []
+    for index, edge in enumerate(edges):
+        closed = [(closing, following) for _, closing, following in cycles
+                  if closing.time < edge.time and (following is None or edge.time < following)]
+        if not closed:
+            raise PostError(f"the {edge.direction} lp edge at {ns(edge.time)} falls in no closed phase that "
+                            f"follows a closing edge of the switch")
+        closing, following = closed[0]
+        window = Window(closing, float(time[-1]) if following is None else following)
+        stop = edges[index + 1].departure if index + 1 < len(edges) else float(time[-1])
+        toggles.append(Toggle(edge, window, lpmode_rest(edge, activity, stop)))
+    return toggles
+
+
+def lpmode_settling(time, hold, toggle, minimum):
+    """Time from the lp edge until v(hold) stays within the band of its own final value."""
+    edge, window = toggle.edge, toggle.window
+    if window.length < minimum:
+        raise PostError(f"record cut short, the acquisition that holds the {edge.direction} lp edge at "
+                        f"{ns(edge.time)} lasts {ns(window.length)} from its closing edge, "
+                        f"at least {ns(minimum)} needed")
+    try:
+        duration, final = settling_time(time, hold, edge.time, window.end, ACQUIRE_BAND)
+    except SettlingError as error:
+        raise PostError(f"{edge.direction} lp edge at {ns(edge.time)}: {error}") from None
+
+    # a change after the output has settled would print a time that no acquisition took
+    if abs(float(np.interp(edge.time, time, hold)) - final) <= ACQUIRE_BAND:
+        raise PostError(f"v(hold) is already within {ACQUIRE_BAND * 1e3:g} mV of its final value at the "
+                        f"{edge.direction} lp edge at {ns(edge.time)}, so the change falls in no acquisition")
+    return Settling(window, final, duration)
+
+
+def lpmode(options):
+    columns = ["v(src)", "v(ctl)", "v(lp)", "v(hold)", "i(vdd)", "i(vddn)", "i(vddl)", "v(holdn)", "v(holdl)"]
+    waveform = read_waveform(waveform_path("lpmode.txt"), columns)
+    time = waveform["time"]
+
+    switch_edges = find_edges(time, waveform["v(ctl)"])
+    source_edges = find_edges(time, waveform["v(src)"])
+    cycles = sar_cycles(switch_edges, source_edges, time[0])
+    toggles = lpmode_toggles(time, waveform["v(lp)"], cycles, switch_edges + source_edges)
+    try:
+        minimum = minimum_windows([toggle.window for toggle in toggles], seconds(options.min_window_ns))
+    except SettlingError as error:
+        raise PostError(str(error)) from None
+
+    # ngspice gives the current into the source's positive pin, so the supply draws its negative
+    results = []
+    for toggle, needed in zip(toggles, minimum):
+        settled = lpmode_settling(time, waveform["v(hold)"], toggle, needed)
+        start, end = toggle.rest
+        supply = {name: final_value(time, -waveform[name], start, end) for name in ("i(vdd)", "i(vddn)", "i(vddl)")}
+        normal, low = supply["i(vddn)"], supply["i(vddl)"]
+        if not 0 < low <= (1 - MODE_SPLIT) * normal:
+            raise PostError(f"at rest from {ns(start)} the copy held in low-power mode draws {low * 1e6:.2f} uA "
+                            f"and the normal one {normal * 1e6:.2f} uA, at least {MODE_SPLIT:.0%} less expected")
+        _, current, hold = LPMODE_COPIES[toggle.edge.rising]
+        held = supply[current]
+        offset = final_value(time, waveform["v(hold)"] - waveform[hold], start, end)
+        results.append((toggle, settled, supply["i(vdd)"], held, offset))
+
+    for toggle, settled, toggled, held, offset in results:
+        edge = toggle.edge
+        print(f"lpmode: lp {'rises' if edge.rising else 'falls'} at {ns(edge.time)}, "
+              f"{ns(edge.time - toggle.window.edge.time)} after the switch closes, "
+              f"hold settles at {settled.final:.4f} V {ns(settled.time)} later")
+        print(f"lpmode: at rest in {toggle.mode} mode from {ns(toggle.rest[0])} to {ns(toggle.rest[1])}, supply "
+              f"{toggled * 1e6:.2f} uA against {held * 1e6:.2f} uA held in that mode, hold {offset * 1e3:.3f} mV "
+              f"from the held copy")
+
+    slowest = max(results, key=lambda result: result[1].time)
+    errors = [abs(toggled - held) / held for _, _, toggled, held, _ in results]
+    largest = results[int(np.argmax(errors))]
+    print(f"lpmode: slowest acquisition after the {slowest[0].edge.direction} lp edge, "
+          f"largest supply error at rest in {largest[0].mode} mode")
+    print(f"time_ns = {slowest[1].time * 1e9:.4f}")
+    print(f"supply_error_pct = {max(errors) * 100:.4f}")
+    print(f"idd_normal_ua = {max(held for toggle, _, _, held, _ in results if not toggle.edge.rising) * 1e6:.4f}")
+    print(f"idd_lp_ua = {max(held for toggle, _, _, held, _ in results if toggle.edge.rising) * 1e6:.4f}")
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
-BENCHES = {"settle": settle, "acquire": acquire, "thd": thd, "wake": wake, "overload": overload}
+BENCHES = {"settle": settle, "acquire": acquire, "thd": thd, "wake": wake, "overload": overload,
+           "lpmode": lpmode}
 
 
 def parse(argv):
     parser = Parser(prog="python -m lazslew.post")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--cycles", type=int, default=2, help="thd: whole cycles in the window")
-    parser.add_argument("--min-window-ns", type=float, help="settle and overload: shortest window accepted")
+    parser.add_argument("--min-window-ns", type=float, help="settle, overload and lpmode: shortest window accepted")
     parser.add_argument("--records", nargs="+", help="settle: waveform files, the worst of them is printed")
     parser.add_argument("--slew", action="store_true", help="settle: also print the slowest slew from 20 to 80 percent of the step")
     parser.add_argument("--charge", action="store_true", help="settle: also print the supply charge of the larger step, needs i(vdd)")

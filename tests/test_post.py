@@ -487,3 +487,151 @@ def test_overload_missing_column_fails(run_post):
     message = one_line_error(run_post("overload", "overload_no_supply.txt"))
     assert "no column i(vdd)" in message
 
+
+
+# ------------------------------------------------------------------------------
+# lpmode
+# ------------------------------------------------------------------------------
+
+LPMODE_FIGURES = ["time_ns", "supply_error_pct", "idd_normal_ua", "idd_lp_ua"]
+LPMODE_BAND    = 0.59e-3
+IDD_NORMAL     = 70e-6
+IDD_LOW        = 43e-6
+
+# open phases of the sequence with the step in each, and the lp edges 20 ns after a closing edge (us)
+LPMODE_OPEN    = [(1, 2), (3, 4), (5, 6), (7, 8), (12, 13), (14, 15), (16, 17)]
+LPMODE_LP      = (6.02, 15.02)
+
+
+def ramps(time, corners):
+    points, levels = zip(*corners)
+    return np.interp(time, points, levels)
+
+
+def lpmode_record(path, taus=(30e-9, 40e-9), supplies=(IDD_LOW, IDD_NORMAL), end=21e-6, lp_edges=LPMODE_LP,
+                  held_low=IDD_LOW, drop=()):
+    """Waveform file of the lpmode sequence; the acquisitions after the lp edges settle with taus."""
+    grid = np.concatenate([np.linspace(0, end, 42001)] +
+                          [np.linspace(closed * 1e-6, closed * 1e-6 + 0.9e-6, 9001) for _, closed in LPMODE_OPEN])
+    time = np.unique(np.round(grid[grid <= end], 13))
+
+    ctl = [(0, 3.3)]
+    source = [(0, 0.4)]
+    level = 0.4
+    for opened, closed in LPMODE_OPEN:
+        ctl += [(opened * 1e-6, 3.3), (opened * 1e-6 + 1e-9, 0), (closed * 1e-6, 0), (closed * 1e-6 + 1e-9, 3.3)]
+        source += [(opened * 1e-6 + 20e-9, level), (opened * 1e-6 + 22e-9, 2.0 - level)]
+        level = 2.0 - level
+    ctl.append((end + 1e-6, 3.3))
+    source.append((end + 1e-6, level))
+    lp = [(0, 0)]
+    for rank, edge in enumerate(lp_edges):
+        high = 3.3 if rank % 2 == 0 else 0
+        lp += [(edge * 1e-6, 3.3 - high), (edge * 1e-6 + 2e-9, high)]
+    lp.append((end + 1e-6, lp[-1][1]))
+
+    # hold follows the source from each closing edge, held while the switch is open
+    hold = np.full(time.shape, 0.4)
+    start = 0.4
+    for number, (opened, closed) in enumerate(LPMODE_OPEN):
+        target = 2.0 - start
+        closing = closed * 1e-6 + 0.5e-9
+        tau = 20e-9
+        for edge, slow in zip(lp_edges, taus):
+            if closing < edge * 1e-6 < closing + 1e-6:
+                tau = slow
+        after = time >= closing
+        hold[after] = target + (start - target) * np.exp(-(time[after] - closing) / tau)
+        start = target
+
+    lp_high = ramps(time, lp) > 1.65
+    supply = np.where(lp_high, supplies[0], supplies[1])
+    columns = {"time": time, "v(src)": ramps(time, source), "v(ctl)": ramps(time, ctl), "v(lp)": ramps(time, lp),
+               "v(hold)": hold, "i(vdd)": -supply, "i(vddn)": np.full(time.shape, -IDD_NORMAL),
+               "i(vddl)": np.full(time.shape, -held_low), "v(holdn)": hold, "v(holdl)": hold}
+    names = [name for name in columns if name not in drop]
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows)
+                    + "\n")
+
+
+def run_lpmode(tmp_path, monkeypatch, capsys, **options):
+    lpmode_record(tmp_path / "lpmode.txt", **options)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code = post.main(["lpmode"])
+    stdout, stderr = capsys.readouterr()
+    return PostRun(code, stdout, stderr)
+
+
+def lpmode_expected(tau, lp_edge):
+    # closing edge 0.5 ns after each whole microsecond, lp crossing its middle 1 ns after its edge starts
+    closing = math.floor(lp_edge) * 1e-6 + 0.5e-9
+    return (closing + settled_after(tau, 1.2, LPMODE_BAND) - (lp_edge * 1e-6 + 1e-9)) * 1e9
+
+
+@pytest.mark.parametrize("taus, slower", [((30e-9, 40e-9), "falling"), ((45e-9, 25e-9), "rising")])
+def test_lpmode_slower_toggle(tmp_path, monkeypatch, capsys, taus, slower):
+    run = run_lpmode(tmp_path, monkeypatch, capsys, taus=taus)
+    found = only_figures(run, LPMODE_FIGURES)
+
+    expected = max(lpmode_expected(tau, edge) for tau, edge in zip(taus, LPMODE_LP))
+    assert found["time_ns"] == pytest.approx(expected, rel=0.02)
+    assert f"slowest acquisition after the {slower} lp edge" in run.stdout
+    assert found["supply_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert found["idd_normal_ua"] == pytest.approx(70, rel=1e-6)
+    assert found["idd_lp_ua"] == pytest.approx(43, rel=1e-6)
+
+
+def test_lpmode_reads_the_supply_at_rest(tmp_path, monkeypatch, capsys):
+    run = run_lpmode(tmp_path, monkeypatch, capsys)
+    assert "at rest in low-power mode from 11500.0 ns to 12000.0 ns" in run.stdout
+    assert "at rest in normal mode from 20500.0 ns to 21000.0 ns" in run.stdout
+
+
+def test_lpmode_latched_fold_shows_in_the_supply(tmp_path, monkeypatch, capsys):
+    # back in normal mode the folds stay latched and the buffer draws 90 uA
+    run = run_lpmode(tmp_path, monkeypatch, capsys, supplies=(IDD_LOW, 90e-6))
+    found = only_figures(run, LPMODE_FIGURES)
+    assert found["supply_error_pct"] == pytest.approx((90 - 70) / 70 * 100, rel=1e-6)
+    assert "largest supply error at rest in normal mode" in run.stdout
+
+
+def test_lpmode_needs_lp_to_fall(tmp_path, monkeypatch, capsys):
+    message = one_line_error(run_lpmode(tmp_path, monkeypatch, capsys, lp_edges=(6.02,)))
+    assert "lp must rise and then fall" in message
+
+
+def test_lpmode_flat_lp_fails(tmp_path, monkeypatch, capsys):
+    message = one_line_error(run_lpmode(tmp_path, monkeypatch, capsys, lp_edges=()))
+    assert "flat" in message
+
+
+def test_lpmode_edge_in_an_open_phase_fails(tmp_path, monkeypatch, capsys):
+    message = one_line_error(run_lpmode(tmp_path, monkeypatch, capsys, lp_edges=(6.02, 14.5)))
+    assert "falling lp edge at 14501.0 ns falls in no closed phase" in message
+
+
+def test_lpmode_edge_after_settling_fails(tmp_path, monkeypatch, capsys):
+    message = one_line_error(run_lpmode(tmp_path, monkeypatch, capsys, lp_edges=(6.5, 15.02)))
+    assert "already within 0.59 mV" in message and "6501.0 ns" in message
+
+
+def test_lpmode_cut_in_the_acquisition_fails(tmp_path, monkeypatch, capsys):
+    message = one_line_error(run_lpmode(tmp_path, monkeypatch, capsys, end=15.5e-6))
+    assert "record cut short" in message
+
+
+def test_lpmode_cut_in_the_rest_fails(tmp_path, monkeypatch, capsys):
+    message = one_line_error(run_lpmode(tmp_path, monkeypatch, capsys, end=19e-6))
+    assert "no rest of 3500.0 ns" in message and "falling lp edge at 15021.0 ns" in message
+
+
+def test_lpmode_copies_in_one_mode_fail(tmp_path, monkeypatch, capsys):
+    message = one_line_error(run_lpmode(tmp_path, monkeypatch, capsys, held_low=IDD_NORMAL))
+    assert "at least 10% less expected" in message
+
+
+@pytest.mark.parametrize("column", ["i(vddl)", "v(holdn)", "v(lp)"])
+def test_lpmode_missing_column_fails(tmp_path, monkeypatch, capsys, column):
+    message = one_line_error(run_lpmode(tmp_path, monkeypatch, capsys, drop=(column,)))
+    assert f"no column {column}" in message
