@@ -442,7 +442,10 @@ def lpmode_rest(edge, activity, stop):
 
 def lpmode_toggles(time, lp, cycles, activity):
     """Each lp edge with its acquisition window and its rest, lp rising first."""
-    edges = find_edges(time, lp)
+    try:
+        edges = find_edges(time, lp)
+    except SettlingError as error:
+        raise PostError(f"v(lp): {error}") from None
     if len(edges) < 2 or not edges[0].rising:
         raise PostError(f"lp must rise and then fall, the record holds {len(edges)} lp edges"
                         + (f", the first falling at {ns(edges[0].time)}" if edges and not edges[0].rising else ""))

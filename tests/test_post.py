@@ -603,7 +603,7 @@ def test_lpmode_needs_lp_to_fall(tmp_path, monkeypatch, capsys):
 
 def test_lpmode_flat_lp_fails(tmp_path, monkeypatch, capsys):
     message = one_line_error(run_lpmode(tmp_path, monkeypatch, capsys, lp_edges=()))
-    assert "flat" in message
+    assert "v(lp): the stimulus is flat" in message
 
 
 def test_lpmode_edge_in_an_open_phase_fails(tmp_path, monkeypatch, capsys):
