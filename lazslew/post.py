@@ -483,6 +483,37 @@ def lpmode_settling(time, hold, toggle, minimum):
     return Settling(window, final, duration)
 
 
+@dataclass(frozen=True)
+class ModeChange:
+    toggle: Toggle
+    settled: Settling
+    supply: float           # A, at rest after the change
+    held: float             # A, copy held in the new mode
+    offset: float           # V, hold from the copy held in the new mode
+    normal: float           # A, copy held in normal mode
+    low: float              # A, copy held in low-power mode
+
+    @property
+    def error(self):
+        return abs(self.supply - self.held) / self.held
+
+
+def mode_change(time, waveform, toggle, minimum):
+    settled = lpmode_settling(time, waveform["v(hold)"], toggle, minimum)
+
+    # ngspice gives the current into the source's positive pin, so the supply draws its negative
+    start, end = toggle.rest
+    supply = {name: final_value(time, -waveform[name], start, end) for name in ("i(vdd)", "i(vddn)", "i(vddl)")}
+    normal, low = supply["i(vddn)"], supply["i(vddl)"]
+    if not 0 < low <= (1 - MODE_SPLIT) * normal:
+        raise PostError(f"at rest from {ns(start)} the copy held in low-power mode draws {low * 1e6:.2f} uA "
+                        f"and the normal one {normal * 1e6:.2f} uA, at least {MODE_SPLIT:.0%} less expected")
+
+    _, current, hold = LPMODE_COPIES[toggle.edge.rising]
+    offset = final_value(time, waveform["v(hold)"] - waveform[hold], start, end)
+    return ModeChange(toggle, settled, supply["i(vdd)"], supply[current], offset, normal, low)
+
+
 def lpmode(options):
     columns = ["v(src)", "v(ctl)", "v(lp)", "v(hold)", "i(vdd)", "i(vddn)", "i(vddl)", "v(holdn)", "v(holdl)"]
     waveform = read_waveform(waveform_path("lpmode.txt"), columns)
@@ -496,40 +527,26 @@ def lpmode(options):
         minimum = minimum_windows([toggle.window for toggle in toggles], seconds(options.min_window_ns))
     except SettlingError as error:
         raise PostError(str(error)) from None
+    changes = [mode_change(time, waveform, toggle, needed) for toggle, needed in zip(toggles, minimum)]
 
-    # ngspice gives the current into the source's positive pin, so the supply draws its negative
-    results = []
-    for toggle, needed in zip(toggles, minimum):
-        settled = lpmode_settling(time, waveform["v(hold)"], toggle, needed)
-        start, end = toggle.rest
-        supply = {name: final_value(time, -waveform[name], start, end) for name in ("i(vdd)", "i(vddn)", "i(vddl)")}
-        normal, low = supply["i(vddn)"], supply["i(vddl)"]
-        if not 0 < low <= (1 - MODE_SPLIT) * normal:
-            raise PostError(f"at rest from {ns(start)} the copy held in low-power mode draws {low * 1e6:.2f} uA "
-                            f"and the normal one {normal * 1e6:.2f} uA, at least {MODE_SPLIT:.0%} less expected")
-        _, current, hold = LPMODE_COPIES[toggle.edge.rising]
-        held = supply[current]
-        offset = final_value(time, waveform["v(hold)"] - waveform[hold], start, end)
-        results.append((toggle, settled, supply["i(vdd)"], held, offset))
-
-    for toggle, settled, toggled, held, offset in results:
+    for change in changes:
+        toggle, settled = change.toggle, change.settled
         edge = toggle.edge
         print(f"lpmode: lp {'rises' if edge.rising else 'falls'} at {ns(edge.time)}, "
               f"{ns(edge.time - toggle.window.edge.time)} after the switch closes, "
               f"hold settles at {settled.final:.4f} V {ns(settled.time)} later")
         print(f"lpmode: at rest in {toggle.mode} mode from {ns(toggle.rest[0])} to {ns(toggle.rest[1])}, supply "
-              f"{toggled * 1e6:.2f} uA against {held * 1e6:.2f} uA held in that mode, hold {offset * 1e3:.3f} mV "
-              f"from the held copy")
+              f"{change.supply * 1e6:.2f} uA against {change.held * 1e6:.2f} uA held in that mode, "
+              f"hold {change.offset * 1e3:.3f} mV from the held copy")
 
-    slowest = max(results, key=lambda result: result[1].time)
-    errors = [abs(toggled - held) / held for _, _, toggled, held, _ in results]
-    largest = results[int(np.argmax(errors))]
-    print(f"lpmode: slowest acquisition after the {slowest[0].edge.direction} lp edge, "
-          f"largest supply error at rest in {largest[0].mode} mode")
-    print(f"time_ns = {slowest[1].time * 1e9:.4f}")
-    print(f"supply_error_pct = {max(errors) * 100:.4f}")
-    print(f"idd_normal_ua = {max(held for toggle, _, _, held, _ in results if not toggle.edge.rising) * 1e6:.4f}")
-    print(f"idd_lp_ua = {max(held for toggle, _, _, held, _ in results if toggle.edge.rising) * 1e6:.4f}")
+    slowest = max(changes, key=lambda change: change.settled.time)
+    largest = max(changes, key=lambda change: change.error)
+    print(f"lpmode: slowest acquisition after the {slowest.toggle.edge.direction} lp edge, largest supply error "
+          f"at rest in {largest.toggle.mode} mode, held supplies the larger of every rest")
+    print(f"time_ns = {slowest.settled.time * 1e9:.4f}")
+    print(f"supply_error_pct = {largest.error * 100:.4f}")
+    print(f"idd_normal_ua = {max(change.normal for change in changes) * 1e6:.4f}")
+    print(f"idd_lp_ua = {max(change.low for change in changes) * 1e6:.4f}")
 
 
 # ------------------------------------------------------------------------------
