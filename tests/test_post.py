@@ -509,7 +509,7 @@ def ramps(time, corners):
 
 
 def lpmode_record(path, taus=(30e-9, 40e-9), supplies=(IDD_LOW, IDD_NORMAL), end=21e-6, lp_edges=LPMODE_LP,
-                  held_low=IDD_LOW, drop=()):
+                  held_low=IDD_LOW, tilt=0.0, drop=()):
     """Waveform file of the lpmode sequence; the acquisitions after the lp edges settle with taus."""
     grid = np.concatenate([np.linspace(0, end, 42001)] +
                           [np.linspace(closed * 1e-6, closed * 1e-6 + 0.9e-6, 9001) for _, closed in LPMODE_OPEN])
@@ -544,11 +544,14 @@ def lpmode_record(path, taus=(30e-9, 40e-9), supplies=(IDD_LOW, IDD_NORMAL), end
         hold[after] = target + (start - target) * np.exp(-(time[after] - closing) / tau)
         start = target
 
+    # every supply falls by tilt (A/V) as the source rises from 0.4 V
     lp_high = ramps(time, lp) > 1.65
-    supply = np.where(lp_high, supplies[0], supplies[1])
-    columns = {"time": time, "v(src)": ramps(time, source), "v(ctl)": ramps(time, ctl), "v(lp)": ramps(time, lp),
-               "v(hold)": hold, "i(vdd)": -supply, "i(vddn)": np.full(time.shape, -IDD_NORMAL),
-               "i(vddl)": np.full(time.shape, -held_low), "v(holdn)": hold, "v(holdl)": hold}
+    level = ramps(time, source)
+    fall = tilt * (level - 0.4)
+    supply = np.where(lp_high, supplies[0], supplies[1]) - fall
+    columns = {"time": time, "v(src)": level, "v(ctl)": ramps(time, ctl), "v(lp)": ramps(time, lp),
+               "v(hold)": hold, "i(vdd)": -supply, "i(vddn)": fall - IDD_NORMAL, "i(vddl)": fall - held_low,
+               "v(holdn)": hold, "v(holdl)": hold}
     names = [name for name in columns if name not in drop]
     rows = np.column_stack([columns[name] for name in names])
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows)
@@ -586,6 +589,16 @@ def test_lpmode_reads_the_supply_at_rest(tmp_path, monkeypatch, capsys):
     run = run_lpmode(tmp_path, monkeypatch, capsys)
     assert "at rest in low-power mode from 11500.0 ns to 12000.0 ns" in run.stdout
     assert "at rest in normal mode from 20500.0 ns to 21000.0 ns" in run.stdout
+
+
+def test_lpmode_held_supplies_are_the_larger_of_both_rests(tmp_path, monkeypatch, capsys):
+    # low-power rest at in = 0.4 V, normal rest at 1.6 V, where every supply is 2 uA less
+    run = run_lpmode(tmp_path, monkeypatch, capsys, tilt=2e-6 / 1.2)
+    found = only_figures(run, LPMODE_FIGURES)
+    assert found["idd_normal_ua"] == pytest.approx(70, rel=1e-6)
+    assert found["idd_lp_ua"] == pytest.approx(43, rel=1e-6)
+    assert found["supply_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert "supply 68.00 uA against 68.00 uA held in that mode" in run.stdout
 
 
 def test_lpmode_latched_fold_shows_in_the_supply(tmp_path, monkeypatch, capsys):
