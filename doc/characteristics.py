@@ -66,7 +66,8 @@ MODE_ROWS = [
     ("Wake-up from pd",                     "wake_time",           "wake_time_lp"),
 ]
 MODE_CHANGE = [
-    ("Mode change, toggle to 0.59 mV",      "mode_change_time"),
+    ("Mode change, toggle to 0.59 mV",      "mode_change_acquisition"),
+    ("Supply after a change, against the held mode", "mode_change_supply"),
     ("Offset shift between modes, sigma",   "offset_shift_lp"),
 ]
 
@@ -109,6 +110,9 @@ PRINTED = [
     ("latch",     "idd_ua",             "uA",  "Supply from the latched state of the folds"),
     ("sequence",  "idd_ua",             "uA",  "Supply 10 us after pd falls in the reset sequence"),
     ("sequence",  "out_v",              "V",   "out at that time, in = 1.0 V"),
+    ("lpmode",    "idd_normal_ua",      "uA",  "Supply at rest in normal mode, in the lpmode sequence"),
+    ("lpmode",    "idd_lp_ua",          "uA",  "Supply at rest in low-power mode, in the lpmode sequence"),
+    ("pdown_lp",  "entry_ns",           "ns",  "pd rising to a supply under 1 uA, lp high"),
 ]
 # power-down and sequencing times, worst over the corners of the same run
 PD_TIMING = [
@@ -117,6 +121,9 @@ PD_TIMING = [
     ("wake",     "time_ns",     "ns", max, "pd falling to out within 0.59 mV on 4 pF (wake-up)"),
     ("pdmodes",  "time_ns",     "ns", max, "Wake-up after pd asserted in a step or a 100 ns pd pulse"),
     ("wake",     "idd_ua",      "uA", max, "Supply 10 us after wake-up"),
+    ("pdown_lp", "entry_ns",    "ns", max, "Entry with lp high"),
+    ("wake_lp",  "time_ns",     "ns", max, "Wake-up with lp high"),
+    ("lpmode",   "time_ns",     "ns", max, "lp changed in an acquisition, to 0.59 mV (mode change)"),
     ("sequence", "idd_ua",      "uA", max, "Supply 10 us after pd falls in the reset sequence"),
 ]
 
