@@ -44,9 +44,11 @@ vdd3   vdd3  0      {vdd}
 xcase3 vdd3 vref vdds pd lp src3 hold3 wake_case
 vsrc3  src3  0      pwl(0 0.4  3u 0.4  3.002u 1.6)
 
+* The step is held to 2 us in power-down. With lp high at ss_cold a 5 us step
+* let the timestep collapse in the plateau, about 636 us into the record.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 1012.6u 0 5u
+tran 1n 1012.6u 0 2u
 wrdata wake.txt v(pd) v(hold1) v(hold2) v(hold3) i(vdd1) i(vdd2) i(vdd3)
 .endc

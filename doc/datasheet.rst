@@ -450,6 +450,10 @@ The following is not checked, for the reasons given.
   and the settling and THD of the mismatch samples are judged in normal mode only.
 - The low-power mode is judged at the four corners of the lock. At the crossings only fvf, loop
   and iq run with lp high.
+- The mode-change row changes lp 20 ns into an acquisition. A change after the output has
+  settled, with the switch still closed, is judged by no row. A scratch run of the lpmode deck at
+  ff_cold with lp rising 100 ns into the acquisition moved the settled capacitor by 0.50 mV, so lp
+  should change before an acquisition rather than just before the switch opens.
 - The tolerance record doc/tolerance.rst is from the schematic of the first release and was not
   repeated on this circuit.
 - Supply rejection is simulated with the ripple on the buffer's supply alone and the switch

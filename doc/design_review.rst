@@ -252,8 +252,9 @@ copies of the extracted core (R19 to R22). The plan for the repairs, the whole c
 low-power mode was then given, with the specification and the rest of the plan, to one reviewer
 who had no part in it and worked by reading (R23 to R27). All findings were adopted. "Release
 run" is ``signoff run signoff/lazslew.toml`` of the fifth release, on the extracted core with
-lazslew_bias from its schematic. R23, R25 and R26 concern the low-power mode, which is not built
-yet. R24 concerns the drawn bias block of the sixth release.
+lazslew_bias from its schematic. R23, R25 and R26 concern the low-power mode, built in the seventh
+release, whose figures are from ``signoff run signoff/lazslew.toml --release`` of that release on
+the extracted core and bias. R24 concerns the drawn bias block of the sixth release.
 
 .. list-table::
    :header-rows: 1
@@ -311,8 +312,10 @@ yet. R24 concerns the drawn bias block of the sixth release.
      - blocker
      - The second diode keeps about 0.6 of every current. The FVF repair took the route that
        costs least settling (4.3 ns at ss_hot, doc/attempts.rst section 5, attempt 7) instead of
-       a larger C5 and C6.
-     - Not built yet. The low-power release covers it with the rows of its Table 7.
+       a larger C5 and C6. A scratch run at 0.6 then gave -67.5 dBc for thd_lp at ss_hot, so the
+       bias line was halved to 2.5 uA of supply and the core keeps about 0.65 (failures 36 and 37).
+     - Built in the seventh release. settling_lp 345.5 ns, acquisition_lp 244.6 ns, thd_lp
+       -70.36 dBc (all at ss_hot) and supply_current_lp 42.74 uA at tt.
    * - R24
      - Once lazslew_bias is drawn, a fault that edits only its schematic no longer reaches the
        simulation, so narrow_sink_diode.patch would stop failing.
@@ -327,13 +330,16 @@ yet. R24 concerns the drawn bias block of the sixth release.
      - A change of mode moves the offset by about 0.56 mV sigma, which the mode-change row does
        not see.
      - moderate
-     - The offset bench runs with lp high on the same seeds and prints the shift.
-     - Not built yet. The low-power release covers it.
+     - The offset bench runs with lp high on the same seeds and prints the shift, and the
+       datasheet asks the ADC to calibrate its offset again after a change of mode.
+     - Built in the seventh release. offset_shift_lp, 0.247 mV sigma over 30 samples at tt.
    * - R26
      - No row checks that the second diode carries its share in low-power mode.
      - minor
      - A second row of the bias block's configuration with lp high.
-     - Not built yet. The low-power release covers it.
+     - Built in the seventh release. bias_sink_lp_current in ``signoff run
+       signoff/lazslew_bias.toml``, 0.805 to 0.822 uA over the four corners against 0.675 to
+       0.825 uA.
    * - R27
      - One bench cannot print the larger of the closed-switch and open-switch overshoot, since
        benches share no results.
