@@ -455,6 +455,8 @@ The following is not checked, for the reasons given.
   ff_cold with lp rising 100 ns into the acquisition moved the settled capacitor by 0.50 mV, so lp
   should change before an acquisition rather than just before the switch opens.
 - The tolerance record doc/tolerance.rst is from the schematic of the first release and was not
-  repeated on this circuit.
+  repeated on this circuit. The long records of section 12 and the well-capacitance runs of
+  section 13 were made before the bias line was halved for the low-power mode, and were not
+  repeated.
 - Supply rejection is simulated with the ripple on the buffer's supply alone and the switch
   closed. ESD, latch-up beyond the kit's LU.b rule, ageing and the package are not simulated.

@@ -579,7 +579,9 @@ Cause
    width met both thd_lp and the 45 uA of supply_current_lp.
 Fix
    The bias line runs at 1.25 uA (XMB2 and XMB5 at 1u), which takes 2.5 uA less from vdd in both
-   modes, and the core keeps about 0.65 of its current in low-power mode with XMB8 at 0.53u.
+   modes, and the core keeps about 0.65 of its current in low-power mode with XMB8 at 0.53u. The
+   core is unchanged, but the offset sigma over the 30 samples rose from 1.69 to 2.08 mV (4 mV
+   row) after XMB2 and XMB5 were narrowed, in the release runs of the sixth and seventh releases.
 Run
    ``signoff sim`` of thd_lp at ss_hot and iq_lp at tt on scratch copies of signoff/lazslew.toml
    with lazslew_bias from its schematic and the extracted core, XMB8 at 1.33, 1.1, 1.05, 1.0 and
