@@ -66,12 +66,12 @@ CORE_CIRCUITS := circuits/lazslew_core.spice circuits/lazslew_wta.spice circuits
 
 # The kit's PCell library writes preprocessed modules under the temporary directory by fixed
 # names, so two drawings at once (the planted faults) get a temporary directory of their own.
-build/gds/lazslew_core.gds: layout/lazslew_core.py layout/schematic.py $(CORE_CIRCUITS)
+build/gds/lazslew_core.gds: layout/lazslew_core.py layout/drawing.py layout/schematic.py $(CORE_CIRCUITS)
 	mkdir -p build/tmp
 	TMPDIR=$(abspath build/tmp) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r layout/lazslew_core.py
 
 # A temporary directory of its own, so that make -j draws both blocks at once
-build/gds/lazslew_bias.gds: layout/lazslew_bias.py layout/schematic.py circuits/lazslew_bias.spice
+build/gds/lazslew_bias.gds: layout/lazslew_bias.py layout/drawing.py layout/schematic.py circuits/lazslew_bias.spice
 	mkdir -p build/tmp/bias
 	TMPDIR=$(abspath build/tmp/bias) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r layout/lazslew_bias.py
 

@@ -8,6 +8,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Canvas  # noqa: E402
 from schematic import in_um, read_devices  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -92,30 +93,10 @@ WIRE   = 0.30    # signal width on Metal1 to Metal4
 POWER  = 1.00    # width of the vdd and vss trunks
 GAP    = 1.60    # Activ to Activ between devices in a row
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("lazslew_core")
-drawn = []
-
-
-def layer(name):
-    return layout.layer(*LAYERS[name])
-
-
-def box(name, x0, y0, x1, y1, net=None):
-    shape = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-    top.shapes(layer(name)).insert(shape)
-    drawn.append((net, name, shape))
-    return shape
-
-
-def square(name, x, y, size, net=None):
-    return box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
-
-
-def cut(name, x, y, net=None):
-    square(name, x, y, VIA_SIZE, net)
+canvas = Canvas("lazslew_core", LAYERS, VIA_SIZE, WIRE)
+layout, top, drawn = canvas.layout, canvas.top, canvas.drawn
+layer, box, square, cut = canvas.layer, canvas.box, canvas.square, canvas.cut
+vwire, hwire, pcell = canvas.vwire, canvas.hwire, canvas.pcell
 
 
 def stack(x, y, low, high, net):
@@ -124,20 +105,6 @@ def stack(x, y, low, high, net):
         cut(f"via{level}", x, y, net)
         square(f"m{level + 1}", x, y, WIRE + 0.08, net)
     square(f"m{low}", x, y, WIRE + 0.08, net)
-
-
-def vwire(name, x, y0, y1, net, width=WIRE):
-    y0, y1 = sorted((y0, y1))
-    return box(name, x - width / 2, y0 - width / 2, x + width / 2, y1 + width / 2, net)
-
-
-def hwire(name, y, x0, x1, net, width=WIRE):
-    x0, x1 = sorted((x0, x1))
-    return box(name, x0 - width / 2, y - width / 2, x1 + width / 2, y + width / 2, net)
-
-
-def pcell(kind, **params):
-    return layout.create_cell(kind, "SG13_dev", {key: str(value) for key, value in params.items()})
 
 
 def shapes_of(cell, name):
