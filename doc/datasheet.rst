@@ -452,8 +452,10 @@ The following is not checked, for the reasons given.
   and iq run with lp high.
 - The mode-change row changes lp 20 ns into an acquisition. A change after the output has
   settled, with the switch still closed, is judged by no row. A scratch run of the lpmode deck at
-  ff_cold with lp rising 100 ns into the acquisition moved the settled capacitor by 0.50 mV, so lp
-  should change before an acquisition rather than just before the switch opens.
+  ff_cold with lp rising 100 ns into the acquisition (``signoff sim`` on a copy of
+  signoff/lazslew.toml with lazslew_bias from its schematic and the extracted core) moved the
+  settled capacitor by 0.50 mV, so lp should change before an acquisition rather than just before
+  the switch opens.
 - The tolerance record doc/tolerance.rst is from the schematic of the first release and was not
   repeated on this circuit. The long records of section 12 and the well-capacitance runs of
   section 13 were made before the bias line was halved for the low-power mode, and were not

@@ -626,3 +626,21 @@ Fix
 Run
    ``make layout`` and ``signoff run signoff/lazslew_bias.toml`` and
    ``signoff run signoff/lazslew_top.toml``.
+
+39. Wake-up record with lp high stopped in power-down
+-----------------------------------------------------
+
+Symptom
+   In the first release run with the low-power rows, wake_lp at ss_cold gave no figure. ngspice
+   stopped about 636 us into the record, in the power-down plateau, with "Timestep too small" on
+   the branch of vdd3. The same deck run to 640 us only, and the other corners, finished.
+Cause
+   A numerical collapse of the time step in the long plateau, where every current is leakage. The
+   deck let the step grow to 5 us there.
+Fix
+   benches/wake_body.spice holds the step to 2 us, in both modes. The circuit and the tolerances
+   are unchanged. A run with rshunt of 1e12 Ohm also finished, and was not taken.
+Run
+   ngspice on the run deck of ``signoff run signoff/lazslew.toml --release`` (wake_lp, ss_cold) with
+   the step at 5 us and at 2 us, then ``signoff sim signoff/lazslew.toml wake_lp --corner ss_cold``
+   (348.4 ns, extracted core and bias).
