@@ -22,7 +22,7 @@ RUNS     = FOLDER / "runs"
 DOC      = Path("doc/crossings.rst")
 SIGNOFF  = "signoff"
 
-BENCHES  = ["fvf", "loop", "iq", "settle_skew", "thd", "noise", "fvf_lp", "loop_lp", "iq_lp"]
+BENCHES  = ["fvf", "loop", "iq", "settle_skew", "thd", "noise", "fvf_lp", "loop_lp", "iq_lp", "thd_lp"]
 
 # Start-up and wake-up where the folds are likeliest to latch, strong NMOS
 # sinks against weak PMOS push mirrors or the reverse, on 3.0 V
@@ -44,12 +44,12 @@ CROSSINGS = [
      "typical devices, both passives at bcs"),
     ("sf_cold",         "sf", 3.0, -40, None,  None,  None,
      "slow NMOS, fast PMOS, cold"),
-    ("sf_hot",          "sf", 3.0,  85, None,  None,  None,
-     "slow NMOS, fast PMOS, hot"),
+    ("sf_hot",          "sf", 3.0,  85, "bcs", "wcs", None,
+     "slow NMOS, fast PMOS, hot, passives of ss_hot"),
     ("fs_cold",         "fs", 3.0, -40, None,  None,  None,
      "fast NMOS, slow PMOS, cold"),
-    ("fs_hot",          "fs", 3.0,  85, None,  None,  None,
-     "fast NMOS, slow PMOS, hot"),
+    ("fs_hot",          "fs", 3.0,  85, "bcs", "wcs", None,
+     "fast NMOS, slow PMOS, hot, passives of ss_hot"),
 ]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -329,8 +329,8 @@ def document(runs, corners, elapsed):
              "The lock's four corners (tt, ss_cold, ss_hot and ff_cold) are what CI runs. Each block's "
              "shortest bench is also run once at the crossings that the supply and temperature ranges "
              "allow, to find a combination of process, passives, supply and temperature that the four "
-             "corners miss. fvf, loop and iq also run with lp held high (fvf_lp, loop_lp and iq_lp), "
-             "since the low-power mode moves every bias current. "
+             "corners miss. fvf, loop, iq and thd also run with lp held high (fvf_lp, loop_lp, iq_lp and "
+             "thd_lp), since the low-power mode moves every bias current. "
              "The corners are added to a scratch copy of signoff/lazslew.toml "
              f"({COPY}), which keeps every other key. lazslew_core and lazslew_bias have their layout keys "
              "there, so both are simulated as extracted from build/gds. "
@@ -359,8 +359,9 @@ def document(runs, corners, elapsed):
                  "leave the corner unchanged, so \"swapped\" is taken to mean that each passive goes to its "
                  "other extreme (low R and low C). ff_hot keeps the passives of ff_cold (high R, low C), "
                  "the stability case, and only its temperature and supply are crossed. The sf and fs "
-                 "corners have no counterpart in the lock and keep typical passives. The kit has no sf or fs "
-                 "section for its diodes, so signoff takes dio_tt there.\n")
+                 "corners have no counterpart in the lock. Cold, they keep typical passives. Hot, they take "
+                 "the passives of ss_hot (low R and high C), where the loop gain and THD are worst. The kit "
+                 "has no sf or fs section for its diodes, so signoff takes dio_tt there.\n")
 
     # summary
     parts.append(title("2. Summary", "-"))
