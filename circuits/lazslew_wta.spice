@@ -25,28 +25,51 @@ XM6   s   gm   vdd  vdd  sg13_hv_pmos  w=40u  l=0.5u  ng=8   ; matches XM5
 * ------------------------------------------------------------------------------
 
 * inp side
-XM13  xp  xp   vss  vss  sg13_hv_nmos  w=1u   l=0.5u  ng=1   ; X one VGS above vss, 0.8 V at tt, inside the follower's window at in = 0.4 V
-XM15  fp  xp   vss  vss  sg13_hv_nmos  w=0.5u l=0.5u  ng=1   ; half of the follower current by size
+XM13  xp  yp   vss  vss  sg13_hv_nmos  w=2.1u l=0.5u  ng=1   ; X sink, 2u for gm against the load of XR3 and 0.1u more to keep the fold's rest current with 0.3 V less drain
+XM15  fp  yp   vss  vss  sg13_hv_nmos  w=1u   l=0.5u  ng=1   ; half of the follower current by size
 XM17  fp  fp   vdd  vdd  sg13_hv_pmos  w=1u   l=0.5u  ng=1   ; 0.5u fold lengths keep the x and f poles above 200 MHz with their wiring, 1u left 23 deg of FVF margin in the class AB state
 XM19  gp  fp   vdd  vdd  sg13_hv_pmos  w=1u   l=0.5u  ng=1   ; 1:1 from XM17, so G is pushed by half the follower current
 XM21  gp  nbias vss vss  sg13_hv_nmos  w=1u   l=4u    ng=1   ; fixed sink, I_B / 4 from the 1.25 uA sink line
-XM23  lp  xm   vss  vss  sg13_hv_nmos  w=0.5u l=1u    ng=1   ; a quarter of the other follower's current, pulls G down when that side swings
+XM23  lp  ym   vss  vss  sg13_hv_nmos  w=1u   l=1u    ng=1   ; a quarter of the other follower's current, pulls G down when that side swings
 XM39  gp  nbias lp  vss  sg13_hv_nmos  w=3u   l=1u    ng=1   ; caps that pull near 15 uA, enough for an idle G to take over the end of a step, not so much that S is driven past its follower level
 XM25  gp  vcl  vss  vdd  sg13_hv_pmos  w=2u   l=0.5u  ng=1   ; clamp, copy of XM28
 XC5   gp  vdd  cap_cmim  w=5.8u  l=5.8u                      ; 50 fF, FVF crossover near 20 MHz
-XC7   gp  xp   cap_cmim  w=2.6u  l=2.6u                      ; 10 fF lead past the fold poles, which a larger C5 would buy by slowing G
+XC7   gp  xp   cap_cmim  w=3.6u  l=3.6u                      ; 19 fF lead past the fold poles and the load of XR3, which a larger C5 would buy by slowing G
 
 * inm side
-XM14  xm  xm   vss  vss  sg13_hv_nmos  w=1u   l=0.5u  ng=1   ; matches XM13
-XM16  fm  xm   vss  vss  sg13_hv_nmos  w=0.5u l=0.5u  ng=1   ; matches XM15
+XM14  xm  ym   vss  vss  sg13_hv_nmos  w=2.1u l=0.5u  ng=1   ; matches XM13
+XM16  fm  ym   vss  vss  sg13_hv_nmos  w=1u   l=0.5u  ng=1   ; matches XM15
 XM18  fm  fm   vdd  vdd  sg13_hv_pmos  w=1u   l=0.5u  ng=1   ; matches XM17
 XM20  gm  fm   vdd  vdd  sg13_hv_pmos  w=1u   l=0.5u  ng=1   ; matches XM19
 XM22  gm  nbias vss vss  sg13_hv_nmos  w=1u   l=4u    ng=1   ; matches XM21
-XM24  lm  xp   vss  vss  sg13_hv_nmos  w=0.5u l=1u    ng=1   ; matches XM23
+XM24  lm  yp   vss  vss  sg13_hv_nmos  w=1u   l=1u    ng=1   ; matches XM23
 XM40  gm  nbias lm  vss  sg13_hv_nmos  w=3u   l=1u    ng=1   ; matches XM39
 XM26  gm  vcl  vss  vdd  sg13_hv_pmos  w=2u   l=0.5u  ng=1   ; matches XM25
 XC6   gm  vdd  cap_cmim  w=5.8u  l=5.8u                      ; matches XC5
-XC8   gm  xm   cap_cmim  w=2.6u  l=2.6u                      ; matches XC7
+XC8   gm  xm   cap_cmim  w=3.6u  l=3.6u                      ; matches XC7
+
+* ------------------------------------------------------------------------------
+* X level shift
+* ------------------------------------------------------------------------------
+
+* The sink gate lines yp and ym sit a resistor drop above X, so X rests near
+* 0.45 V and the follower keeps its window at in = 0.4 V while the X sinks
+* keep theirs. The drop follows rppd and the sink line, not either threshold.
+* The mirrors of each sink hang on its line too, since on X they would be cut
+* off and both shunts would turn on.
+XR3   yp  xp   vss  rppd  w=0.5u l=620u                      ; 0.28 V at 0.9 uA puts X 0.25 V inside the follower's window at the sf_hot crossing, 0.5u for the least capacitance per ohm
+XC9   yp  xp   cap_cmim  w=8u    l=8u                        ; 96 fF, holds yp to X past 5 MHz, so the sink does not ring against the 50 fF of XR3 on yp
+XM58  yp  yb   vdd  vdd  sg13_hv_pmos  w=3u   l=4u    ng=3   ; three units of XM56 into the drop
+XM59  xp  nbias vss vss  sg13_hv_nmos  w=3u   l=16u   ng=3   ; three units of XM57, takes the drop current back out of X
+XR4   ym  xm   vss  rppd  w=0.5u l=620u                      ; matches XR3
+XC10  ym  xm   cap_cmim  w=8u    l=8u                        ; matches XC9
+XM60  ym  yb   vdd  vdd  sg13_hv_pmos  w=3u   l=4u    ng=3   ; matches XM58
+XM61  xm  nbias vss vss  sg13_hv_nmos  w=3u   l=16u   ng=3   ; matches XM59
+
+* source gate line, pulled to vdd in power-down
+XM56  yb  yb   vdd  vdd  sg13_hv_pmos  w=1u   l=4u    ng=1   ; unit of XM58 and XM60
+XM57  yb  nbias vss vss  sg13_hv_nmos  w=1u   l=16u   ng=1   ; 0.3 uA, a quarter of a sink by length
+XM62  yb  pdb  vdd  vdd  sg13_hv_pmos  w=1u   l=0.5u  ng=1   ; holds XM58 and XM60 off, so yp and ym fall to X
 
 * ------------------------------------------------------------------------------
 * Clamp level

@@ -31,19 +31,24 @@ X14 107 gp vdd vdd sg13_hv_pmos w=20u l=0.5u ng=4 pre_layout=0
 X15 vdd gp 107 vdd sg13_hv_pmos w=20u l=0.5u ng=4 pre_layout=0
 X16 107 gm vdd vdd sg13_hv_pmos w=20u l=0.5u ng=4 m=2 pre_layout=0
 
-* folds and clamps, unlabelled nets under numbers
-X17 xp xp vss vss sg13_hv_nmos w=2u l=1u ng=1 pre_layout=0
-X18 101 xp vss vss sg13_hv_nmos w=1u l=1u ng=1 pre_layout=0
+* folds, level shifts and clamps, unlabelled nets under numbers
+X17 xp yp vss vss sg13_hv_nmos w=2.1u l=0.5u ng=1 pre_layout=0
+X18 101 yp vss vss sg13_hv_nmos w=1u l=0.5u ng=1 pre_layout=0
 X19 101 101 vdd vdd sg13_hv_pmos w=2u l=1u ng=1 pre_layout=0
 X20 gp 101 vdd vdd sg13_hv_pmos w=2u l=1u ng=1 pre_layout=0
 X21 gp 104 vss vdd sg13_hv_pmos w=2u l=0.5u ng=1 pre_layout=0
 X22 103 103 vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2 pre_layout=0
 X23 104 104 103 vdd sg13_hv_pmos w=2u l=0.5u ng=1 pre_layout=0
-X24 xm xm vss vss sg13_hv_nmos w=2u l=1u ng=1 pre_layout=0
-X25 102 xm vss vss sg13_hv_nmos w=1u l=1u ng=1 pre_layout=0
+X24 xm ym vss vss sg13_hv_nmos w=2.1u l=0.5u ng=1 pre_layout=0
+X25 102 ym vss vss sg13_hv_nmos w=1u l=0.5u ng=1 pre_layout=0
 X26 102 102 vdd vdd sg13_hv_pmos w=2u l=1u ng=1 pre_layout=0
 X27 gm 102 vdd vdd sg13_hv_pmos w=2u l=1u ng=1 pre_layout=0
 X28 gm 104 vss vdd sg13_hv_pmos w=2u l=0.5u ng=1 pre_layout=0
+X42 111 ym vss vss sg13_hv_nmos w=0.5u l=1u ng=1 pre_layout=0
+X43 vss ym 111 vss sg13_hv_nmos w=0.5u l=1u ng=1 pre_layout=0
+X44 112 yp vss vss sg13_hv_nmos w=1u l=1u ng=1 pre_layout=0
+X45 yp xp vss rppd w=0.5u l=547u b=0
+X46 ym xm vss rppd w=0.5u l=547u b=0
 
 * load and output mirrors
 X29 105 c vss vss sg13_hv_nmos w=44u l=2u ng=4 pre_layout=0

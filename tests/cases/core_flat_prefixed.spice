@@ -31,19 +31,24 @@ X14 xwta_s xwta_gp vdd vdd sg13_hv_pmos w=20u l=0.5u ng=4 pre_layout=0
 X15 vdd xwta_gp xwta_s vdd sg13_hv_pmos w=20u l=0.5u ng=4 pre_layout=0
 X16 xwta_s xwta_gm vdd vdd sg13_hv_pmos w=20u l=0.5u ng=4 m=2 pre_layout=0
 
-* folds and clamps, unlabelled nets under numbers
-X17 xwta_xp xwta_xp vss vss sg13_hv_nmos w=2u l=1u ng=1 pre_layout=0
-X18 101 xwta_xp vss vss sg13_hv_nmos w=1u l=1u ng=1 pre_layout=0
+* folds, level shifts and clamps, unlabelled nets under numbers
+X17 xwta_xp xwta_yp vss vss sg13_hv_nmos w=2.1u l=0.5u ng=1 pre_layout=0
+X18 101 xwta_yp vss vss sg13_hv_nmos w=1u l=0.5u ng=1 pre_layout=0
 X19 101 101 vdd vdd sg13_hv_pmos w=2u l=1u ng=1 pre_layout=0
 X20 xwta_gp 101 vdd vdd sg13_hv_pmos w=2u l=1u ng=1 pre_layout=0
 X21 xwta_gp 104 vss vdd sg13_hv_pmos w=2u l=0.5u ng=1 pre_layout=0
 X22 103 103 vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2 pre_layout=0
 X23 104 104 103 vdd sg13_hv_pmos w=2u l=0.5u ng=1 pre_layout=0
-X24 xwta_xm xwta_xm vss vss sg13_hv_nmos w=2u l=1u ng=1 pre_layout=0
-X25 102 xwta_xm vss vss sg13_hv_nmos w=1u l=1u ng=1 pre_layout=0
+X24 xwta_xm xwta_ym vss vss sg13_hv_nmos w=2.1u l=0.5u ng=1 pre_layout=0
+X25 102 xwta_ym vss vss sg13_hv_nmos w=1u l=0.5u ng=1 pre_layout=0
 X26 102 102 vdd vdd sg13_hv_pmos w=2u l=1u ng=1 pre_layout=0
 X27 xwta_gm 102 vdd vdd sg13_hv_pmos w=2u l=1u ng=1 pre_layout=0
 X28 xwta_gm 104 vss vdd sg13_hv_pmos w=2u l=0.5u ng=1 pre_layout=0
+X42 111 xwta_ym vss vss sg13_hv_nmos w=0.5u l=1u ng=1 pre_layout=0
+X43 vss xwta_ym 111 vss sg13_hv_nmos w=0.5u l=1u ng=1 pre_layout=0
+X44 112 xwta_yp vss vss sg13_hv_nmos w=1u l=1u ng=1 pre_layout=0
+X45 xwta_yp xwta_xp vss rppd w=0.5u l=547u b=0
+X46 xwta_ym xwta_xm vss rppd w=0.5u l=547u b=0
 
 * load and output mirrors
 X29 a c vss vss sg13_hv_nmos w=44u l=2u ng=4 pre_layout=0
