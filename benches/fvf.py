@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# fvf.py : FVF loop margins with Tian probes at S and at the X sink gates
+# fvf.py : FVF loop margins, Tian probes at S and sink gates
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -310,7 +310,7 @@ def simulate(folder, text, loops):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="FVF loop margins with Tian probes at S and at the X sink gates")
+    parser = argparse.ArgumentParser(description="FVF loop margins with Tian probes at S and at the sink gate lines")
     parser.add_argument("--lp", action="store_true", help="hold lp high, low-power mode")
     low_power = parser.parse_args().lp
 
