@@ -32,7 +32,7 @@ XM19  gp  fp   vdd  vdd  sg13_hv_pmos  w=1u   l=0.5u  ng=1   ; 1:1 from XM17, so
 XM21  gp  nbias vss vss  sg13_hv_nmos  w=1u   l=4u    ng=1   ; fixed sink, I_B / 4 from the 1.25 uA sink line
 XM23  lp  xm   vss  vss  sg13_hv_nmos  w=0.5u l=1u    ng=1   ; a quarter of the other follower's current, pulls G down when that side swings
 XM39  gp  nbias lp  vss  sg13_hv_nmos  w=3u   l=1u    ng=1   ; caps that pull near 15 uA, enough for an idle G to take over the end of a step, not so much that S is driven past its follower level
-XM25  gp  vcl  vss  vdd  sg13_hv_pmos  w=2u   l=0.5u  ng=1   ; clamp, copy of XM28
+XM25  gp  vcl  vss  vdd  sg13_hv_pmos  w=0.5u l=0.5u  ng=1   ; clamp, a quarter of XM28, so it carries about 0.2 uA at balance
 XC5   gp  vdd  cap_cmim  w=5.8u  l=5.8u                      ; 50 fF, FVF crossover near 20 MHz
 XC7   gp  xp   cap_cmim  w=2.6u  l=2.6u                      ; 10 fF lead past the fold poles, which a larger C5 would buy by slowing G
 
@@ -44,19 +44,32 @@ XM20  gm  fm   vdd  vdd  sg13_hv_pmos  w=1u   l=0.5u  ng=1   ; matches XM19
 XM22  gm  nbias vss vss  sg13_hv_nmos  w=1u   l=4u    ng=1   ; matches XM21
 XM24  lm  xp   vss  vss  sg13_hv_nmos  w=0.5u l=1u    ng=1   ; matches XM23
 XM40  gm  nbias lm  vss  sg13_hv_nmos  w=3u   l=1u    ng=1   ; matches XM39
-XM26  gm  vcl  vss  vdd  sg13_hv_pmos  w=2u   l=0.5u  ng=1   ; matches XM25
+XM26  gm  vcl  vss  vdd  sg13_hv_pmos  w=0.5u l=0.5u  ng=1   ; matches XM25
 XC6   gm  vdd  cap_cmim  w=5.8u  l=5.8u                      ; matches XC5
 XC8   gm  xm   cap_cmim  w=2.6u  l=2.6u                      ; matches XC7
+
+* ------------------------------------------------------------------------------
+* Hand-over pair
+* ------------------------------------------------------------------------------
+
+* The diode pair damps the difference of the two G nodes, as the clamps did at
+* balance, but leaves their common mode to the FVF loops. With their full gain
+* there the tail current no longer follows the rectified error or the input
+* level. Its tail bounds the pair, so a full step keeps its class AB drive.
+XM66  gp  gp   gtail vss  sg13_hv_nmos  w=2u   l=1u    ng=1   ; weak inversion for the most damping per uA of tail, 8u/1u added 2.7 % to the open-switch overshoot
+XM67  gm  gm   gtail vss  sg13_hv_nmos  w=2u   l=1u    ng=1   ; matches XM66
+XM68  gtail nbias vss vss sg13_hv_nmos  w=1u   l=4u    ng=1   ; one sink unit, about what the clamps carried at balance
 
 * ------------------------------------------------------------------------------
 * Clamp level
 * ------------------------------------------------------------------------------
 
-* An input offset of a few mV makes one FVF lose at rest, and its G would run
-* to vdd. The clamp stops G at the level where an eighth-size shunt copy carries
-* 1.25 uA, so the idle shunt keeps about 10 uA and takes over a step at once.
+* A losing G would run to vdd. The clamps stop it before its shunt is off, so
+* that the takeover is quick. At balance they must stay nearly off, because a
+* clamp that conducts there loads the common mode of both FVF loops, and the
+* tail current then follows the input level (second harmonic).
 XM27  vr  vr   vdd  vdd  sg13_hv_pmos  w=5u   l=0.5u  ng=1   ; 5 uA idle left a second harmonic under mismatch
-XM28  vcl vcl  vr   vdd  sg13_hv_pmos  w=2u   l=0.5u  ng=1   ; clamp reference, copy of XM25 and XM26
+XM28  vcl vcl  vr   vdd  sg13_hv_pmos  w=2u   l=0.5u  ng=1   ; clamp reference, four times XM25 and XM26
 XM29  vcl nbias vss vss  sg13_hv_nmos  w=1u   l=4u    ng=1   ; 1.25 uA
 
 * ------------------------------------------------------------------------------
