@@ -52,23 +52,23 @@ XC8   gm  xm   cap_cmim  w=3.6u  l=3.6u                      ; matches XC7
 * X level shift
 * ------------------------------------------------------------------------------
 
-* The sink gate lines yp and ym sit a resistor drop above X, so X rests near
-* 0.45 V and the follower keeps its window at in = 0.4 V while the X sinks
-* keep theirs. The drop follows rppd and the sink line, not either threshold.
-* The mirrors of each sink hang on its line too, since on X they would be cut
-* off and both shunts would turn on.
-XR3   yp  xp   vss  rppd  w=0.5u l=620u                      ; 0.28 V at 0.9 uA puts X 0.25 V inside the follower's window at the sf_hot crossing, 0.5u for the least capacitance per ohm
-XC9   yp  xp   cap_cmim  w=8u    l=8u                        ; 96 fF, holds yp to X past 5 MHz, so the sink does not ring against the 50 fF of XR3 on yp
-XM58  yp  yb   vdd  vdd  sg13_hv_pmos  w=3u   l=4u    ng=3   ; three units of XM56 into the drop
-XM59  xp  nbias vss vss  sg13_hv_nmos  w=3u   l=16u   ng=3   ; three units of XM57, takes the drop current back out of X
-XR4   ym  xm   vss  rppd  w=0.5u l=620u                      ; matches XR3
+* The sink gate lines yp and ym sit a resistor drop above X, so the follower
+* keeps its window at in = 0.4 V while the X sinks keep theirs. The drop
+* follows rppd and the sink line, not either threshold. The mirrors of each
+* sink hang on its line too, since on X they would be cut off and both shunts
+* would turn on.
+XR3   yp  xp   vss  rppd  w=0.5u l=432u                      ; 0.28 V at one sink unit, so X keeps the follower 0.25 V inside its window at the sf_hot crossing; 0.5u for the least capacitance per ohm
+XC9   yp  xp   cap_cmim  w=8u    l=8u                        ; 96 fF, holds yp to X past 5 MHz, so the sink does not ring against the capacitance of XR3 on yp
+XM58  yp  yb   vdd  vdd  sg13_hv_pmos  w=1u   l=4u    ng=1   ; copy of XM56 into the drop
+XM59  xp  nbias vss vss  sg13_hv_nmos  w=1u   l=4u    ng=1   ; sink unit, takes the drop current back out of X
+XR4   ym  xm   vss  rppd  w=0.5u l=432u                      ; matches XR3
 XC10  ym  xm   cap_cmim  w=8u    l=8u                        ; matches XC9
-XM60  ym  yb   vdd  vdd  sg13_hv_pmos  w=3u   l=4u    ng=3   ; matches XM58
-XM61  xm  nbias vss vss  sg13_hv_nmos  w=3u   l=16u   ng=3   ; matches XM59
+XM60  ym  yb   vdd  vdd  sg13_hv_pmos  w=1u   l=4u    ng=1   ; matches XM58
+XM61  xm  nbias vss vss  sg13_hv_nmos  w=1u   l=4u    ng=1   ; matches XM59
 
 * source gate line, pulled to vdd in power-down
-XM56  yb  yb   vdd  vdd  sg13_hv_pmos  w=1u   l=4u    ng=1   ; unit of XM58 and XM60
-XM57  yb  nbias vss vss  sg13_hv_nmos  w=1u   l=16u   ng=1   ; 0.3 uA, a quarter of a sink by length
+XM56  yb  yb   vdd  vdd  sg13_hv_pmos  w=1u   l=4u    ng=1   ; PMOS unit of the drop sources
+XM57  yb  nbias vss vss  sg13_hv_nmos  w=1u   l=4u    ng=1   ; sink unit, 1.25 uA
 XM62  yb  pdb  vdd  vdd  sg13_hv_pmos  w=1u   l=0.5u  ng=1   ; holds XM58 and XM60 off, so yp and ym fall to X
 
 * ------------------------------------------------------------------------------

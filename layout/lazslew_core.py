@@ -34,7 +34,7 @@ PARTS = {
     "M7":  2, "M8":  2,
     "M9":  2, "M12": 2, "M9C": 2, "M12C": 2,
     "M10": 2, "M11": 2,
-    "R1":  6, "R2":  6,
+    "R1":  6, "R2":  6, "R3": 12, "R4": 12,
 }
 
 # dummies, drawn only, RD as one resistor segment
@@ -207,7 +207,7 @@ def tie_strip(kind, x0, x1, y, parts, net):
 # ------------------------------------------------------------------------------
 
 # Activ bottom of each row; channels of tracks lie between them
-BASE = {"R1": 82.8, "R2": 67.45, "R3": 55.2, "R4": 44.15, "R5": 32.8, "R6": 0.0}
+BASE = {"R1": 82.8, "R2": 67.45, "R3": 55.2, "R4": 44.15, "R5": 32.8, "R6": 0.0, "R7": 57.6}
 
 # PMOS shunts, folds, output mirror and power-down pulls, nwell on vdd
 pmos = row(BASE["R1"], -12.6, [
@@ -270,12 +270,16 @@ cascode = row(BASE["R4"], 22.92, [
 ])
 
 # power-down inverter, folds, sinks and cascode level
-folds = row(BASE["R5"], 3.2, [
+folds = row(BASE["R5"], -12.7, [
+    ("M57",  "vss", "yb",   "nbias"),
+    ("M59",  "vss", "xp",   "nbias"),
+    ("M66",  "gtail", "gp", "diode"),
+]) + row(BASE["R5"], 3.2, [
     ("MI2",  "vss", "pdb",  "pd"),
 ]) + row(BASE["R5"], 6.0, [
-    ("M13",  "vss", "xp",   "diode"),
-    ("M15",  "vss", "fp",   "xp"),
-    ("M23",  "vss", "lp",   "xm"),
+    ("M13",  "vss", "xp",   "yp"),
+    ("M15",  "vss", "fp",   "yp"),
+    ("M23",  "vss", "lp",   "ym"),
     ("M39",  "lp",  "gp",   "nbias"),
     ("M21",  "vss", "gp",   "nbias"),
     ("M29",  "vss", "vcl",  "nbias"),
@@ -287,9 +291,20 @@ folds = row(BASE["R5"], 3.2, [
     ("M42",  "vss", "q2",   "nbias"),
     ("M22",  "vss", "gm",   "nbias"),
     ("M40",  "lm",  "gm",   "nbias"),
-    ("M24",  "vss", "lm",   "xp"),
-    ("M16",  "vss", "fm",   "xm"),
-    ("M14",  "vss", "xm",   "diode"),
+    ("M24",  "vss", "lm",   "yp"),
+    ("M16",  "vss", "fm",   "ym"),
+    ("M14",  "vss", "xm",   "ym"),
+    ("M61",  "vss", "xm",   "nbias"),
+    ("M67",  "gtail", "gm", "diode"),
+    ("M68",  "vss", "gtail", "nbias"),
+])
+
+# sources of the X level shift and their gate line, nwell on vdd, left of the input stage
+shift = row(BASE["R7"], -11.5, [
+    ("M62",  "vdd", "yb",   "pdb"),
+    ("M56",  "vdd", "yb",   "diode"),
+    ("M58",  "vdd", "yp",   "yb"),
+    ("M60",  "vdd", "ym",   "yb"),
 ])
 
 # load pair
@@ -302,7 +317,7 @@ load = row(BASE["R6"], 0.4, [
     ("MDL",  "vss", "vss",  "dummy"),
 ])
 
-ROWS = {"R1": pmos, "R2": pair, "R3": mirror, "R4": cascode, "R5": folds, "R6": load}
+ROWS = {"R1": pmos, "R2": pair, "R3": mirror, "R4": cascode, "R5": folds, "R6": load, "R7": shift}
 
 # ------------------------------------------------------------------------------
 # Resistors and capacitors
@@ -352,6 +367,37 @@ for first, second, end in [(1, 4, "top"), (4, 5, "bottom"), (5, 8, "top"), (8, 9
     chain(first, second, end, f"r1_{first}")
 for first, second, end in [(2, 3, "top"), (3, 6, "bottom"), (6, 7, "top"), (7, 10, "bottom"), (10, 11, "top")]:
     chain(first, second, end, f"r2_{first}")
+
+# R3 and R4 as serpentines of 0.5u segments below the load row, each beside the
+# X trunk of its side. Neither sets a ratio, so they carry no dummies.
+SHIFT_STEP = 1.5
+SHIFT_TOP  = -7.6
+
+# name  first x  net at the first segment  net at the last
+SHIFT_RESISTORS = [
+    ("R3", -9.0,  "yp", "xp"),
+    ("R4", 79.5,  "xm", "ym"),
+]
+
+shift_ends = []
+for name, x0, first, last in SHIFT_RESISTORS:
+    kind, width, length, _, parts = size_of(name)
+    cell = pcell(kind, w=um(width), l=um(length / parts), b=0)
+    y = SHIFT_TOP - length / parts
+    segment_pads = []
+    for index in range(parts):
+        x = x0 + index * SHIFT_STEP
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+        segment_pads.append([b.moved(x, y) for b in shapes_of(cell, "m1")])
+
+    # bottom straps first, so both ends come out on top
+    for index in range(parts - 1):
+        end = index % 2 == 1
+        here, there = segment_pads[index][end], segment_pads[index + 1][end]
+        box("m1", here.left, here.bottom, there.right, there.top, f"{name.lower()}_{index}")
+    if parts % 2:
+        raise RuntimeError(f"{name} needs an even count of segments to end on top")
+    shift_ends += [(first, segment_pads[0][1]), (last, segment_pads[-1][1])]
 
 # Cc on vss, the G caps on vdd. Tabs bring each bottom plate out on Metal5 and
 # each top plate out on TopMetal1, down to a Metal4 pad under its trunk.
@@ -416,18 +462,21 @@ hold_strap = y + length / 2
 box("m5", VDD_X - 0.5, hold_strap - 0.5, HOLD_X, hold_strap + 0.5, "vdd")
 cut("via4", VDD_X, hold_strap, "vdd")
 
-# Lead capacitors beside the X and G trunks, where both run. The bottom plate
-# reaches the X trunk on Metal5, and a TopMetal1 arm above the plate takes the
-# top plate to the G trunk.
-LEAD_Y = 45.0
+# Lead capacitors beside the X and G trunks, where both run, and the bypass
+# capacitors of R3 and R4 over their segments. The bottom plate reaches one
+# trunk on Metal5, and a TopMetal1 arm above the plate takes the top plate to
+# the other.
+YM_EAST = 78.5    # second ym trunk, from its C5 track down to R4 and C10
 
-# name  mim x   top   top trunk  bottom  bottom trunk
+# name  mim x   mim y   top   top trunk  bottom  bottom trunk
 LEADS = [
-    ("C7",  11.5, "gp",  18.5,      "xp",   8.2),
-    ("C8",  76.0, "gm",  72.0,      "xm",   74.0),
+    ("C7",  11.5,  45.0,  "gp",  18.5,      "xp",   8.2),
+    ("C8",  76.0,  45.0,  "gm",  72.0,      "xm",   74.0),
+    ("C9",  -4.0, -30.0,  "yp",  9.6,       "xp",   8.2),
+    ("C10", 84.0, -30.0,  "ym",  YM_EAST,   "xm",   74.0),
 ]
 
-for name, x, plate, plate_x, bottom, bottom_x in LEADS:
+for name, x, LEAD_Y, plate, plate_x, bottom, bottom_x in LEADS:
     _, width, length, _, _ = size_of(name)
     cell = pcell("cmim", w=um(width), l=um(length))
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, LEAD_Y)))
@@ -457,7 +506,8 @@ def extent(parts):
 
 ties = {}
 for name, kind, net in [("R1", "ntap1", "vdd"), ("R2", "ntap1", "s"), ("R3", "ptap1", "vss"),
-                        ("R4", "ptap1", "vss"), ("R5", "ptap1", "vss"), ("R6", "ptap1", "vss")]:
+                        ("R4", "ptap1", "vss"), ("R5", "ptap1", "vss"), ("R6", "ptap1", "vss"),
+                        ("R7", "ntap1", "vdd")]:
     parts = ROWS[name]
     x0, x1 = extent(parts)
     y = BASE[name] + max(p.height for p in parts) + 0.9
@@ -482,15 +532,20 @@ TRACKS = {
            "gp": 78.5, "gm": 79.1, "out": 79.7, "fm": 80.3, "d": 80.9, "pd": 81.5, "pdb": 82.1},
     "C2": {"a": 62.9, "xm": 63.5, "xp": 64.1, "inp": 64.7, "inm": 65.3, "b": 65.9},
     "C3": {"n9": 51.8, "n12": 52.4, "a": 53.0, "b": 53.6},
-    "C4": {"lp": 39.0, "q1": 39.6, "q2": 40.2, "lm": 40.8, "d": 41.4, "ncas": 42.0, "out": 42.6},
+    "C4": {"lp": 39.0, "q1": 39.6, "q2": 40.2, "lm": 40.8, "d": 41.4, "ncas": 42.0, "out": 42.6,
+           "gtail": 43.2},
     "C5": {"xp": 21.3, "fp": 21.9, "lp": 22.5, "gp": 23.1, "nbias": 23.7, "vcl": 24.3, "ncas": 24.9,
            "pr": 25.5, "q1": 26.1, "b": 26.7, "a": 27.3, "q2": 27.9, "gm": 28.5, "lm": 29.1,
-           "xm": 29.7, "fm": 30.3, "pd": 30.9, "pdb": 31.5},
+           "xm": 29.7, "fm": 30.3, "yp": 30.9, "ym": 31.5,
+           "gtail": 18.9, "yb": 19.5, "pd": 20.1, "pdb": 20.7},
     "C6": {"a": -2.3, "b": -3.5, "vss": -4.1, "c": -4.7},
+    "C7": {"ym": 54.0, "yp": 54.6, "yb": 55.2, "pdb": 55.8},
+    "C8": {"yp": -5.8, "xp": -6.4},
+    "C9": {"ym": -5.8, "xm": -6.4},
 }
-BELOW = {"R1": "C1", "R2": "C2", "R3": "C3", "R4": "C4", "R5": "C5", "R6": "C6"}
-ABOVE = {"R1": "C0", "R2": "C1", "R3": "C2", "R4": "C3", "R5": "C4", "R6": "C5"}
-TIED  = {"R1": "vdd", "R2": "s", "R3": "vss", "R4": "vss", "R5": "vss", "R6": "vss"}
+BELOW = {"R1": "C1", "R2": "C2", "R3": "C3", "R4": "C4", "R5": "C5", "R6": "C6", "R7": "C7"}
+ABOVE = {"R1": "C0", "R2": "C1", "R3": "C2", "R4": "C3", "R5": "C4", "R6": "C5", "R7": "C7"}
+TIED  = {"R1": "vdd", "R2": "s", "R3": "vss", "R4": "vss", "R5": "vss", "R6": "vss", "R7": "vdd"}
 
 # M37 takes its drain up to a d track in C0. Along C1 the d track would run
 # beside fm and face gm across empty tracks, about 2.5 fF in all.
@@ -523,6 +578,10 @@ for index, net in [(1, "a"), (2, "b"), (11, "c"), (12, "c"), (0, "vss"), (13, "v
     _, x, bottom, _ = pads[index]
     drop("C6", net, x, bottom)
 
+# ends of R3 and R4
+for net, pad in shift_ends:
+    drop("C9" if net in ("xm", "ym") else "C8", net, pad.center().x, pad.center().y)
+
 # well tie of the input stage onto s
 S_TAPS = [22.0, 34.0, 46.0, 58.0, 69.0]
 for x in S_TAPS:
@@ -531,6 +590,10 @@ for x in S_TAPS:
 # hold capacitor tab onto s
 cut("via3", HOLD_TAB, TRACKS["C1"]["s"], "s")
 landing["C1"]["s"].append(HOLD_TAB)
+
+# The shift sources sit in a well of their own, whose tie reaches up to the
+# tie of R1 on a Metal4 riser west of both rows.
+VDD_RISER = -12.0
 
 # ------------------------------------------------------------------------------
 # Tracks and trunks
@@ -543,20 +606,28 @@ TRUNKS = {
     "xp":  8.2,  "vr":  11.0, "fp":  14.0, "lp": 15.2, "gp": 18.5, "vcl": 25.0,
     "vss": 34.0, "ncas": 36.0, "a":  40.0, "d":  41.8, "b":  45.0, "q1": 46.2,
     "out": 47.5, "q2":  55.0, "pr":  60.0, "vdd": VDD_X, "fm": 70.0, "lm": 71.0,
-    "gm":  72.0, "xm":  74.0,
+    "gm":  72.0, "xm":  74.0, "yb":  -8.6, "yp":   9.6, "ym":  12.6, "gtail": 96.0,
 }
+
+# tracks that reach a trunk other than their net's main one
+CHANNEL_TRUNKS = {("C9", "ym"): YM_EAST}
 WIDE = {"vss": POWER, "vdd": POWER}
 
 TIE_TRUNK = {"R1": "vdd", "R3": "vss", "R4": "vss", "R5": "vss", "R6": "vss"}
 
-reach = {net: [] for net in TRUNKS}
+reach = {(net, x): [] for net, x in TRUNKS.items()}
+reach[("ym", YM_EAST)] = [TRACKS["C5"]["ym"]]
+landing["C5"]["ym"].append(YM_EAST)
+cut("via3", YM_EAST, TRACKS["C5"]["ym"], "ym")
+
 for channel, tracks in TRACKS.items():
     for net, y in tracks.items():
         xs = landing[channel][net]
-        if net in TRUNKS:
-            xs = xs + [TRUNKS[net]]
-            reach[net].append(y)
-            cut("via3", TRUNKS[net], y, net)
+        trunk = CHANNEL_TRUNKS.get((channel, net), TRUNKS.get(net))
+        if trunk is not None:
+            xs = xs + [trunk]
+            reach[(net, trunk)].append(y)
+            cut("via3", trunk, y, net)
         left, right = min(xs), max(xs)
         if right - left < M3_MIN_AREA_TRACK:
             right = left + M3_MIN_AREA_TRACK
@@ -565,13 +636,17 @@ for channel, tracks in TRACKS.items():
 for name, net in TIE_TRUNK.items():
     y = ties[name].center().y
     stack(TRUNKS[net], y, 1, 4, net)
-    reach[net].append(y)
+    reach[(net, TRUNKS[net])].append(y)
 
 for net, x, y in cap_ends:
-    reach[net].append(y)
+    reach[(net, x)].append(y)
 
-for net, x in TRUNKS.items():
-    vwire("m4", x, min(reach[net]), max(reach[net]), net, WIDE.get(net, WIRE))
+for (net, x), heights in reach.items():
+    vwire("m4", x, min(heights), max(heights), net, WIDE.get(net, WIRE))
+
+for name in ("R1", "R7"):
+    stack(VDD_RISER, ties[name].center().y, 1, 4, "vdd")
+vwire("m4", VDD_RISER, ties["R7"].center().y, ties["R1"].center().y, "vdd")
 
 # ------------------------------------------------------------------------------
 # Labels
@@ -581,16 +656,17 @@ LABELS = {
     "C1": ["s", "d", "out", "gp", "gm", "ncas", "fp", "fm", "pr", "vcl", "vr", "pd", "pdb"],
     "C2": ["inp", "inm", "a", "b", "xp", "xm"],
     "C3": ["n9", "n12"],
-    "C4": ["lp", "lm", "q1", "q2"],
-    "C5": ["nbias"],
+    "C4": ["lp", "lm", "q1", "q2", "gtail"],
+    "C5": ["nbias", "yp", "ym"],
     "C6": ["c"],
+    "C7": ["yb"],
 }
 for channel, nets in LABELS.items():
     for net in nets:
         x = min(landing[channel][net] + ([TRUNKS[net]] if net in TRUNKS else []))
         top.shapes(layer("m3.text")).insert(db.DText(net, db.DTrans(x, TRACKS[channel][net])))
 for net in ("vdd", "vss"):
-    top.shapes(layer("m4.text")).insert(db.DText(net, db.DTrans(TRUNKS[net], max(reach[net]))))
+    top.shapes(layer("m4.text")).insert(db.DText(net, db.DTrans(TRUNKS[net], max(reach[(net, TRUNKS[net])]))))
 
 # ------------------------------------------------------------------------------
 # Short check
