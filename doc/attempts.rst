@@ -67,11 +67,32 @@ error, so the last part of the window is slow.
        85 C crossing from 83.2 to 78.8 uVrms. Kept.
      - 49.4
      - 44.9 V/us on the extracted core in ``signoff run signoff/lazslew.toml``.
+   * - 11
+     - M12C twice as wide, on the extracted core of the eighth release (48.3 V/us before).
+     - 43.9
+     - Open-switch overshoot at ff_cold 20.0 % against 25.7 %.
+   * - 12
+     - Series caps M41 and M42 at 8u/1u, on the eighth release.
+     - 50.7
+     - Open-switch overshoot at ff_cold 38.6 %.
+   * - 13
+     - Four times the current of the whole ncas generator, on the eighth release.
+     - 61.7
+     - Open-switch overshoot at ff_cold 46.5 %, supply at rest 79.3 uA at tt and 49.3 uA in
+       low-power mode.
 
 Attempts 1 to 4 ran the settle stimulus on a copy of the settle bench that saves more nodes, and
 attempts 5 to 7 the settle bench itself. The figure on the extracted core is in the README.
-Attempts 6, 7 and 8 are written out in doc/attempts/, and the row names them under out_of_reach in
-signoff/lazslew.toml, so that it stands at a release printed as unmet with its best figure.
+
+Attempts 11 to 13 ran ``signoff sim`` of settle at ss_hot and acquire at ff_cold on scratch copies of
+signoff/lazslew.toml whose lazslew_core is the extracted core of the eighth release with the change
+edited in. They retry the stronger sink drive of attempts 4, 6 and 7 against the cause that section
+6 now gives for the open-switch overshoot. Every drive that quickens the falling edge also keeps the
+source mirror on for longer at the end of an open-switch step, and the one that meets 60 V/us
+(attempt 13) nearly doubles that overshoot and misses supply_current_lp. Since no turn-off of the
+source mirror was found that leaves the closed-switch slew alone (section 6), the trade stands.
+Attempts 11, 12 and 13 are written out in doc/attempts/, and the row names them under out_of_reach
+in signoff/lazslew.toml, so that it stands at a release printed as unmet with its best figure.
 
 2. THD under mismatch (thd_mismatch)
 ------------------------------------
@@ -357,9 +378,10 @@ mode will have to absorb, and the closed-switch full-step overshoot at ff_cold f
 ---------------------------------------------------------
 
 The project row holds the overshoot of the full-range steps of the acquire bench, with Cc alone on
-the output, to 10 % of the step at every corner. Failure 31 gives the cause. Each attempt ran
-``signoff sim`` of settle, acquire and iq on a scratch copy of signoff/lazslew.toml whose
-lazslew_core is the extracted netlist of section 5, attempt 6, with the change edited in.
+the output, to 10 % of the step at every corner. Attempts 1 to 4 ran ``signoff sim`` of settle,
+acquire and iq on a scratch copy of signoff/lazslew.toml whose lazslew_core is the extracted netlist
+of section 5, attempt 6, with the change edited in. They aimed at the takeover of the idle FVF,
+which failure 31 first gave as the cause.
 
 .. list-table::
    :header-rows: 1
@@ -405,7 +427,54 @@ lazslew_core is the extracted netlist of section 5, attempt 6, with the change e
 
 No change brings every corner under 10 %. A stronger pull on the idle G shortens the flat top at
 ff_cold but lets ss_hot ring more, and a lower clamp level takes the supply to the edge of its row.
-Attempts 2, 3 and 4 are written out in doc/attempts/, and the row names them under out_of_reach.
+
+The waveforms of the seventh release at ff_cold then showed that most of the overshoot is not the
+flat top. 188 of the 209 mV build up within 2.1 ns of the crossing, while the gate line d of M7
+and M8 (about 1 pF) is recharged by M7's own falling current only (failure 31, corrected). With the
+switch open, M9 sits in deep triode during the boost and its current is set by M9C and the slow
+ncas node, so it does not fall while b comes down from 2.43 V to 1.45 V, and a current comparator
+sees M7 outrun M9 only about 0.35 ns before the crossing. An ideal 1 mA pull-up on d, stopped at
+its rest level, reaches 8 % at ff_cold only if it turns on within about 0.2 ns of the crossing.
+Attempts 5 to 7 turn d off with devices that are off at rest, and ran ``signoff sim`` of acquire,
+acquire_lp and settle on scratch copies of the extracted core of the seventh release with the
+devices added. Any trigger that fires that early also fires at the end of a closed-switch slew,
+where b falls from its boost in the same way, and a probe that tells the open switch from the
+closed one (attempt 7) slows the low-power settling past its rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 12 12 18
+
+   * - No.
+     - Change
+     - ff_cold (%)
+     - ss_cold (%)
+     - tt (%)
+     - Other effect
+   * - 5
+     - Armed comparator of M7 against M9 and a switched 64u/0.4u pull-up on d.
+     - 8.61
+     - 8.12
+     - 5.75
+     - closed-switch slew 31.6 V/us at ss_hot; 10.8 % at ff_cold on the eighth release
+   * - 6
+     - Current comparator with an offset sink, one inverter to the same pull-up.
+     - 13.01
+     - 14.73
+     - 8.08
+     - fires partly in the closed-switch slew
+   * - 7
+     - Attempt 5 with an open-switch veto from a 200 fF probe on out.
+     - 7.59
+     - 6.92
+     - 4.71
+     - settle_lp 560 ns at ff_cold, acquire_lp open-switch settling up to 701 ns
+
+The eighth release lowers each X node by a resistor drop (section 7, attempt 4), and the
+open-switch overshoot rose to 25.7 % at ff_cold, 19.6 % at ss_cold, 15.0 % at tt and 11.8 % at ss_hot
+on its extracted core (failure 46). No turn-off was kept, so the row stands as out of reach with its
+best figure of this release. Attempts 5, 6 and 7 are written out in doc/attempts/, and the row names
+them under out_of_reach.
 
 7. Follower window (fvf_window)
 -------------------------------
@@ -443,18 +512,51 @@ ff_cold on a scratch copy of the circuits of section 5, attempt 6, with the chan
 
 Even eight times the width leaves the window short of 0.25 V, and on the extracted core the
 margin would fall by the 18 to 22 deg that the wiring of the fold nodes costs. Failure 10 also
-showed the folds latching once the diodes and their cross-coupled sinks grew tenfold. The attempts
-are written out in doc/attempts/, and the row names them under out_of_reach. The window at each
-corner is in the datasheet.
+showed the folds latching once the diodes and their cross-coupled sinks grew tenfold.
+
+The window at in = 0.4 V is 0.4 V + abs(Vtp3) - VGS13 whatever the sizes, so the eighth release
+puts each X node a fixed drop below the gate line of its sink (yp and ym), which M15, M16, M23 and
+M24 share. The drop is a current from the sink line through an rppd resistor, so it follows
+neither threshold. Its bounds are about 0.21 V (the window at the sf_hot crossing with M13 at 2.1u)
+and VGS13 - VDSAT13 - 0.1 V, which binds at the ff_hot crossing (0.374 V there, 0.491 V at fs_cold).
+The runs below are ``signoff sim`` of fvf on scratch copies of signoff/lazslew.toml whose
+lazslew_core is the extracted core of the seventh release with the change edited in, unless they
+say drawn. The margin is the least of the fvf bench, which now opens the sink lines too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 46 16 32
+
+   * - No.
+     - Change
+     - Window at sf_hot (V)
+     - Other effect
+   * - 4
+     - 0.9 uA from 1u/16u sink units through 620 um of 0.5u rppd, 96 fF across it, M13 and M14 at
+       2.1u, C7 and C8 at 19 fF.
+     - 0.301
+     - FVF margin 52.3 deg at ff_cold; settle at ff_cold 141.6 ns against 110.2 ns
+   * - 5
+     - 1.25 uA from 1u/4u sink units through 432 um, drawn and extracted. Kept.
+     - 0.291
+     - FVF margin 61.9 deg at ff_cold; X sink window 0.159 V at ff_hot
+
+Before attempt 4, hand runs of the fvf decks on the edited copies gave 31.7 deg at ff_hot for
+0.6 uA through 1000 um with a 50 fF bypass, 6.8 deg without a bypass (the sink rang against the
+resistor's own capacitance), and an S loop that fell below unity gain at balance in low-power mode
+at ff_cold when M13 carried the drop current itself without a sink at X. The window of attempt 5 is
+met at every corner and crossing in normal mode, so fvf_window no longer names records under
+out_of_reach. With lp high it is 0.221 V at sf_hot, which no row holds. The window at each corner
+is in the datasheet.
 
 8. Full-step overshoot with the switch open, low-power mode (open_step_overshoot_lp)
 ------------------------------------------------------------------------------------
 
 The row holds the overshoot of the full-range steps of acquire_lp, with Cc alone on the output, to
-10 % of the step at every corner. The cause is that of open_step_overshoot (failure 31): the idle
-FVF takes over late at the end of a step. The core is the same in both modes, so in low-power mode
-the only change at hand is the share of the current, which the second diode XMB8 sets. Each
-attempt ran ``signoff sim`` of acquire_lp at ff_cold, the corner that misses, on a scratch copy of
+10 % of the step at every corner. Attempts 1 to 3 took the cause that failure 31 first gave (the
+idle FVF takes over late at the end of a step), and since the core is the same in both modes, the
+only change at hand was the share of the current, which the second diode XMB8 sets. Each of them
+ran ``signoff sim`` of acquire_lp at ff_cold, the corner that misses, on a scratch copy of
 signoff/lazslew.toml with lazslew_bias from its schematic and the extracted core, with XMB8 edited.
 
 .. list-table::
@@ -480,6 +582,95 @@ signoff/lazslew.toml with lazslew_bias from its schematic and the extracted core
      - low-power sink 0.63 uA at ff_cold, outside bias_sink_lp_current, and thd_lp misses
 
 The overshoot falls with the current, but even half the current leaves it above 10 %, and every
-share below 0.65 loses thd_lp at ss_hot. The row is out of reach without a change of the core,
-which this mode must not make. The attempts are written out in doc/attempts/, and the row names
-them under out_of_reach.
+share below 0.65 loses thd_lp at ss_hot.
+
+Attempts 4 to 6 are the turn-off paths of section 6, attempts 5 to 7, with lp held high, against
+the cause that section 6 gives (the source mirror's gate line d turns off late).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 14 14 26
+
+   * - No.
+     - Change
+     - ff_cold (%)
+     - ss_cold (%)
+     - Other effect
+   * - 4
+     - Section 6, attempt 5.
+     - 8.36
+     - 7.50
+     - 9.6 and 8.5 % on the eighth release; normal-mode slew 31.6 V/us
+   * - 5
+     - Section 6, attempt 6.
+     - 9.8
+     - 10.9
+     - normal mode misses at ss_cold and ff_cold
+   * - 6
+     - Section 6, attempt 7.
+     - 7.24
+     - 6.26
+     - settle_lp 560 ns at ff_cold
+
+On the extracted core of the eighth release the row reads 18.0 % at ff_cold and 13.5 % at ss_cold,
+for the reason of section 6. Attempts 4, 5 and 6 are written out in doc/attempts/, and the row
+names them under out_of_reach.
+
+9. Low-power THD at the crossings (thd_lp)
+------------------------------------------
+
+thd_lp is met at the lock's corners, but was -68.15 dBc at the fs_hot crossing (fs, 3.0 V, 85 C,
+rppd bcs, cap_cmim wcs) and -69.37 dBc at sf_hot. Failure 44 gives the cause. No row holds these
+crossings yet, and the attempts are kept because the fix moved the clamps, which also set the
+open-switch overshoot. Each attempt is a hand run of the thd_lp deck at fs_hot, or ``signoff sim``
+of thd_lp and acquire (``--samples 0``), on scratch copies of signoff/lazslew.toml whose
+lazslew_core is the extracted core of the seventh release with the change edited in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 46 16 32
+
+   * - No.
+     - Change
+     - thd_lp at fs_hot (dBc)
+     - Other effect
+   * - 1
+     - Fixed sinks M21 and M22 removed.
+     - -58.2
+     - operating point collapses, supply 30 uA
+   * - 2
+     - As 1, clamps M25 and M26 at 4u.
+     - -65.6
+     - third harmonic -75.8 dBc, second -66.0 dBc
+   * - 3
+     - PMOS bridge 4u/0.5u from gp to gm with its gate on vcl, clamps at 0.5u, M21 and M22 at 1.55u.
+     - -75.6
+     - closed-switch slew 6.7 V/us at ss_hot, settle_lp 725 ns at ss_hot
+   * - 4
+     - NMOS diode pair from gp and gm to a tail of three sink units, M21 and M22 removed, clamps
+       at 0.65u.
+     - -74.8
+     - open-switch overshoot 30.2 % at ff_cold
+   * - 5
+     - Tail of two units, M21 and M22 at 1u/8u, clamps at 0.35u.
+     - not run
+     - open-switch overshoot 23.9 % at ff_cold
+   * - 6
+     - Diode pair 8u/1u on a tail of one unit, M21 and M22 kept, clamps at 0.5u.
+     - -73.8
+     - open-switch overshoot 20.5 % at ff_cold
+   * - 7
+     - Diode pair 4u/0.5u, otherwise as 6.
+     - -73.9
+     - open-switch overshoot 18.2 % at ff_cold
+   * - 8
+     - Diode pair 2u/1u, otherwise as 6. Kept.
+     - -73.2
+     - open-switch overshoot 17.8 % at ff_cold against 17.4 %
+
+Attempt 8 gave -76.9 dBc at ss_hot and -74.7 dBc at sf_hot on the seventh release, and -75.2 dBc at
+ss_hot with the low-power share at 0.6 (XMB8 at 0.655u in a scratch copy of the extracted bias).
+Under mismatch thd_lp still spreads at fs_hot on the seventh release: ten samples of a scratch row
+gave -79.7 to -67.2 dBc, against -73.7 to -60.8 dBc before. The fold devices M13, M15, M17 and M19
+set the follower current of each side in weak inversion, and the kit's mismatch parameters give
+their ratio a sigma near 47 % at the sizes of that release.

@@ -481,21 +481,25 @@ Run
 Symptom
    The full-range steps of the acquire bench overshoot by 14.8 % with the switch open at ff_cold on
    the fourth release, and by 17.1 % after the FVF repair, although the FVF loops now hold more
-   than 52 deg in every state. The output passes the target by about 0.25 V and stays there for
+   than 52 deg in every state. The output passes the target by about 0.2 V and stays there for
    about 12 ns before it falls back.
 Cause
-   This is no ringing of the FVF. With Cc alone on the output, the class AB current reaches 2.3 mA
-   at ff_cold and the output moves at about 0.16 V/ns when it crosses the target. Sourcing stops
-   within 3 ns, but sinking needs the idle FVF to take S over: its G must fall from the clamp level
-   by about 0.4 V on the sink and cross-coupled currents, which takes about 15 ns, and the output
-   holds its overshoot until then.
+   This is no ringing of the FVF. The fifth release put the cause in the late takeover of the idle
+   FVF, whose G must fall from the clamp level before the sink current starts. The waveforms of
+   the seventh release at ff_cold contradict that for most of the overshoot: out crosses 1.6 V at
+   1045.9 ns sourcing about 675 uA into Cc, b is down at 0.08 V by 1048 ns, but the gate line d of
+   M7 and M8 (160 um of 1 um PMOS gate, about 1 pF) has only risen from 2.28 to 2.78 V, since only
+   M7's own falling current recharges it. 188 of the 209 mV build up in those 2.1 ns, and the flat
+   top that the idle FVF leaves adds about 20 mV. An ideal clamp that held gp lower made the
+   overshoot worse (25.3 %), and removing the cross-coupled sink at gp left it at 17.3 %.
 Fix
-   None found within this release. The attempts of doc/attempts.rst, section 6, trade this row
-   against the input kick, the supply current or the other corners. The row open_step_overshoot
-   stays in signoff/pending as out of reach with those records.
+   None found. The turn-off of d must start within about 0.2 ns of the crossing, and every path
+   tried that fires so early also fires at the end of a closed-switch slew (doc/attempts.rst,
+   section 6). The row open_step_overshoot stays in signoff/pending as out of reach with those
+   records.
 Run
-   A transient of the acquire bench at ff_cold on the extracted core with S, both G, a, b, d, xp, xm
-   and the supply current saved, and the runs of doc/attempts.rst, section 6.
+   A transient of the acquire bench at ff_cold on the extracted core with S, both G, a, b, d, xp,
+   xm and the supply current saved, and the runs of doc/attempts.rst, section 6.
 
 32. Entry-time measure voided the power-down readings
 -----------------------------------------------------
@@ -644,3 +648,139 @@ Run
    ngspice on the run deck of ``signoff run signoff/lazslew.toml --release`` (wake_lp, ss_cold) with
    the step at 5 us and at 2 us, then ``signoff sim signoff/lazslew.toml wake_lp --corner ss_cold``
    (348.4 ns, extracted core and bias).
+
+40. Opening the winning sink line
+---------------------------------
+
+Symptom
+   With a differential input, the probe on the X sink line of the winning side gave return ratios
+   of -37 to -232 at 1 kHz, and margins near 420 deg.
+Cause
+   With that line cut, the cross-coupled sink of the other side (M23 from ym onto gp) closes a
+   positive loop through the free gp and S, so the opened circuit has no stable operating point.
+Fix
+   The fvf bench opens the sink lines in the three balanced states only, where both lines carry
+   their least current and the return ratio is positive, and it refuses a negative return ratio
+   at its lowest frequency. The loop at S is still opened in all fifteen states.
+Run
+   Hand runs of the fvf decks on a scratch copy of the extracted core of the seventh release
+   with the level shift edited in.
+
+41. Fold rest current with the X sink's drain lowered
+-----------------------------------------------------
+
+Symptom
+   With X a resistor drop below the sink gate line, the fold's rest current fell by 5 % at tt,
+   and the follower current spread from -10 % at ff_cold to +7 % at ss_hot.
+Cause
+   M13 and M15 are 0.5u long, so their currents follow their drain voltages. M13 now sits 0.3 V
+   lower on its drain than M15, and the ratio of the fold moves with it.
+Fix
+   M13 and M14 are 2.1u wide against 1u for M15 and M16, which restores the rest current at tt.
+   The spread over the corners stays, and the supply at rest moves with it.
+Run
+   ``signoff sim`` of fvf and iq at the four corners on scratch copies of signoff/lazslew.toml
+   with the edited extracted core.
+
+42. Tail after a full step from the level shift
+-----------------------------------------------
+
+Symptom
+   With the level shift, settle at ff_cold went from 110.2 to 141.6 ns and acquire there from 77.6
+   to 100.4 ns, on a shift of 0.9 uA through 620 um of rppd.
+Cause
+   During a full step the X nodes swing, and the charge left on the bypass capacitor and on the
+   resistor's own capacitance bleeds out through the resistor with a time constant near 45 ns.
+   An ideal 0.28 V source in place of the resistor still gave 98 ns of acquisition, so part of the
+   cost is the lower X level itself.
+Fix
+   The shift carries one sink unit (1.25 uA) through 432 um of rppd, so the resistance and its own
+   capacitance are both about 30 % lower. The tail stays within the settling and acquisition rows
+   at every corner (figures in the datasheet).
+Run
+   ``signoff sim`` of settle and acquire at ff_cold on scratch copies of the extracted core with
+   the shift edited in, with the resistor, an ideal resistor and an ideal source.
+
+43. Shift current from long and narrow devices
+----------------------------------------------
+
+Symptom
+   A first cut set the shift current from 1u/16u NMOS units and a 3u/4u PMOS copy. The single 3u
+   devices carried 0.849 and 0.985 uA where they should have matched. As three 1u fingers they
+   matched (0.903 and 0.888 uA), but the 16u-long sinks were 50 um wide as drawn and each resistor
+   was 620 um long.
+Cause
+   Narrow-width effects differ between a 3u device and three 1u units, and a quarter of a sink
+   unit by length needs a long device and a large resistor for the same drop.
+Fix
+   Every device of the shift is a 1u/4u unit of the sink line or its PMOS counterpart, so the
+   shift carries 1.25 uA and the resistors are 432 um long, drawn as twelve 36 um segments each.
+   This costs about 1 uA of supply at rest in low-power mode, which supply_current_lp allows.
+Run
+   Operating points of the edited extracted core at tt, and ``signoff sim`` of iq_lp at tt and fvf
+   at ff_cold, ff_hot and sf_hot on the drawn core.
+
+44. Low-power distortion from the clamps at balance
+---------------------------------------------------
+
+Symptom
+   thd_lp was -68.15 dBc at the fs_hot crossing, with the second harmonic at -70.8 dBc and the
+   third at -71.5 dBc, and a 2 mV offset between inp and inm moved it by 2 dB.
+Cause
+   At balance both G nodes sat at the clamp level, each clamp carrying 0.6 uA. A conducting clamp
+   loads the common mode of both FVF loops, which leaves them only 4 to 7 dB of loop gain there.
+   The tail current of the pair (M1 and M2) then follows the input level through the channel
+   length modulation of the shunts (2.7 %/V, counted twice since M9 and M12 follow the tail),
+   which gives the second harmonic, and it expands with the rectified error (7.4 % at 20 mV),
+   which gives the third. No device leaves its region.
+Fix
+   An NMOS diode pair from gp and gm to a common tail of one sink unit damps the difference of
+   the two G nodes as the clamps did, but leaves their common mode to the FVF loops. The clamps
+   are a quarter of their former width, so they stay nearly off at balance and still stop a
+   losing G. thd_lp at the fs_hot crossing went to -73.2 dBc, and the supply at rest in low-power
+   mode fell by 0.9 uA. The supply at rest now spreads more over the corners, since the follower
+   current is set by the sinks at G and the fold ratio rather than by the clamp level.
+Run
+   Hand runs of the thd_lp deck at the fs_hot crossing on the extracted core with current probes
+   added, an offset source in series with the inp gates, and open-loop sweeps with out held; then
+   ``signoff sim`` of thd_lp, thd, fvf, settle, acquire and iq on the edited extracted core.
+
+45. Sink line tracks under the resistor chains
+----------------------------------------------
+
+Symptom
+   layout/lazslew_core.py stopped with "r1_9 touches ym on m2 near 72.5,19.78" once the sink
+   lines had tracks at the bottom of the channel under the fold row.
+Cause
+   R1 joins its segments on Metal2 a micron above their top pads, at 20.3 um. A gate stub of M16
+   falling to a track below that height crossed it.
+Fix
+   The lowest tracks of that channel carry only nets whose stubs lie outside the resistor array
+   (gtail, yb, pd and pdb), and the sink lines take the two top tracks.
+Run
+   ``make layout`` and ``signoff run signoff/lazslew_core.toml --only drc,lvs``.
+
+46. Open-switch overshoot rose with the level shift
+---------------------------------------------------
+
+Symptom
+   On the extracted core of the eighth release the open-switch overshoot at ff_cold was 25.7 %
+   against 17.4 % on the seventh, and 19.6 % at ss_cold against 15.8 %. With the switch open, out
+   crossed 1.6 V at about 0.2 V/ns and rose 0.28 V in the next 2 ns, then another 33 mV over 17 ns.
+Cause
+   On the seventh release with the shift edited in, an ideal 0.28 V source in place of the
+   resistor left the overshoot at 17.4 %, and an ideal resistor gave 19.1 %, so the cost lies in
+   the resistor between each sink line and its X node and in its capacitance. The waveform at
+   ff_cold shows two effects. The output gains 0.28 V in the 2 ns after the crossing, against
+   0.19 V on the seventh release, while d rises as slowly as before (failure 31). And once the
+   follower of the idle side turns off, its X node falls to 0.10 V but its sink line stays at
+   0.57 V, since the shift current keeps flowing, so the fold keeps pushing gm up (above 2.9 V for
+   15 ns) and the idle FVF takes S over later. Why the edge carries more current was not isolated.
+Fix
+   None kept. Larger bypass capacitors (180 fF) and smaller lead capacitors (10 fF) each gained
+   about one point at ff_cold. The acquisition after the switch closes stays within its rows, and
+   open_step_overshoot and its low-power row stand as out of reach (doc/attempts.rst, sections 6
+   and 8).
+Run
+   ``signoff sim`` of acquire at the lock's corners on the extracted core of the eighth release,
+   a hand run of the acquire deck at ff_cold with the inner nodes saved, and the runs of failure 42.

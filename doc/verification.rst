@@ -114,7 +114,7 @@ faults are given in the table below.
        clamps conduct from the G pull-ups.
      - power_down_current
    * - layout_m24_gate.patch
-     - The gate of the cross-coupled sink M24 is drawn onto xm in place of xp.
+     - The gate of the cross-coupled sink M24 is drawn onto ym in place of yp.
      - LVS of signoff/lazslew_core.toml
    * - layout_mb7_gate.patch
      - The gate of the pull-down XMB7 is drawn onto ibias in place of pd.
