@@ -8,6 +8,10 @@
 .param lp=0
 .param closed=1
 
+* five times the default count of Newton steps for the operating point: with the switch open,
+* the op of a core drawn with a small Cc failed at ff_cold under the default count (failure 47)
+.options itl1=500
+
 * supplies and reference
 vdd    vdd   0      {vdd}
 vref   vref  0      {vdd}

@@ -102,6 +102,29 @@ wrdata drive_step.txt isource v(inp) v(source)
 """
 
 
+def ramp_deck(includes, level):
+    """inp and out held at one end of the range, inm stepped 0.6 V inwards and brought back at
+    RAMP_RATE, as the feedback brings it back at the end of a full-range step."""
+    inwards = level + (model_fit.SWEEP_SPAN if level < model_fit.MID_LEVEL else -model_fit.SWEEP_SPAN)
+    back = 120e-9 + model_fit.SWEEP_SPAN / model_fit.RAMP_RATE
+    return f"""lazslew core, open, inp and out held at {level:g} V, inm stepped and brought back
+{includes}
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14 method=gear
+
+{CORE.format(source=f"dc {level}", level=level).replace(f"vinm   inm   0      {level}",
+                                                        f"vinm   inm   0      pwl(0 {level} 20n {level} 22n {inwards:g} 120n {inwards:g} {back * 1e9:.4g}n {level})")}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.1n 200n
+let isource = i(vout)
+wrdata ramp_{level:g}.txt isource v(inp) v(inm)
+.endc
+
+.end
+"""
+
+
 def buffer_deck(includes, view, sweep=True):
     """Unity-gain buffer on the bench load: offset against level, input noise, supply at rest."""
     sweep_lines = f"""
@@ -206,6 +229,8 @@ def fit(folder, includes):
     for level in model_fit.LEVELS:
         simulate(folder, f"core_{level:g}", core_deck(includes, level, level == model_fit.MID_LEVEL))
     simulate(folder, "step", step_deck(includes))
+    for level in (model_fit.LEVELS[0], model_fit.LEVELS[-1]):
+        simulate(folder, f"ramp_{level:g}", ramp_deck(includes, level))
     simulate(folder, "buffer", buffer_deck(includes, "transistors"))
 
     # small-signal gm, class AB at mid-range, then its limits at the other levels
@@ -234,10 +259,19 @@ def fit(folder, includes):
     ro, cout = model_fit.fit_output(*complex_column(folder / "admittance.txt", "y_real", "y_imag"))
     step = read_waveform(folder / "drive_step.txt", ["isource", "v(inp)", "v(source)"])
     vd = step["v(inp)"] - model_fit.MID_LEVEL
-    sr_src, sr_snk, tau_off, i3, ksr_src, ksr_snk, drive_error = model_fit.fit_drive(
+    sr_src, sr_snk, tau_off, ksr_src, drive_error = model_fit.fit_drive(
         step["time"], vd, step["isource"], gm, source, sink, fp2, fp3)
     steps, _, drive = model_fit.drive_response(step["time"], vd, gm, source, sink, fp2, fp3,
-                                               sr_src, sr_snk, tau_off, i3, ksr_src, ksr_snk)
+                                               sr_src, sr_snk, tau_off, ksr_src)
+
+    # fall-back where the full-range steps end, tau_off taken from there
+    ramps = []
+    for level in (model_fit.LEVELS[0], model_fit.LEVELS[-1]):
+        ramp = read_waveform(folder / f"ramp_{level:g}.txt", ["isource", "v(inp)", "v(inm)"])
+        ramps.append((ramp["time"], ramp["v(inp)"] - ramp["v(inm)"], ramp["v(inm)"] - model_fit.MID_LEVEL,
+                      ramp["isource"]))
+    tau_off, fall_back_error = model_fit.fit_fall_back(ramps, gm, source, sink, fp2, fp3, sr_src, sr_snk, ksr_src,
+                                                       (gm_level, source_level, sink_level))
     cin, cgs = model_fit.fit_input(steps, np.interp(steps, step["time"], step["v(inp)"]),
                                    np.interp(steps, step["time"], step["v(source)"]),
                                    model_fit.MID_LEVEL, drive)
@@ -259,10 +293,10 @@ def fit(folder, includes):
         va_snk=sink.knee, pw_snk=sink.power, imax_snk=sink.limit, nl_snk=sink.sharpness,
         lim_src_1=source_level[0], lim_src_2=source_level[1],
         lim_snk_1=sink_level[0], lim_snk_2=sink_level[1],
-        sr_src=sr_src, sr_snk=sr_snk, tau_off=tau_off, ksr_src=ksr_src, ksr_snk=ksr_snk, cin=cin, cgs=cgs,
-        fp2=fp2, fp3=fp3, i3=i3, ro=ro, cout=cout,
+        sr_src=sr_src, sr_snk=sr_snk, tau_off=tau_off, ksr_src=ksr_src, cin=cin, cgs=cgs,
+        fp2=fp2, fp3=fp3, ro=ro, cout=cout,
         iq=at_rest, kdd_src=per_sourced, kdd_snk=per_sunk)
-    return parameters, class_ab_error, drive_error
+    return parameters, class_ab_error, drive_error, fall_back_error
 
 
 def settling(folder, record):
@@ -285,7 +319,7 @@ def main():
         includes += f"\n.include {folder / 'schematic_levels.spice'}"
 
     # fit
-    parameters, class_ab_error, drive_error = fit(folder, includes)
+    parameters, class_ab_error, drive_error, fall_back_error = fit(folder, includes)
     (folder / PARAMETERS).write_text(model_subcircuit(parameters, corner))
     model_includes = f".include {header}\n.include {folder / PARAMETERS}"
     buffer_log = (folder / "buffer.log").read_text()
@@ -301,14 +335,14 @@ def main():
 
     print(f"model: fitted at {corner}, class AB fit within {class_ab_error * 100:.1f} % "
           f"(relative to the current plus {model_fit.CURRENT_FLOOR * 1e6:g} uA), "
-          f"drive step within {drive_error * 1e6:.1f} uA rms")
+          f"drive step within {drive_error * 1e6:.1f} uA rms, fall-back ramps within {fall_back_error * 1e6:.1f} uA rms")
     for name, value, scale in (("gm_us", parameters.gm, 1e6), ("fp2_mhz", parameters.fp2, 1e-6),
-                               ("fp3_mhz", parameters.fp3, 1e-6), ("i3_ua", parameters.i3, 1e6),
+                               ("fp3_mhz", parameters.fp3, 1e-6),
                                ("ro_mohm", parameters.ro, 1e-6),
                                ("cout_pf", parameters.cout, 1e12), ("imax_src_ua", parameters.imax_src, 1e6),
                                ("imax_snk_ua", parameters.imax_snk, 1e6), ("sr_src_vus", parameters.sr_src, 1e-6),
                                ("sr_snk_vus", parameters.sr_snk, 1e-6), ("tau_off_ns", parameters.tau_off, 1e9),
-                               ("ksr_src", parameters.ksr_src, 1), ("ksr_snk", parameters.ksr_snk, 1),
+                               ("ksr_src", parameters.ksr_src, 1),
                                ("cin_ff", parameters.cin, 1e15), ("cgs_ff", parameters.cgs, 1e15), ("vos_mv", parameters.vos, 1e3),
                                ("vn_white_nv", parameters.vn_white, 1e9), ("f_corner_khz", parameters.f_corner, 1e-3),
                                ("iq_ua", parameters.iq, 1e6)):

@@ -16,6 +16,7 @@ SLOPE_SPAN   = 0.004        # V either side of zero for the current at balance
 CURRENT_FLOOR = 20e-6       # A, weight floor of the class AB fit
 NOISE_BAND   = (1e3, 10e6)  # Hz, below the closed-loop bandwidth
 POLE_BAND    = 300e6        # Hz, top of the transconductance fit
+RAMP_RATE    = 60e6         # V/s, inm's return in the fall-back ramps, the slew row's limit
 SIDE_START   = (0.05, 2.0, 800e-6, 1.5)
 SIDE_LOW     = (1e-3, 1.0, 1e-6, 0.3)
 SIDE_HIGH    = (1.0, 6.0, 10e-3, 20.0)
@@ -60,12 +61,10 @@ class Parameters:
     sr_snk:    float
     tau_off:   float
     ksr_src:   float
-    ksr_snk:   float
     cin:       float
     cgs:       float
     fp2:       float
     fp3:       float
-    i3:        float
     ro:        float
     cout:      float
     iq:        float
@@ -171,37 +170,44 @@ def output_current(drive, gm, source, sink):
     return np.where(drive >= 0, class_ab(magnitude, gm, source), -class_ab(magnitude, gm, sink))
 
 
-def drive_response(time, vd, gm, source, sink, fp2, fp3, sr_src, sr_snk, tau_off, i3, ksr_src=0.0, ksr_snk=0.0,
-                   grid=STEP_GRID):
-    """Output current against time for an input vd(time), out held, on a uniform grid."""
+def drive_response(time, vd, gm, source, sink, fp2, fp3, sr_src, sr_snk, tau_off, ksr_src=0.0,
+                   level=None, coefficients=((0.0, 0.0), (0.0, 0.0), (0.0, 0.0)), grid=STEP_GRID):
+    """Output current against time for an input vd(time), out held, on a uniform grid.
+
+    level is inm - MID_LEVEL against time (zero if None), and coefficients the (c1, c2) of gm, the
+    source limit and the sink limit against it, as in the Verilog-A model."""
     steps = np.arange(time[0], time[-1], grid)
     inputs = np.interp(steps, time, vd)
+    levels = np.zeros_like(steps) if level is None else np.interp(steps, time, level)
     tau2, tau3 = 1 / (2 * np.pi * fp2), 1 / (2 * np.pi * fp3)
     knee_squared = source.knee * sink.knee
+    (gm_1, gm_2), (src_1, src_2), (snk_1, snk_2) = coefficients
 
     drive, current, out, drives = 0.0, 0.0, np.empty_like(steps), np.empty_like(steps)
-    for index, value in enumerate(inputs.tolist()):
+    for index, (value, x) in enumerate(zip(inputs.tolist(), levels.tolist())):
         side = source if drive >= 0 else sink
         boost = 1 + (abs(drive) / side.knee) ** side.power
         error = value - drive
         towards = 0.5 * (1 + math.tanh(error / 1e-3))
-        rate_on = (sr_snk + (sr_src - sr_snk) * towards) * (1 + (ksr_snk + (ksr_src - ksr_snk) * towards) * (boost - 1))
+        rate_on = (sr_snk + (sr_src - sr_snk) * towards) * (1 + ksr_src * towards * (boost - 1))
         growing = 0.5 * (1 + math.tanh(error * drive / 1e-5))
         tau_back = tau2 + (tau_off - tau2) * drive * drive / (drive * drive + knee_squared)
         slope = growing * rate_on * math.tanh(error / (rate_on * tau2)) + (1 - growing) * error / tau_back
         drive += grid * slope
-        side = source if drive >= 0 else sink
-        target = math.copysign(class_ab(abs(drive), gm, side), drive)
-        speed = math.sqrt(1 + abs(current) / i3)
-        current += (1 - math.exp(-grid * speed / tau3)) * (target - current)
+        if drive >= 0:
+            side = Side(source.knee, source.power, source.limit * math.exp(x * (src_1 + x * src_2)), source.sharpness)
+        else:
+            side = Side(sink.knee, sink.power, sink.limit * math.exp(x * (snk_1 + x * snk_2)), sink.sharpness)
+        target = math.copysign(class_ab(abs(drive), gm * math.exp(x * (gm_1 + x * gm_2)), side), drive)
+        current += (1 - math.exp(-grid / tau3)) * (target - current)
         out[index] = current
         drives[index] = drive
     return steps, out, drives
 
 
 def fit_drive(time, vd, current, gm, source, sink, fp2, fp3):
-    """(sr_src, sr_snk, tau_off, i3, ksr_src, ksr_snk, rms error) from the output current of large
-    input steps with out held."""
+    """(sr_src, sr_snk, tau_off, ksr_src, rms error) from the output current of large input steps
+    with out held."""
     time, current = check_sweep("drive step", time, current)
     if np.dot(vd, current) <= 0:
         raise FitError("drive step: the output current runs against the input, the sign is swapped")
@@ -209,14 +215,34 @@ def fit_drive(time, vd, current, gm, source, sink, fp2, fp3):
 
     def residual(values):
         _, model, _ = drive_response(time, vd, gm, source, sink, fp2, fp3, values[0] * 1e6, values[1] * 1e6,
-                                     values[2] * 1e-9, values[3] * 1e-6, values[4], values[5])
+                                     values[2] * 1e-9, values[3])
         return (model - measured) * 1e6
 
-    result = least_squares(residual, [8, 8, 1, 100, 1, 1],
-                           bounds=([0.3, 0.3, 0.3, 1, 0, 0], [3000, 3000, 200, 1e5, 1e3, 1e3]), diff_step=0.02)
-    sr_src, sr_snk, tau_off, i3, ksr_src, ksr_snk = result.x
+    result = least_squares(residual, [8, 8, 1, 1], bounds=([0.3, 0.3, 0.3, 0], [3000, 3000, 200, 1e3]),
+                           diff_step=0.02)
+    sr_src, sr_snk, tau_off, ksr_src = result.x
     rms = float(np.sqrt(np.mean(residual(result.x) ** 2)) * 1e-6)
-    return sr_src * 1e6, sr_snk * 1e6, tau_off * 1e-9, i3 * 1e-6, ksr_src, ksr_snk, rms
+    return sr_src * 1e6, sr_snk * 1e6, tau_off * 1e-9, ksr_src, rms
+
+
+def fit_fall_back(records, gm, source, sink, fp2, fp3, sr_src, sr_snk, ksr_src, coefficients):
+    """(tau_off, rms error) from records (time, vd, level, current) of inm returning at the ends of
+    the range, the slew rates kept from the drive step."""
+    taken = []
+    for time, vd, level, current in records:
+        time, current = check_sweep("fall-back ramp", time, current)
+        if np.dot(vd, current) <= 0:
+            raise FitError("fall-back ramp: the output current runs against the input, the sign is swapped")
+        taken.append((time, vd, level, np.interp(np.arange(time[0], time[-1], STEP_GRID), time, current)))
+
+    def residual(values):
+        return np.concatenate([(drive_response(time, vd, gm, source, sink, fp2, fp3, sr_src, sr_snk,
+                                               values[0] * 1e-9, ksr_src, level, coefficients)[1] - measured) * 1e6
+                               for time, vd, level, measured in taken])
+
+    result = least_squares(residual, [1.0], bounds=([0.3], [200]), diff_step=0.02)
+    rms = float(np.sqrt(np.mean(residual(result.x) ** 2)) * 1e-6)
+    return float(result.x[0]) * 1e-9, rms
 
 
 def smooth_min(a, b, corner=1e-3):

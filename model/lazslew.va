@@ -38,13 +38,11 @@ module lazslew_ota(vdd, vss, inp, inm, out);
 
     // poles of the transconductance, the second one slew-limited inside
     parameter real fp2       = 30e6     from (0:inf)  ;
-    parameter real fp3       = 1e9      from (0:inf)  ; // at balance
-    parameter real i3        = 1e3      from (0:inf)  ; // A of output current that raises fp3 by sqrt(2)
+    parameter real fp3       = 1e9      from (0:inf)  ;
     parameter real sr_src    = 1e7      from (0:inf)  ; // V/s, drive rising towards sourcing
     parameter real sr_snk    = 1e7      from (0:inf)  ; // V/s, drive rising towards sinking
     parameter real tau_off   = 1e-9     from (0:inf)  ; // s, drive falling back from a large swing
     parameter real ksr_src   = 0.0      from [0:inf)  ; // rise of sr_src per unit of class AB boost
-    parameter real ksr_snk   = 0.0      from [0:inf)  ;
 
     // output
     parameter real ro        = 10e6     from (0:inf)  ;
@@ -61,7 +59,7 @@ module lazslew_ota(vdd, vss, inp, inm, out);
 
     real level, vd, x, error, towards, rate_on, growing, tau2, tau_back;
     real level_m, gm_level, limit_src, limit_snk, u, boost, ilin, itrans;
-    real lower, source_node, isrc, isnk, rscale, speed;
+    real lower, source_node, isrc, isnk, rscale;
 
     analog begin
         rscale = 1e3;
@@ -94,22 +92,19 @@ module lazslew_ota(vdd, vss, inp, inm, out);
 
         // Drive: the input behind the second pole, slew-limited while it grows and
         // quicker than the pole when it falls back from beyond the class AB knee.
-        // The slew limit rises with the boost, as the gate of the shunt that turns on speeds up.
+        // The sourcing slew limit rises with the boost, as the gate of the shunt that turns on speeds up.
         tau2     = 1.0 / (`M_TWO_PI * fp2);
         error    = vd - x;
         towards  = 0.5 * (1.0 + tanh(error / 1e-3));
-        rate_on  = (sr_snk + (sr_src - sr_snk) * towards)
-                   * (1.0 + (ksr_snk + (ksr_src - ksr_snk) * towards) * (boost - 1.0));
+        rate_on  = (sr_snk + (sr_src - sr_snk) * towards) * (1.0 + ksr_src * towards * (boost - 1.0));
         growing  = 0.5 * (1.0 + tanh(error * x / 1e-5));
         tau_back = tau2 + (tau_off - tau2) * x * x / (x * x + va_src * va_snk);
         I(drive) <+ tau2 * ddt(V(drive));
         I(drive) <+ -tau2 * (growing * rate_on * tanh(error / (rate_on * tau2))
                              + (1.0 - growing) * error / tau_back);
 
-        // Third pole, node voltage in units of mA. It quickens with the output current,
-        // as the gm of a diode-connected mirror does, so a large swing falls back fast.
-        speed = sqrt(1.0 + sqrt(V(pole_3) * V(pole_3) + 1e-12) / (rscale * i3));
-        I(pole_3) <+ (V(pole_3) - rscale * itrans) * speed;
+        // Third pole, node voltage in units of mA
+        I(pole_3) <+ V(pole_3) - rscale * itrans;
         I(pole_3) <+ ddt(V(pole_3)) / (`M_TWO_PI * fp3);
 
         // input charge

@@ -134,41 +134,71 @@ def drive_steps():
     return time, vd
 
 
-@pytest.mark.parametrize("i3, ksr_src, ksr_snk", [(60e-6, 0.2, 0.0), (400e-6, 0.0, 0.1)])
-def test_drive_fit_recovers_slew_fall_back_and_third_pole(i3, ksr_src, ksr_snk):
+@pytest.mark.parametrize("ksr_src", [0.2, 0.0])
+def test_drive_fit_recovers_slew_and_fall_back(ksr_src):
     time, vd = drive_steps()
-    _, current, _ = model_fit.drive_response(time, vd, GM, SOURCE, SINK, 40e6, 100e6, 9e6, 7e6, 1.2e-9, i3,
-                                             ksr_src, ksr_snk)
+    _, current, _ = model_fit.drive_response(time, vd, GM, SOURCE, SINK, 40e6, 100e6, 9e6, 7e6, 1.2e-9, ksr_src)
     *found, rms = model_fit.fit_drive(time, vd, np.interp(time, time[:current.size], current),
                                       GM, SOURCE, SINK, 40e6, 100e6)
     assert found[:2] == pytest.approx((9e6, 7e6), rel=0.05)
     assert found[2] == pytest.approx(1.2e-9, rel=0.2)
-    assert found[3] == pytest.approx(i3, rel=0.2)
-    assert found[4:] == pytest.approx((ksr_src, ksr_snk), rel=0.2, abs=0.01)
+    assert found[3] == pytest.approx(ksr_src, rel=0.2, abs=0.01)
     assert rms < 5e-6
 
 
-def test_slew_limit_rises_with_the_boost():
+def test_slew_limit_rises_with_the_boost_when_sourcing():
     time, vd = drive_steps()
     rise = (time > 20e-9) & (time < 60e-9)
-    _, plain, _ = model_fit.drive_response(time, vd, GM, SOURCE, SINK, 40e6, 100e6, 9e6, 7e6, 1.2e-9, 1e3)
-    _, quick, _ = model_fit.drive_response(time, vd, GM, SOURCE, SINK, 40e6, 100e6, 9e6, 7e6, 1.2e-9, 1e3, 0.3, 0.0)
+    _, plain, _ = model_fit.drive_response(time, vd, GM, SOURCE, SINK, 40e6, 100e6, 9e6, 7e6, 1.2e-9)
+    _, quick, _ = model_fit.drive_response(time, vd, GM, SOURCE, SINK, 40e6, 100e6, 9e6, 7e6, 1.2e-9, 0.3)
     assert np.sum(quick[rise[:quick.size]]) > 1.3 * np.sum(plain[rise[:plain.size]])
     sink = time[:quick.size] > 250e-9
     assert np.allclose(quick[sink], plain[sink], atol=1e-6)
 
 
-def test_third_pole_quickens_with_the_current():
+COEFFICIENTS = ((0.05, -0.1), (0.9, -0.9), (1.7, -1.2))
+
+
+def fall_back_ramps(tau_off):
+    """inm stepped 0.6 V inwards from each end and brought back at the ramp rate, inp held."""
+    time = np.arange(0, 200e-9, 0.1e-9)
+    records = []
+    for end in (0.45, 1.55):
+        inwards = end + (0.6 if end < 1.0 else -0.6)
+        inm = np.interp(time, [0, 20e-9, 22e-9, 120e-9, 130e-9, 200e-9], [end, end, inwards, inwards, end, end])
+        vd, level = end - inm, inm - 1.0
+        _, current, _ = model_fit.drive_response(time, vd, GM, SOURCE, SINK, 40e6, 100e6, 9e6, 7e6, tau_off, 0.1,
+                                                 level, COEFFICIENTS)
+        records.append((time, vd, level, np.interp(time, time[:current.size], current)))
+    return records
+
+
+@pytest.mark.parametrize("tau_off", [0.6e-9, 2.5e-9])
+def test_fall_back_fit_recovers_tau_off_at_the_ends(tau_off):
+    found, rms = model_fit.fit_fall_back(fall_back_ramps(tau_off), GM, SOURCE, SINK, 40e6, 100e6, 9e6, 7e6, 0.1,
+                                         COEFFICIENTS)
+    assert found == pytest.approx(tau_off, rel=0.05)
+    assert rms < 2e-6
+
+
+def test_fall_back_fit_rejects_a_swapped_sign():
+    records = [(time, vd, level, -current) for time, vd, level, current in fall_back_ramps(1e-9)]
+    with pytest.raises(FitError, match="sign is swapped"):
+        model_fit.fit_fall_back(records, GM, SOURCE, SINK, 40e6, 100e6, 9e6, 7e6, 0.1, COEFFICIENTS)
+
+
+def test_drive_limits_follow_the_level():
     time, vd = drive_steps()
-    fall = (time > 150e-9) & (time < 170e-9)
-    _, slow, _ = model_fit.drive_response(time, vd, GM, SOURCE, SINK, 40e6, 100e6, 9e6, 7e6, 1.2e-9, 1e3)
-    _, fast, _ = model_fit.drive_response(time, vd, GM, SOURCE, SINK, 40e6, 100e6, 9e6, 7e6, 1.2e-9, 50e-6)
-    assert np.sum(fast[fall[:fast.size]]) < 0.7 * np.sum(slow[fall[:slow.size]])
+    _, mid, _ = model_fit.drive_response(time, vd, GM, SOURCE, SINK, 40e6, 100e6, 9e6, 7e6, 1.2e-9)
+    _, high, _ = model_fit.drive_response(time, vd, GM, SOURCE, SINK, 40e6, 100e6, 9e6, 7e6, 1.2e-9, 0.0,
+                                          np.full_like(time, 0.55), COEFFICIENTS)
+    held = (time[:mid.size] > 120e-9) & (time[:mid.size] < 150e-9)
+    assert np.max(high[held]) / np.max(mid[held]) == pytest.approx(np.exp(0.55 * (0.9 - 0.9 * 0.55)), rel=0.02)
 
 
 def test_drive_fit_rejects_a_swapped_sign_or_a_garbled_record():
     time, vd = drive_steps()
-    _, current, _ = model_fit.drive_response(time, vd, GM, SOURCE, SINK, 40e6, 100e6, 9e6, 7e6, 1.2e-9, 100e-6)
+    _, current, _ = model_fit.drive_response(time, vd, GM, SOURCE, SINK, 40e6, 100e6, 9e6, 7e6, 1.2e-9)
     current = np.interp(time, time[:current.size], current)
     with pytest.raises(FitError, match="sign is swapped"):
         model_fit.fit_drive(time, vd, -current, GM, SOURCE, SINK, 40e6, 100e6)
@@ -180,7 +210,7 @@ def test_drive_fit_rejects_a_swapped_sign_or_a_garbled_record():
 def test_drive_response_is_the_small_signal_pole_for_small_steps():
     time = np.arange(0, 200e-9, 0.1e-9)
     vd = np.where(time > 10e-9, 1e-3, 0.0)
-    _, current, _ = model_fit.drive_response(time, vd, GM, SOURCE, SINK, 40e6, 4e9, 1e6, 1e6, 1e-9, 1e3)
+    _, current, _ = model_fit.drive_response(time, vd, GM, SOURCE, SINK, 40e6, 4e9, 1e6, 1e6, 1e-9)
     tau = 1 / (2 * np.pi * 40e6)
     index = int(round((10e-9 + tau) / 0.1e-9))
     assert current[index] / current[-1] == pytest.approx(1 - np.exp(-1), abs=0.03)
