@@ -308,6 +308,45 @@ shows their input node swinging by tens of mV about its final value (+54 mV 25 n
 model's output approaches from below. The model's input charge follows S as the lower input plus
 the drive, which leaves out these swings.
 
+On the extracted core of the eighth release, the model of attempt 9 gave 4.2, 7.6, 16.7 and
+11.6 % at tt, ss_cold, ss_hot and ff_cold (``signoff sim signoff/lazslew.toml model`` at each
+corner), and the row missed at ss_hot. The fit was made well posed rather than tuned
+(failure 48). Attempt 10 was refitted by hand on the records of that run; attempt 11 is the bench
+as committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 46 12 12 12 12
+
+   * - No.
+     - Change
+     - tt (%)
+     - ss_cold (%)
+     - ss_hot (%)
+     - ff_cold (%)
+   * - 10
+     - Attempt 9 without i3 and ksr_snk, which the data did not fix (i3 at or near an end of its
+       range at every corner, ksr_snk at 0.007 or less).
+     - 4.2
+     - 2.3
+     - 16.6
+     - 11.3
+   * - 11
+     - Attempt 10 with tau_off fitted to two ramps at the ends of the range: inp and out held at
+       0.45 or 1.55 V, inm stepped 0.6 V inwards and brought back at 60 V/us, the slew rates and
+       ksr_src kept from the mid-range step. Kept.
+     - 4.3
+     - 5.1
+     - 4.2
+     - 10.9
+
+In attempt 11, tau_off is 1.85 ns at ss_hot against 1.19 ns from the mid-range step, because the
+transistors at 1.55 V let go about 1 ns later. At ff_cold the ramps ask for a fall-back faster
+than the fit's lower bound of 0.3 ns, which the model's 0.1 ns grid holds, so tau_off sits at that
+bound there; the mid-range step gave 0.36 ns (attempt 10, 11.3 %). The row is met at every
+corner; the figures of attempt 11 are those of the CI run of ``make test`` on a clean clone. Whether a rerun of the bench on another machine
+reproduces every card to 1 % was not checked here.
+
 5. FVF margin in the class AB state (fvf_stability)
 ---------------------------------------------------
 
@@ -545,9 +584,12 @@ Before attempt 4, hand runs of the fvf decks on the edited copies gave 31.7 deg 
 0.6 uA through 1000 um with a 50 fF bypass, 6.8 deg without a bypass (the sink rang against the
 resistor's own capacitance), and an S loop that fell below unity gain at balance in low-power mode
 at ff_cold when M13 carried the drop current itself without a sink at X. The window of attempt 5 is
-met at every corner and crossing in normal mode, so fvf_window no longer names records under
-out_of_reach. With lp high it is 0.221 V at sf_hot, which no row holds. The window at each corner
-is in the datasheet.
+met at every corner and crossing in normal mode (least 0.291 V at sf_hot and 0.358 V at ss_hot
+in the crossings record and the CI run of the release), so fvf_window no longer names records under
+out_of_reach. With lp high it is 0.221 V at sf_hot and 0.288 V at ss_hot, which no row holds: the
+drop current is a sink unit, which falls to about 0.65 with lp high, and the drop with it. No
+attempt was made on it, because the low-power share that sets it is chosen anew in release 9; it
+stands in signoff/pending as fvf_window_lp. The window at each corner is in the datasheet.
 
 8. Full-step overshoot with the switch open, low-power mode (open_step_overshoot_lp)
 ------------------------------------------------------------------------------------

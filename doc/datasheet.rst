@@ -12,7 +12,13 @@ the ADC through a transmission-gate switch. A full-range step settles to half an
 class AB input stage. Two flipped voltage followers (FVF) hold the common source S of the PMOS input
 pair at the larger input plus a fixed shift, so the device with the lower gate takes the whole step
 current. Each FVF is folded through an NMOS diode and a mirror pair, which keeps the followers
-saturated over the input range on a 3.0 V supply. A 10 fF capacitor from each fold's input X to
+saturated over the input range on a 3.0 V supply. The fold's input X sits a fixed drop below the
+gate line of its sink: one sink unit's current (1.25 uA in normal mode), fed into the line by a
+PMOS copy and taken back out of X by a sink unit, flows through a 432 um rppd resistor bypassed by
+a cmim capacitor. The drop (about 0.28 V) does not track the PMOS threshold, so the follower keeps
+its window at in = 0.4 V at every corner. An NMOS diode pair from each shunt gate G to a common tail hands the
+current over smoothly near balance, where the clamps alone bent the transfer, which keeps the
+low-power mode linear. A 10 fF capacitor from each fold's input X to
 its shunt gate G leads the fold at high frequency, so each FVF loop stays stable in the class AB
 state, where the clamp of the winning G lets go and the loop gain rises. Two rppd resistors
 between the load nodes give local common-mode feedback, so a differential load current is multiplied into the output mirrors.
@@ -130,21 +136,27 @@ finger as an instance of its own, so these terms average out on the extracted co
 there is lower than on the schematic.
 
 The slew rate misses its limit of 60 V/us at ss_hot on the falling edge. Near the end of that edge
-M12 and M12C are both in triode with the output below 0.7 V. The ten attempts on it are recorded in
-doc/attempts.rst, section 1, and the row stands in signoff/pending.
+M12 and M12C are both in triode with the output below 0.7 V. The thirteen attempts on it are
+recorded in doc/attempts.rst, section 1, the last three with a stronger sink drive on the core of
+this release, and the row stands in signoff/pending.
 
 The fvf bench opens both FVF loops with a probe at S in fifteen states: balanced, and with 0.1 V
 and 0.3 V of differential input either way, at in = 0.4, 1.0 and 1.6 V, with the pair kept inside
-the input range. The least margin is judged by fvf_stability. The same bench reads the follower's
-drain-source voltage over its saturation voltage at in = 0.4 V (fvf_window), which misses the
-plan's 0.25 V at every corner and stands as out of reach (doc/attempts.rst, section 7).
+the input range. It also opens the inner loop of each level shift, from the sink line to X, and
+takes the lower of the two margins. The least margin is judged by fvf_stability. The same bench
+reads the follower's drain-source voltage over its saturation voltage at in = 0.4 V (fvf_window,
+at least 0.25 V) and the X sink's drain-source voltage over its saturation voltage there
+(fvf_sink_window, at least 0.1 V). Both are met at every corner since the X nodes sit a fixed
+resistor drop below the sink lines (doc/attempts.rst, section 7).
 
 The overshoot of the full-range steps is held to 10 % of the step with the switch closed
 (full_step_overshoot) and with the switch open (open_step_overshoot). With the switch open, Cc
 alone loads the output. The class AB current then carries the output past its target, most at
-ff_cold, and the output holds there until the idle FVF takes S over and the sink current
-starts. open_step_overshoot is missed at every corner and stands as out of reach
-(doc/attempts.rst, section 6, and doc/failures.rst, failure 31). In the SAR sequence this
+ff_cold, because the gate line d of the source mirror is recharged only by the falling current of
+its own diode and lets go about 2 ns late. open_step_overshoot is missed at every corner and
+stands as out of reach, since each turn-off path of d that was tried cost more slew or margin
+than it saved (doc/attempts.rst, section 6, and doc/failures.rst, failures 31 and 46). In the SAR
+sequence this
 overshoot happens while the switch is open, and acquisition after the switch closes stays within
 its row.
 
@@ -268,10 +280,13 @@ about 0.65 of its normal value. The mode serves conversion at up to 1 MS/s, wher
 has 500 ns, and normal mode serves faster conversion, with the acquisition within 250 ns at every
 corner (acquisition_fast). In lazslew_bias, lp turns on the switch XMB9, which puts the second
 diode XMB8 beside XMB5 on the sink gate line, so the nbias density and every sink of the core fall
-together. The core is the same in both modes. The share of XMB5 (about 0.65) is the least that
-holds thd_lp at ss_hot, and it also keeps the low-power sink row of lazslew_bias (0.75 uA within
-10 %) at ff_cold, so both rows are met with little margin. The figures of both modes are given in
-the table below.
+together. The core is the same in both modes. The share of XMB5 (about 0.65) was chosen as the
+least that held thd_lp at ss_hot on the core before the hand-over pair, and it keeps the low-power
+sink row of lazslew_bias (0.75 uA within 10 %) at ff_cold with little margin. With the hand-over
+pair, thd_lp has about 9 dB to spare at ss_hot and 1 dB at ff_cold, its worst corner now. The
+follower window with lp high is 0.221 V at the sf_hot crossing (section 9), under the 0.25 V that
+normal mode holds, because the level shift's current falls with the share. The figures of both
+modes are given in the table below.
 
 .. include:: modes.rst
 
@@ -293,9 +308,10 @@ connected.
 
 Each block's shortest bench is run once, outside CI, at the crossings that the specification's
 ranges allow: ff at 85 C on 3.0 V, ss at -40 C with both passives at bcs, tt with both passives at
-each extreme, and sf and fs at -40 C and at 85 C on 3.0 V. ``make crossings`` runs fvf, loop, iq,
-settle_skew, thd and noise at each of them on the extracted netlists, fvf, loop and iq also with
-lp high, and the powerup, wake and
+each extreme, and sf and fs at -40 C and at 85 C on 3.0 V, the hot ones with rppd at bcs and
+cap_cmim at wcs as at ss_hot. ``make crossings`` runs fvf, loop, iq, settle_skew, thd and noise at
+each of them on the extracted netlists, fvf, loop, iq and thd also with lp high, and the powerup,
+wake and
 latch benches at the sf and fs crossings, where the cross-coupled NMOS sinks and the PMOS push
 mirrors of the folds are furthest apart in strength. It writes every figure with its run, the
 least margin of each row and the judged misses into doc/crossings.rst, which is the record of this
@@ -321,14 +337,13 @@ buffer lazslew_model ties inm to out. Its equations are, in order:
   plus an input noise voltage with a white floor vn_white and a flicker corner f_corner, which
   .noise sees.
 - The drive follows vd behind the second pole fp2. While it grows it is slew-limited at sr_src or
-  sr_snk, raised by ksr_src or ksr_snk times the boost (x / va)^pw below, because the gate of the
-  shunt that turns on moves faster once the boost has set in. When it falls back from beyond the
-  class AB knee, it does so with the shorter time tau_off.
+  sr_snk. When sourcing, the limit rises by ksr_src times the boost (x / va)^pw below, because
+  the gate of the shunt that turns on moves faster once the boost has set in. When it falls back
+  from beyond the class AB knee, it does so with the time tau_off.
 - The output current is the class AB characteristic of the drive. On each side it is
   gm x (1 + (x / va)^pw), limited softly at imax with a sharpness nl, and gm and imax move with the
-  level of inm. It reaches the output through the third pole fp3, which quickens with the output
-  current i by sqrt(1 + abs(i) / i3) as a diode-connected mirror does, drawn from vdd when
-  sourcing and into vss when sinking.
+  level of inm. It reaches the output through the third pole fp3, drawn from vdd when sourcing
+  and into vss when sinking.
 - The output has the resistance ro to the mid level and the capacitance cout (Cc and wiring).
 - The input draws the charge of the pair's gates against S (cgs), taken as the lower input plus
   the drive, and of a fixed capacitance cin.
@@ -337,16 +352,21 @@ buffer lazslew_model ties inm to out. Its equations are, in order:
 benches/model.py fits every parameter at the corner of the run to block benches of the
 transistors: three sweeps of the output current against the input with out and inm held at 0.45,
 1.0 and 1.55 V, ac runs of the transconductance and of the output admittance, a step of the input by
-0.6 V each way through 10 kOhm with out held, and the unity buffer on the bench load for the offset
-sweep, the input noise and the supply current at rest. The slew rates, their rise with the boost,
-tau_off and i3 are fitted together to the output current of the step. It then runs the settle
+0.6 V each way through 10 kOhm with out held, two ramps at the ends of the range (inp and out held
+at 0.45 or 1.55 V, inm stepped 0.6 V inwards and brought back at 60 V/us, the slew row's limit, as
+the feedback brings it back at the end of a full-range step), and the unity buffer on the bench
+load for the offset sweep, the input noise and the supply current at rest. The slew rates and
+ksr_src are fitted to the output current of the step, and tau_off to that of the ramps. Every
+fitted parameter is one that its record fixes: a third-pole current and a sinking ksr, which
+the records did not fix, were dropped (failure 48). It then runs the settle
 stimulus on the model and on the transistors and prints model.settle_diff_pct. The fitted figures
 of the last run of signoff/lazslew.toml are given in the table below.
 
 .. include:: model.rst
 
-i3 runs to the ends of its fit range at some corners, because the drive step returns as fast as its
-input edge. The attempts that led to this model are recorded in Attempts on missed rows, section 4.
+At ff_cold the ramps ask for a fall-back faster than the fit's lower bound of 0.3 ns, so tau_off
+sits at that bound there. The attempts that led to this model are recorded in Attempts on missed
+rows, section 4.
 
 12. Long records
 ----------------
@@ -388,7 +408,10 @@ in ABBA order about one centroid with a dummy at each end, M7 and M8 share one c
 NMOS row has its substrate ties. The rows of M9 and M12, M9C and M12C, and M10 and M11 end in NMOS
 dummies of their neighbour's finger size, with gate, source and drain on vss. The phase-lead
 capacitors C7 and C8 sit between the vertical trunks of their X node and their G, so that neither
-net gains a wire to reach them. The ports and the inner nets that benches name are labelled on
+net gains a wire to reach them. The level-shift PMOS devices (M56, M58, M60, M62) share a row and
+an nwell of their own on vdd, the shift resistors R3 and R4 are rppd serpentines on either side
+of the cell, each under its bypass capacitor C9 or C10, and the shift sinks and the hand-over pair
+(M57, M59, M61, M66 to M68) sit at the two ends of one NMOS row. The ports and the inner nets that benches name are labelled on
 metal. The script takes every w, l and ng from circuits/lazslew_core.spice.
 
 layout/lazslew_bias.py draws lazslew_bias. XMB1 is cut into two 2u/4u parts and interdigitated
@@ -440,16 +463,17 @@ The following is not checked, for the reasons given.
 - The abstract carries no antenna figures, and the antenna rules are not run.
 - The extracted netlist carries no capacitance of the nwell on S. Its effect is estimated by
   ``make wellcap`` (section 13), outside CI.
-- The slew rate, the open-switch full-step overshoot and the follower window miss their rows and
-  stand as out of reach (section 4).
+- The slew rate and the open-switch full-step overshoot in both modes miss their rows and stand
+  as out of reach (section 4). No turn-off path of the source mirror is kept, so no planted fault
+  guards one; the item stands in signoff/pending as turn_off_fault.
 - The power-down current is not read at the crossings, and the mode changes of pd are run at the
   four corners of the lock only.
 - Noise in transient is not simulated. Every noise figure, and the noise part of the SNDR, is an
   estimate from .noise.
 - Mismatch is run at tt only, with 30 samples. In low-power mode only the offset shift is sampled,
   and the settling and THD of the mismatch samples are judged in normal mode only.
-- The low-power mode is judged at the four corners of the lock. At the crossings only fvf, loop
-  and iq run with lp high.
+- The low-power mode is judged at the four corners of the lock. At the crossings only fvf, loop,
+  iq and thd run with lp high, outside CI.
 - The mode-change row changes lp 20 ns into an acquisition. A change after the output has
   settled, with the switch still closed, is judged by no row. A scratch run of the lpmode deck at
   ff_cold with lp rising 100 ns into the acquisition (``signoff sim`` on a copy of

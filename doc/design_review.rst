@@ -347,3 +347,147 @@ the extracted core and bias. R24 concerns the drawn bias block of the sixth rele
      - Two figures, settle.overshoot_pct and acquire.open_overshoot_pct, each with its row.
      - full_step_overshoot and open_step_overshoot in the release run, and the overshoot cases of
        tests/test_post.py.
+
+Review of the fifth to seventh releases and of the plan of the eighth
+---------------------------------------------------------------------
+
+The built fifth to seventh releases were read as a designer and as an integrator would, with short
+runs at one corner on scratch copies of the extracted leaves (R28 to R37). The plan of the repairs
+was then given, with the specification and the rest of the plan, to one reviewer who had no part in
+it and worked by reading (R38 to R42). All findings were adopted. The eighth release changes the
+core once for R28, R30 to R32 and R38 to R42, and draws it once. "Release run" is the run of
+``signoff run signoff/lazslew.toml`` in CI on a clean clone of the eighth release, on the
+extracted core and bias; "crossings record" is doc/crossings.rst of ``make crossings`` on the same
+release. Entries that later releases build stand as not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - thd_lp was -68.15 dBc at the fs_hot crossing and -69.37 dBc at sf_hot (rppd bcs,
+       cap_cmim wcs), and -70.36 dBc at ss_hot, against -70. Normal mode reached -70.56 dBc over
+       30 mismatch samples at fs_hot, so THD followed the offset between the two sides.
+     - major
+     - The source was the clamps of gp and gm at balance: both conducting, they loaded the common
+       mode of the FVF loops, so the pair's tail followed the input level (failure 44; no device
+       leaves its region). An NMOS diode pair from gp and gm to a common tail (XM66 to XM68) now
+       damps their difference and leaves their common mode to the loops, and the clamps are 0.5u
+       wide (doc/attempts.rst, section 9). The crossings configuration
+       that gates thd and thd_lp in CI is release 9's and is not built yet.
+     - thd_lp in the release run, -79.02 dBc at ss_hot and -71.09 dBc at ff_cold, its worst
+       corner now. In the crossings record thd_lp is -73.63 dBc at fs_hot and -76.41 dBc at
+       sf_hot, and thd -85.04 and -86.89 dBc.
+   * - R29
+     - bias_sink_lp_current read 0.822 uA at ff_cold against 0.825 uA, from a 0.53u diode whose
+       share drifts with extraction and mismatch.
+     - major
+     - Not built yet: the share from whole units is release 9's, chosen now that thd_lp holds
+       (R38).
+     - bias_sink_lp_current in ``signoff run signoff/lazslew_bias.toml``.
+   * - R30
+     - The open-switch overshoot (17.4 % at ff_cold on the seventh release) came from the late
+       turn-off of the gate line d of the source mirror, not from the idle FVF as failure 31 had
+       it.
+     - major
+     - Failure 31 corrected. Three turn-off paths of d, off at rest, were tried (doc/attempts.rst,
+       section 6, attempts 5 to 7). Each that fired early enough also fired at the end of a
+       closed-switch slew and cut the slew to about 32 V/us, or slowed the low-power settling past
+       its rows, so none is kept. The row stands as out of reach with the eighth release's
+       figure, and its planted fault is not built (turn_off_fault in signoff/pending).
+     - open_step_overshoot and open_step_overshoot_lp in the release run, as unmet rows
+       (25.67 % and 18.00 % at ff_cold).
+   * - R31
+     - The slew row missed at ss_hot (47.4 V/us) and every stronger sink drive had rung with the
+       switch open.
+     - moderate
+     - Three attempts with a stronger sink drive on the eighth release's core (doc/attempts.rst,
+       section 1, attempts 11 to 13). Attempt 11 slowed the edge; attempts 12 and 13 took the
+       open-switch overshoot at ff_cold to 38.6 % and 46.5 %, and the one that met 60 V/us
+       (attempt 13) took supply_current_lp to 49.3 uA. Since R30 has no fix, none is kept.
+     - slew_rate in the release run, as an unmet row (48.27 V/us at ss_hot).
+   * - R32
+     - The follower window at in = 0.4 V was -0.028 V at sf_hot and 0.035 V at ss_hot; it is
+       0.4 V + |Vtp3| - VGS13, which no size moves.
+     - major
+     - Each X node sits a fixed drop below the gate line of its sink: a sink unit's current
+       through a 432 um rppd resistor (R3, R4), bypassed by a cmim capacitor (failures 40 to 43).
+       M13, M15, M23 (and M14, M16, M24) share that gate line.
+     - fvf_window in the release run, least 0.358 V at ss_hot; 0.291 V at sf_hot and 0.595 V at
+       fs_cold in the crossings record. With lp high the window is 0.221 V at sf_hot, which stands
+       open as fvf_window_lp (failure 49).
+   * - R33
+     - The boundary on 189/0 made the kit's density deck judge a chip over this cell alone.
+     - major
+     - Not built yet (release 10).
+     - None yet.
+   * - R34
+     - The abstract had no TopMetal2 obstruction over the capacitor plates, and no fill rule.
+     - major
+     - Not built yet (release 10).
+     - None yet.
+   * - R35
+     - The model had no pd or lp and no committed cards, and its fit was not well posed (i3 at a
+       bound at three corners, two runs of one circuit far apart).
+     - major
+     - Part built: model_agreement moved to 16.65 % at ss_hot on the new core, so the fit was made
+       well posed. i3 and ksr_snk are dropped, and tau_off comes from ramps at the ends of the
+       range (failure 48, doc/attempts.rst section 4). The cards, pd, lp, the low-power row and a
+       check that a rerun reproduces the cards to 1 % are release 9's and are not built yet.
+     - model_agreement in the release run, 4.16 % at ss_hot and 10.93 % at ff_cold, its worst
+       corner.
+   * - R36
+     - pd and lp had no thresholds or input capacitance, lp no setup time, ibias no range, and the
+       datasheet no absolute maximum ratings or load range.
+     - moderate
+     - Not built yet (release 10).
+     - None yet.
+   * - R37
+     - CI took 2288 s on a clean clone.
+     - minor
+     - Not built yet (release 9).
+     - None yet. CI took 2504 s on a clean clone of the eighth release.
+   * - R38
+     - No share of whole units met both thd_lp and the bias row on the seventh release's core.
+     - blocker
+     - The core repair of R28 came first. The share is chosen in release 9 and is not built yet.
+     - thd_lp at ss_hot in the release run and at fs_hot and sf_hot in the crossings record.
+   * - R39
+     - A pull-up of d driven from the sink side acts after the peak; d must turn off within
+       about 1.1 ns of b falling.
+     - major
+     - Attempts 5 and 6 of doc/attempts.rst section 6 took the trigger from the difference of the
+       currents of M7 and M9, attempt 7 added a veto for the closed switch; M7 and M8 kept 1u.
+       None is kept (R30).
+     - open_step_overshoot, loop, loop_lp and step in the release run.
+   * - R40
+     - A PMOS source-follower shift would put the X sink into triode at fs_cold and pin X at vss.
+     - blocker
+     - The shift is a resistor drop, which does not track |Vtp|, with the four mirror gates on the
+       same node, and its window is a project row (fvf_sink_window, at least 0.1 V). The new
+       nodes yb, yp, ym and gtail are labelled, and M62 pulls yb to vdd with pd high.
+     - fvf_sink_window in the release run, least 0.231 V at ff_cold; 0.159 V at ff_hot and
+       0.307 V at fs_cold in the crossings record; latch_release and power_down_current in the
+       release run.
+   * - R41
+     - A new node costs FVF margin, and buying it back costs low-power current; the probe at S
+       never cut the new inner loop.
+     - major
+     - The shift adds no active pole: a resistor bypassed by a capacitor. The fvf bench opens the
+       inner loop at each sink line as well as the loop at S and judges the lower margin. The new
+       current is counted in supply_current and supply_current_lp.
+     - fvf_stability and fvf_stability_lp in the release run, 61.91 and 60.61 deg at ff_cold
+       (51.84 deg before); fvf and fvf_lp at ff_hot in the crossings record, 63.70 and 61.11 deg;
+       supply_current 69.20 uA and supply_current_lp 42.85 uA at tt (68.82 and 42.74 before).
+   * - R42
+     - The plan drew the core in two releases.
+     - major
+     - Every change of the core of the eighth release is drawn once (layout/lazslew_core.py),
+       DRC and LVS clean.
+     - DRC and LVS in ``signoff run signoff/lazslew_core.toml`` and the rows of the release run
+       on its extraction.

@@ -784,3 +784,67 @@ Fix
 Run
    ``signoff sim`` of acquire at the lock's corners on the extracted core of the eighth release,
    a hand run of the acquire deck at ff_cold with the inner nodes saved, and the runs of failure 42.
+
+47. Loop bench without an operating point on a core with a small Cc
+-------------------------------------------------------------------
+
+Symptom
+   The planted fault small_cc.patch was not caught: the loop bench gave no value at ff_cold,
+   where ngspice printed "Transient op failed, timestep too small" for the open-switch half, so
+   phase_margin_open errored instead of failing.
+Cause
+   With the switch open, the operating point of the drawn core with Cc at 0.38 pF did not converge
+   within ngspice's default of 100 Newton steps. Dynamic and true gmin stepping failed (a singular
+   matrix at a node of the R3 serpentine), source stepping failed, and the transient fallback
+   could not start. The closed-switch half converged. Cc does not enter the operating point, so
+   the new extraction moved the start of the iteration, not the circuit's solution.
+Fix
+   loop_body.spice sets itl1=500. With it the faulted core gives an open-switch margin of 5.4 deg
+   at ff_cold, 4.7 at tt, 7.3 at ss_hot and -17.9 at ss_cold, and the product's margins do not
+   move (68.2 deg open at ff_cold, as before). rshunt=1e12, gmin=1e-11 and the KLU solver each also
+   converged and gave the same margin.
+Run
+   ``signoff run signoff/lazslew.toml`` in CI (faults), then ``signoff sim`` of loop at the lock's
+   corners on a copy with the patch applied and ``make layout``, and hand runs of its deck at
+   ff_cold with each option.
+
+48. Model settling moved at ss_hot on the new core
+--------------------------------------------------
+
+Symptom
+   model_agreement read 16.65 % at ss_hot on the extracted core of the eighth release, against 15:
+   the model settled the rising step in 139.1 ns and the transistors in 166.9 ns. The transistors
+   overshot that step by 32 mV and the model by 9 mV.
+Cause
+   tau_off, which sets how fast the drive falls back from a large swing and so the overshoot, was
+   fitted to a mid-range step whose input returns in 2 ns. A full-range step ends at the edge of
+   the range, with inm brought back by the feedback at the slew rate. At ss_hot and 1.55 V the
+   transistors let go about 1 ns later than the model so fitted. Two parameters were not fixed by
+   the data: i3 sat at or near an end of its range at every corner (94 to 100 mA, or 1 uA at
+   ss_cold) and ksr_snk at 0.007 or less, near its bound of zero (doc/attempts.rst section 4);
+   dropping both left 16.64 %.
+Fix
+   i3 and ksr_snk are dropped from the model and its fit. The model bench holds inp and out at
+   each end of the range (0.45 and 1.55 V), steps inm 0.6 V inwards and brings it back at 60 V/us,
+   the slew row's limit, and tau_off is fitted to those two records with the slew rates kept from
+   the mid-range step.
+Run
+   ``signoff sim signoff/lazslew.toml model`` at the lock's corners, before and after, and refits
+   by hand on the records of the first run.
+
+49. Low-power follower window under the plan's figure at sf_hot
+---------------------------------------------------------------
+
+Symptom
+   With lp high, fvf_lp read a follower window of 0.221 V at the sf_hot crossing and 0.288 V at
+   ss_hot, against the plan's 0.25 V, while normal mode held 0.291 V and 0.358 V there.
+Cause
+   The shift current through R3 and R4 is one sink unit, which falls to about 0.65 with lp high,
+   and the drop falls with it.
+Fix
+   None in this release. The low-power share, which sets this drop, is chosen anew from whole
+   units in release 9, and the window with lp high is judged then. The item stands in
+   signoff/pending as fvf_window_lp.
+Run
+   ``make crossings`` of the eighth release (doc/crossings.rst) and the fvf_lp bench in the CI run
+   of ``make test`` on a clean clone.

@@ -35,7 +35,9 @@ fresh machine need.
    * - ``make plots``
      - redraws the datasheet's plots of settling, loop gain, noise, acquisition, wake-up and layout
    * - ``make crossings``
-     - runs the short benches at the crossings into doc/crossings.rst
+     - runs the short benches at the crossings into doc/crossings.rst, the fvf bench with its
+       probes at S and on the sink lines, and thd in both modes at the hot sf and fs crossings with
+       the passives of ss_hot
    * - ``make fft``, ``make inl``
      - fit the model at tt, ss_hot and ff_cold and run the long records into doc/long_records.rst
    * - ``make wiring``
@@ -139,7 +141,9 @@ A row that is missed after three recorded attempts stands in signoff/pending wit
 marked out of reach in its configuration, and is still run and printed. The attempts are recorded
 in doc/attempts.rst, one section a row, and the records of each attempt that was run are in
 doc/attempts/. signoff/pending also holds the items that signoff cannot judge, each with its reason
-and the own check that stands in for it (kit_rules and s_well_capacitance).
+and the own check that stands in for it (kit_rules and s_well_capacitance), and the planted fault
+of a turn-off path of the source mirror (turn_off_fault), which is not built because no such path
+is kept in the core.
 
 5. Simulation settings
 ----------------------
@@ -153,6 +157,8 @@ per-device output in the first release. The noise figure is an estimate from .no
 10 kOhm source resistor noiseless.
 
 The offset, settle and thd benches draw their 30 samples from the kit's mismatch models with fixed
-seeds. The settle, acquire, thd and step benches use reltol 1e-6. doc/tolerance.rst records the run
+seeds. The settle, acquire, thd and step benches use reltol 1e-6. The loop bench allows 500 Newton
+steps for its operating point (itl1), since with the switch open the op of the core drawn with the
+small Cc of its planted fault did not converge within the default 100 at ff_cold (failure 47). doc/tolerance.rst records the run
 at ten times tighter tolerances, made on the first release's schematic and not repeated on this
 circuit.
