@@ -37,10 +37,10 @@ iref   vref  ibias  5u
 xbias  vdd 0 ibias 0 0 nbias         lazslew_bias
 xcore  vdd 0 inp inm out nbias 0     lazslew_core
 
-* source through 10 kOhm, inm and out held
+* source through 10 kOhm; inm and out each on a source of their own
 vinp   source 0     {source}
 rsrc   source inp   10k
-vinm   inm   0      {level}
+vinm   inm   0      {inm}
 vout   out   0      {level} ac 0
 """
 
@@ -65,7 +65,7 @@ wrdata admittance.txt y_real y_imag
 {includes}
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14 method=gear
 
-{CORE.format(source=f"dc {level} ac 1", level=level)}
+{CORE.format(source=f"dc {level} ac 1", inm=level, level=level)}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -89,7 +89,7 @@ def step_deck(includes, level=model_fit.MID_LEVEL):
 {includes}
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14 method=gear
 
-{CORE.format(source=source, level=level)}
+{CORE.format(source=source, inm=level, level=level)}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -111,8 +111,8 @@ def ramp_deck(includes, level):
 {includes}
 .options reltol=1e-6 vntol=1e-9 abstol=1e-14 method=gear
 
-{CORE.format(source=f"dc {level}", level=level).replace(f"vinm   inm   0      {level}",
-                                                        f"vinm   inm   0      pwl(0 {level} 20n {level} 22n {inwards:g} 120n {inwards:g} {back * 1e9:.4g}n {level})")}
+{CORE.format(source=f"dc {level}", level=level,
+             inm=f"pwl(0 {level} 20n {level} 22n {inwards:g} 120n {inwards:g} {back * 1e9:.4g}n {level})")}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -15,8 +15,9 @@ current. Each FVF is folded through an NMOS diode and a mirror pair, which keeps
 saturated over the input range on a 3.0 V supply. The fold's input X sits a fixed drop below the
 gate line of its sink: one sink unit's current (1.25 uA in normal mode), fed into the line by a
 PMOS copy and taken back out of X by a sink unit, flows through a 432 um rppd resistor bypassed by
-a cmim capacitor. The drop (about 0.28 V) does not track the PMOS threshold, so the follower keeps
-its window at in = 0.4 V at every corner. An NMOS diode pair from each shunt gate G to a common tail hands the
+a cmim capacitor. The drop (about 0.28 V by hand calculation, the sizing note of R3) does not
+track the PMOS threshold, so the follower keeps its window at in = 0.4 V at every corner and
+crossing in normal mode (section 4 and section 9). An NMOS diode pair from each shunt gate G to a common tail hands the
 current over smoothly near balance, where the clamps alone bent the transfer, which keeps the
 low-power mode linear. A 10 fF capacitor from each fold's input X to
 its shunt gate G leads the fold at high frequency, so each FVF loop stays stable in the class AB
@@ -283,10 +284,10 @@ diode XMB8 beside XMB5 on the sink gate line, so the nbias density and every sin
 together. The core is the same in both modes. The share of XMB5 (about 0.65) was chosen as the
 least that held thd_lp at ss_hot on the core before the hand-over pair, and it keeps the low-power
 sink row of lazslew_bias (0.75 uA within 10 %) at ff_cold with little margin. With the hand-over
-pair, thd_lp has about 9 dB to spare at ss_hot and 1 dB at ff_cold, its worst corner now. The
-follower window with lp high is 0.221 V at the sf_hot crossing (section 9), under the 0.25 V that
-normal mode holds, because the level shift's current falls with the share. The figures of both
-modes are given in the table below.
+pair, thd_lp is worst at ff_cold (table below). The follower window with lp high falls under the
+0.25 V that normal mode holds at the sf_hot crossing (record of section 9, extracted core and
+bias), because the level shift's current falls with the share. The figures of both modes are
+given in the table below.
 
 .. include:: modes.rst
 
@@ -365,7 +366,7 @@ of the last run of signoff/lazslew.toml are given in the table below.
 .. include:: model.rst
 
 At ff_cold the ramps ask for a fall-back faster than the fit's lower bound of 0.3 ns, so tau_off
-sits at that bound there. The attempts that led to this model are recorded in Attempts on missed
+sits at that bound there (model bench of the run of the table below, extracted core and bias). The attempts that led to this model are recorded in Attempts on missed
 rows, section 4.
 
 12. Long records
