@@ -92,7 +92,8 @@ Every figure of section 4 holds under the conditions below.
      -
      - 10
      -
-   * - Load, through the switch (pF)
+   * - Load, through the switch (pF): the kit's cap_cmim, 51.6 um square, at each corner's
+       capacitor setting, as every bench loads it
      -
      - 4
      -
@@ -150,16 +151,16 @@ at least 0.25 V) and the X sink's drain-source voltage over its saturation volta
 (fvf_sink_window, at least 0.1 V). Both are met at every corner since the X nodes sit a fixed
 resistor drop below the sink lines (doc/attempts.rst, section 7).
 
-The overshoot of the full-range steps is held to 10 % of the step with the switch closed
-(full_step_overshoot) and with the switch open (open_step_overshoot). With the switch open, Cc
-alone loads the output. The class AB current then carries the output past its target, most at
-ff_cold, because the gate line d of the source mirror is recharged only by the falling current of
-its own diode and lets go about 2 ns late. open_step_overshoot is missed at every corner and
-stands as out of reach, since each turn-off path of d that was tried cost more slew or margin
-than it saved (doc/attempts.rst, section 6, and doc/failures.rst, failures 31 and 46). In the SAR
-sequence this
-overshoot happens while the switch is open, and acquisition after the switch closes stays within
-its row.
+The overshoot row of the specification takes a 20 mV step at mid-range (0.99 to 1.01 V and back)
+with the switch closed onto 4 pF. The overshoot of the full-range steps is held to 10 % of the step
+with the switch closed (full_step_overshoot) and with the switch open (open_step_overshoot). With
+the switch open, Cc alone loads the output. The class AB current then carries the output past its
+target, most at ff_cold, because the gate line d of the source mirror is recharged only by the
+falling current of its own diode and lets go about 2 ns late. open_step_overshoot is missed at every
+corner and stands as out of reach, since each turn-off path of d that was tried cost more slew or
+margin than it saved (doc/attempts.rst, section 6, and doc/failures.rst, failures 31 and 46). In the
+SAR sequence this overshoot happens while the switch is open, and acquisition after the switch
+closes stays within its row.
 
 The settling of a full step on the capacitor at ss_hot, its slowest corner, is shown below
 (``signoff sim signoff/lazslew.toml settle --corner ss_hot --samples 0``, extracted core and bias).
@@ -201,9 +202,10 @@ current of the input stage and the folds.
 
 The input node moves away from the source level while the buffer slews, because the gates of the
 input pair are charged against S through the 10 kOhm source. The per-corner table of section 4
-gives the largest excursion beyond the settled source level after an edge, including the switch
-closing onto the held charge, and the charge that it carries into the source, from the acquire
-bench in the run of section 4, extracted core and bias.
+gives the largest excursion after an edge, including the switch closing onto the held charge, and
+the charge that it carries into the source, from the acquire bench in the run of section 4,
+extracted core and bias. The excursion is counted on either side of the settled source level, not
+only beyond it, from the moment the input node first comes within 1 mV of that level.
 
 7. Power-down
 -------------
@@ -279,15 +281,19 @@ currents around pd are given in the table below.
 lp (active high) selects the low-power mode, in which every bias current of the core falls to
 about 0.65 of its normal value. The mode serves conversion at up to 1 MS/s, where the acquisition
 has 500 ns, and normal mode serves faster conversion, with the acquisition within 250 ns at every
-corner (acquisition_fast). In lazslew_bias, lp turns on the switch XMB9, which puts the second
-diode XMB8 beside XMB5 on the sink gate line, so the nbias density and every sink of the core fall
-together. The core is the same in both modes. The share of XMB5 (about 0.65) was chosen as the
-least that held thd_lp at ss_hot on the core before the hand-over pair, and it keeps the low-power
-sink row of lazslew_bias (0.75 uA within 10 %) at ff_cold with little margin. With the hand-over
-pair, thd_lp is worst at ff_cold (table below). The follower window with lp high falls under the
-0.25 V that normal mode holds at the sf_hot crossing (record of section 9, extracted core and
-bias), because the level shift's current falls with the share. The figures of both modes are
-given in the table below.
+corner (acquisition_fast). thd_lp, acquisition_lp and settling_lp hold at nominal device parameters
+only. With mismatch, the THD with lp high fails -70 dBc on a large share of parts at tt and
+ff_cold, and the full-range settling of some parts at ff_cold fails 500 ns. The mode therefore
+does not serve a 10-bit conversion on every part.
+
+In lazslew_bias, lp turns on the switch XMB9, which puts the second diode XMB8 beside XMB5 on the
+sink gate line, so the nbias density and every sink of the core fall together. The core is the same
+in both modes. The share of XMB5 (about 0.65) was chosen as the least that held thd_lp at ss_hot on
+the core before the hand-over pair, and it keeps the low-power sink row of lazslew_bias (0.75 uA
+within 10 %) at ff_cold with little margin. With the hand-over pair, thd_lp is worst at ff_cold
+(table below). The follower window with lp high falls under the 0.25 V that normal mode holds at the
+sf_hot crossing (record of section 9, extracted core and bias), because the level shift's current
+falls with the share. The figures of both modes are given in the table below.
 
 .. include:: modes.rst
 
@@ -471,8 +477,9 @@ The following is not checked, for the reasons given.
   four corners of the lock only.
 - Noise in transient is not simulated. Every noise figure, and the noise part of the SNDR, is an
   estimate from .noise.
-- Mismatch is run at tt only, with 30 samples. In low-power mode only the offset shift is sampled,
-  and the settling and THD of the mismatch samples are judged in normal mode only.
+- Mismatch is run at tt only, with 30 samples. In low-power mode only the offset shift is sampled.
+  With lp high, the THD and settling of mismatch samples were seen to fail as section 8 states,
+  and no row judges them.
 - The low-power mode is judged at the four corners of the lock. At the crossings only fvf, loop,
   iq and thd run with lp high, outside CI.
 - The mode-change row changes lp 20 ns into an acquisition. A change after the output has

@@ -491,3 +491,9 @@ release. Entries that later releases build stand as not built yet.
        DRC and LVS clean.
      - DRC and LVS in ``signoff run signoff/lazslew_core.toml`` and the rows of the release run
        on its extraction.
+   * - R43
+     - After the eighth release: with lp high, THD and full-range settling of mismatch samples were
+       seen to miss -70 dBc and 500 ns.
+     - major
+     - Datasheet sections 8 and 14 and the README state it.
+     - No row.

@@ -8,7 +8,8 @@ input stage: two flipped voltage followers hold the common source of the PMOS in
 larger input plus a fixed shift, so the device with the lower gate takes the whole step current.
 Two rppd resistors between the load nodes give local common-mode feedback. All devices are sg13_hv
 MOS. A pd pin powers the buffer down between conversions, and an lp pin selects a low-power mode
-for conversion at up to 1 MS/s, in which every bias current of the core falls to about 0.65.
+for conversion at up to 1 MS/s, whose THD fails -70 dBc on many parts under mismatch (datasheet
+section 8). In that mode every bias current of the core falls to about 0.65.
 
 lazslew is delivered as one drawn cell with a boundary, pin shapes on its edge and a LEF abstract,
 built from scripts by `make layout`. Its size, pins and keep-out are given in the datasheet,
