@@ -93,7 +93,7 @@ Every figure of section 4 holds under the conditions below.
      - 10
      -
    * - Load, through the switch (pF): the kit's cap_cmim, 51.6 um square, at each corner's
-       capacitor setting, as every bench loads it
+       capacitor setting, as every bench that loads 4 pF draws it
      -
      - 4
      -
