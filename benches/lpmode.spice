@@ -52,7 +52,11 @@ xlow   vddl vref vdds ctl vdds src holdl             lpmode_case
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.2n 21u
+* 15 digits, so that points closer than the default 9 digits stay apart in time
+set numdgt=15
+* steps of at most 2 ns: the default maximum is the 0.2 ns print step, which forced 105000
+* points through the 4 us rests; the slews and tails keep their own short steps
+tran 0.2n 21u 0 2n
 wrdata lpmode.txt v(src) v(ctl) v(lp) v(hold) i(vdd) i(vddn) i(vddl) v(holdn) v(holdl)
 .endc
 

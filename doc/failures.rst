@@ -848,3 +848,25 @@ Fix
 Run
    ``make crossings`` of the eighth release (doc/crossings.rst) and the fvf_lp bench in the CI run
    of ``make test`` on a clean clone.
+
+50. Mode-change bench past the time-out at the cold corners
+-----------------------------------------------------------
+
+Symptom
+   In a CI run of ``make test`` on a clean clone, the lpmode runs at ss_cold and ff_cold had not
+   finished after 30 minutes, so mode_change_acquisition and mode_change_supply gave no value at
+   two corners and the run of signoff/lazslew.toml ended in SIGNOFF FAIL. The CI run before it,
+   with the same benches and circuit, had finished them; tt and ss_hot took about 24 minutes each.
+Cause
+   The deck gave tran no maximum step, so ngspice took the 0.2 ns print step as the largest
+   step, and the 21 us record held about 110000 points of three extracted buffers, most of them
+   in the 4 us rests, where nothing moves.
+Fix
+   The deck allows steps of up to 2 ns, and writes 15 digits, since 9 digits printed two points
+   near a switch edge at the same time and the post script refused the record. Its points fell to
+   about 20000. At tt the mode-change time moved from 213.33 to 213.26 ns and the supply figures
+   stayed the same.
+Run
+   The lpmode decks of that CI run at tt and ss_cold, changed by hand and run alone with ngspice,
+   one thread each: 266 s at tt and 490 s at ss_cold, read by ``lazslew.post lpmode``; then the CI
+   run of ``make test`` on a clean clone with the changed deck.
